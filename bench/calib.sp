@@ -1,0 +1,39 @@
+calib: power-up calibration against the reference beam
+* ============================================================================
+* calib.sp  Power-up calibration against the reference beam
+* ============================================================================
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../design/speckcentroid.spice
+.include photodiode.spice
+.include harness.spice
+.include logic.spice
+
+* ---------------------------------------------------------------------------
+* Conditions
+* ---------------------------------------------------------------------------
+* The clock runs 10 ms past the 40-cycle limit to show that code and done
+* hold once the search is over.
+.param vdd=1.8
+.param treset=0.5m clock_pulses=145
+.param tstop=15m
+.csparam tstop={tstop}
+
+* ---------------------------------------------------------------------------
+* Reference beam at 8.0 px and 1 nA
+* ---------------------------------------------------------------------------
+vspot  spot  0  8.0
+vipk   ipk   0  1000
+vtend  tend  0  {tstop*1e3}
+
+.control
+save v(vdd) v(tend) v(rst_n) v(clk) v(done) v(spot) v(ipk) v(win0) v(win1)
++ v(win2) v(win3) v(win4) v(win5) v(win6) v(win7) v(win8) v(win9) v(win10)
++ v(win11) v(win12) v(win13) v(win14) v(win15) i(vsup)
+tran 2u $&tstop
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt v(vdd) v(tend) v(rst_n) v(clk) v(done) v(spot) v(ipk)
++ v(win0) v(win1) v(win2) v(win3) v(win4) v(win5) v(win6) v(win7) v(win8)
++ v(win9) v(win10) v(win11) v(win12) v(win13) v(win14) v(win15) i(vsup)
+.endc
+.end

@@ -1,0 +1,43 @@
+typ: one spot after power-up calibration
+* ============================================================================
+* typ.sp  One spot after power-up calibration
+* ============================================================================
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../design/speckcentroid.spice
+.include photodiode.spice
+.include harness.spice
+.include logic.spice
+
+* ---------------------------------------------------------------------------
+* Conditions
+* ---------------------------------------------------------------------------
+.param vdd=1.8
+.param spot=7.4 ipeak=100p
+.param treset=0.5m clock_pulses=46
+* The reference beam goes off at tmeas, 0.5 ms after the 40-cycle limit.
+* The hold covers the recovery after calibration (about 10 ms at 100 pA,
+* 60 ms at 10 pA) and a last quarter in which the winners must not move.
+.param tmeas=5m
+.param thold={12m + 0.6n/ipeak*1m}
+.param tstop={tmeas + thold}
+.csparam tstop={tstop}
+
+* ---------------------------------------------------------------------------
+* Spot: reference beam at 8.0 px and 1 nA, then the spot under test
+* ---------------------------------------------------------------------------
+vspot  spot  0  pwl(0 8.0 {tmeas} 8.0 {tmeas+10u} {spot})
+vipk   ipk   0  pwl(0 1000 {tmeas} 1000 {tmeas+10u} {ipeak*1e12})
+vtend  tend  0  {tstop*1e3}
+
+.control
+save v(vdd) v(tend) v(rst_n) v(clk) v(done) v(spot) v(ipk) v(win0) v(win1)
++ v(win2) v(win3) v(win4) v(win5) v(win6) v(win7) v(win8) v(win9) v(win10)
++ v(win11) v(win12) v(win13) v(win14) v(win15) i(vsup)
+tran 2u $&tstop
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt v(vdd) v(tend) v(rst_n) v(clk) v(done) v(spot) v(ipk)
++ v(win0) v(win1) v(win2) v(win3) v(win4) v(win5) v(win6) v(win7) v(win8)
++ v(win9) v(win10) v(win11) v(win12) v(win13) v(win14) v(win15) i(vsup)
+.endc
+.end

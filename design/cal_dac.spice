@@ -1,0 +1,196 @@
+* ============================================================================
+* cal_dac.spice  Level follower, 4-bit current DAC and replica
+* ============================================================================
+
+.subckt cal_dac code0 code1 code2 code3 vdac vdark sum vres vdd vss
+
+* ---------------------------------------------------------------------------
+* Level diode on the sum
+* ---------------------------------------------------------------------------
+* three sense-sized diodes: the sum of a spot of FWHM 3 px is about 3.2
+* times its peak, so the level sits near the winning cell's c
+xml1   sum   sum   vss   vss  sky130_fd_pr__nfet_01v8  w=1 l=2
++ ad=0.5 as=0.5 pd=3 ps=3
+xml2   sum   sum   vss   vss  sky130_fd_pr__nfet_01v8  w=1 l=2
++ ad=0.5 as=0.5 pd=3 ps=3
+xml3   sum   sum   vss   vss  sky130_fd_pr__nfet_01v8  w=1 l=2
++ ad=0.5 as=0.5 pd=3 ps=3
+
+* ---------------------------------------------------------------------------
+* Dark copies, one per pixel
+* ---------------------------------------------------------------------------
+xmd0   sum   vdark vss   vss  sky130_fd_pr__nfet_01v8  w=1 l=4
++ ad=0.5 as=0.5 pd=3 ps=3
+xmd1   sum   vdark vss   vss  sky130_fd_pr__nfet_01v8  w=1 l=4
++ ad=0.5 as=0.5 pd=3 ps=3
+xmd2   sum   vdark vss   vss  sky130_fd_pr__nfet_01v8  w=1 l=4
++ ad=0.5 as=0.5 pd=3 ps=3
+xmd3   sum   vdark vss   vss  sky130_fd_pr__nfet_01v8  w=1 l=4
++ ad=0.5 as=0.5 pd=3 ps=3
+xmd4   sum   vdark vss   vss  sky130_fd_pr__nfet_01v8  w=1 l=4
++ ad=0.5 as=0.5 pd=3 ps=3
+xmd5   sum   vdark vss   vss  sky130_fd_pr__nfet_01v8  w=1 l=4
++ ad=0.5 as=0.5 pd=3 ps=3
+xmd6   sum   vdark vss   vss  sky130_fd_pr__nfet_01v8  w=1 l=4
++ ad=0.5 as=0.5 pd=3 ps=3
+xmd7   sum   vdark vss   vss  sky130_fd_pr__nfet_01v8  w=1 l=4
++ ad=0.5 as=0.5 pd=3 ps=3
+xmd8   sum   vdark vss   vss  sky130_fd_pr__nfet_01v8  w=1 l=4
++ ad=0.5 as=0.5 pd=3 ps=3
+xmd9   sum   vdark vss   vss  sky130_fd_pr__nfet_01v8  w=1 l=4
++ ad=0.5 as=0.5 pd=3 ps=3
+xmd10  sum   vdark vss   vss  sky130_fd_pr__nfet_01v8  w=1 l=4
++ ad=0.5 as=0.5 pd=3 ps=3
+xmd11  sum   vdark vss   vss  sky130_fd_pr__nfet_01v8  w=1 l=4
++ ad=0.5 as=0.5 pd=3 ps=3
+xmd12  sum   vdark vss   vss  sky130_fd_pr__nfet_01v8  w=1 l=4
++ ad=0.5 as=0.5 pd=3 ps=3
+xmd13  sum   vdark vss   vss  sky130_fd_pr__nfet_01v8  w=1 l=4
++ ad=0.5 as=0.5 pd=3 ps=3
+xmd14  sum   vdark vss   vss  sky130_fd_pr__nfet_01v8  w=1 l=4
++ ad=0.5 as=0.5 pd=3 ps=3
+xmd15  sum   vdark vss   vss  sky130_fd_pr__nfet_01v8  w=1 l=4
++ ad=0.5 as=0.5 pd=3 ps=3
+
+* ---------------------------------------------------------------------------
+* PMOS unit bias
+* ---------------------------------------------------------------------------
+xmbn   vpu   vdac  vss   vss  sky130_fd_pr__nfet_01v8  w=1 l=4
++ ad=0.5 as=0.5 pd=3 ps=3
+* W/L = 1/4 unit, 5 nA, shared by the DAC and the follower tail
+xmbp   vpu   vpu   vdd   vdd  sky130_fd_pr__pfet_01v8  w=1 l=4
++ ad=0.5 as=0.5 pd=3 ps=3
+
+* ---------------------------------------------------------------------------
+* Level follower
+* ---------------------------------------------------------------------------
+* The tail is switched with the DAC at half its current, and the sink
+* mirror gives four times the output branch. The pair then sits balanced
+* at every code, and every pole of the loop scales with the code.
+* PMOS pair works with the level near ground; W*L = 32 um2 for about
+* 1.3 mV of offset (one sigma)
+xmi1   dn    srep  tail  vdd  sky130_fd_pr__pfet_01v8  w=8 l=4
++ ad=4 as=4 pd=10 ps=10
+xmi2   fg    sum   tail  vdd  sky130_fd_pr__pfet_01v8  w=8 l=4
++ ad=4 as=4 pd=10 ps=10
+* diode loads, equal so that both input drains sit alike
+xml4   dn    dn    vss   vss  sky130_fd_pr__nfet_01v8  w=2 l=4
++ ad=1 as=1 pd=4 ps=4
+xml5   fg    fg    vss   vss  sky130_fd_pr__nfet_01v8  w=2 l=4
++ ad=1 as=1 pd=4 ps=4
+* follower sink, four copies of the output diode, up to 75 nA; L = 4 for
+* the output resistance that sets the loop's DC gain
+xmfs1  srep  fg    vss   vss  sky130_fd_pr__nfet_01v8  w=2 l=4
++ ad=1 as=1 pd=4 ps=4
+xmfs2  srep  fg    vss   vss  sky130_fd_pr__nfet_01v8  w=2 l=4
++ ad=1 as=1 pd=4 ps=4
+xmfs3  srep  fg    vss   vss  sky130_fd_pr__nfet_01v8  w=2 l=4
++ ad=1 as=1 pd=4 ps=4
+xmfs4  srep  fg    vss   vss  sky130_fd_pr__nfet_01v8  w=2 l=4
++ ad=1 as=1 pd=4 ps=4
+
+* ---------------------------------------------------------------------------
+* Replica of the active resistor
+* ---------------------------------------------------------------------------
+* W/L a tenth of the ring's resistors, so their conductance is 9.5 Idac/UT
+* and a 1 nA reference spot keeps three winners from code 3 to code 15
+xmrep  vres  vres  srep  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=4
++ ad=0.21 as=0.21 pd=1.42 ps=1.42
+* dominant pole of the follower loop, with the ring's 16 gates
+xmcc   vss   vres  vss   vss  sky130_fd_pr__nfet_01v8  w=5 l=5
++ ad=2.5 as=2.5 pd=6 ps=6
+
+* ---------------------------------------------------------------------------
+* Gate drivers
+* ---------------------------------------------------------------------------
+xdrv0p sw0   code0 vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=1
++ ad=0.21 as=0.21 pd=1.42 ps=1.42
+xdrv0n sw0   code0 vss   vss  sky130_fd_pr__nfet_01v8  w=0.42 l=1
++ ad=0.21 as=0.21 pd=1.42 ps=1.42
+xdrv1p sw1   code1 vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=1
++ ad=0.21 as=0.21 pd=1.42 ps=1.42
+xdrv1n sw1   code1 vss   vss  sky130_fd_pr__nfet_01v8  w=0.42 l=1
++ ad=0.21 as=0.21 pd=1.42 ps=1.42
+xdrv2p sw2   code2 vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=1
++ ad=0.21 as=0.21 pd=1.42 ps=1.42
+xdrv2n sw2   code2 vss   vss  sky130_fd_pr__nfet_01v8  w=0.42 l=1
++ ad=0.21 as=0.21 pd=1.42 ps=1.42
+xdrv3p sw3   code3 vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=1
++ ad=0.21 as=0.21 pd=1.42 ps=1.42
+xdrv3n sw3   code3 vss   vss  sky130_fd_pr__nfet_01v8  w=0.42 l=1
++ ad=0.21 as=0.21 pd=1.42 ps=1.42
+
+* ---------------------------------------------------------------------------
+* Binary-weighted sources
+* ---------------------------------------------------------------------------
+* unit pfet W/L = 1/4 as the bias diode, 5 nA each, into the replica. The
+* switch is on when its code bit is high.
+xs0    vres  sw0   u0    vdd  sky130_fd_pr__pfet_01v8  w=1 l=0.5
++ ad=0.5 as=0.5 pd=3 ps=3
+xu0a   u0    vpu   vdd   vdd  sky130_fd_pr__pfet_01v8  w=1 l=4
++ ad=0.5 as=0.5 pd=3 ps=3
+xs1    vres  sw1   u1    vdd  sky130_fd_pr__pfet_01v8  w=2 l=0.5
++ ad=1 as=1 pd=4 ps=4
+xu1a   u1    vpu   vdd   vdd  sky130_fd_pr__pfet_01v8  w=1 l=4
++ ad=0.5 as=0.5 pd=3 ps=3
+xu1b   u1    vpu   vdd   vdd  sky130_fd_pr__pfet_01v8  w=1 l=4
++ ad=0.5 as=0.5 pd=3 ps=3
+xs2    vres  sw2   u2    vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5
++ ad=2 as=2 pd=6 ps=6
+xu2a   u2    vpu   vdd   vdd  sky130_fd_pr__pfet_01v8  w=1 l=4
++ ad=0.5 as=0.5 pd=3 ps=3
+xu2b   u2    vpu   vdd   vdd  sky130_fd_pr__pfet_01v8  w=1 l=4
++ ad=0.5 as=0.5 pd=3 ps=3
+xu2c   u2    vpu   vdd   vdd  sky130_fd_pr__pfet_01v8  w=1 l=4
++ ad=0.5 as=0.5 pd=3 ps=3
+xu2d   u2    vpu   vdd   vdd  sky130_fd_pr__pfet_01v8  w=1 l=4
++ ad=0.5 as=0.5 pd=3 ps=3
+xs3    vres  sw3   u3    vdd  sky130_fd_pr__pfet_01v8  w=8 l=0.5
++ ad=4 as=4 pd=10 ps=10
+xu3a   u3    vpu   vdd   vdd  sky130_fd_pr__pfet_01v8  w=1 l=4
++ ad=0.5 as=0.5 pd=3 ps=3
+xu3b   u3    vpu   vdd   vdd  sky130_fd_pr__pfet_01v8  w=1 l=4
++ ad=0.5 as=0.5 pd=3 ps=3
+xu3c   u3    vpu   vdd   vdd  sky130_fd_pr__pfet_01v8  w=1 l=4
++ ad=0.5 as=0.5 pd=3 ps=3
+xu3d   u3    vpu   vdd   vdd  sky130_fd_pr__pfet_01v8  w=1 l=4
++ ad=0.5 as=0.5 pd=3 ps=3
+xu3e   u3    vpu   vdd   vdd  sky130_fd_pr__pfet_01v8  w=1 l=4
++ ad=0.5 as=0.5 pd=3 ps=3
+xu3f   u3    vpu   vdd   vdd  sky130_fd_pr__pfet_01v8  w=1 l=4
++ ad=0.5 as=0.5 pd=3 ps=3
+xu3g   u3    vpu   vdd   vdd  sky130_fd_pr__pfet_01v8  w=1 l=4
++ ad=0.5 as=0.5 pd=3 ps=3
+xu3h   u3    vpu   vdd   vdd  sky130_fd_pr__pfet_01v8  w=1 l=4
++ ad=0.5 as=0.5 pd=3 ps=3
+
+* ---------------------------------------------------------------------------
+* Follower tail, half the DAC current
+* ---------------------------------------------------------------------------
+* bit 0 takes one unit at twice the length for half a unit
+xt0    tail  sw0   v0    vdd  sky130_fd_pr__pfet_01v8  w=1 l=0.5
++ ad=0.5 as=0.5 pd=3 ps=3
+xv0a   v0    vpu   vdd   vdd  sky130_fd_pr__pfet_01v8  w=1 l=8
++ ad=0.5 as=0.5 pd=3 ps=3
+xt1    tail  sw1   v1    vdd  sky130_fd_pr__pfet_01v8  w=1 l=0.5
++ ad=0.5 as=0.5 pd=3 ps=3
+xv1a   v1    vpu   vdd   vdd  sky130_fd_pr__pfet_01v8  w=1 l=4
++ ad=0.5 as=0.5 pd=3 ps=3
+xt2    tail  sw2   v2    vdd  sky130_fd_pr__pfet_01v8  w=2 l=0.5
++ ad=1 as=1 pd=4 ps=4
+xv2a   v2    vpu   vdd   vdd  sky130_fd_pr__pfet_01v8  w=1 l=4
++ ad=0.5 as=0.5 pd=3 ps=3
+xv2b   v2    vpu   vdd   vdd  sky130_fd_pr__pfet_01v8  w=1 l=4
++ ad=0.5 as=0.5 pd=3 ps=3
+xt3    tail  sw3   v3    vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5
++ ad=2 as=2 pd=6 ps=6
+xv3a   v3    vpu   vdd   vdd  sky130_fd_pr__pfet_01v8  w=1 l=4
++ ad=0.5 as=0.5 pd=3 ps=3
+xv3b   v3    vpu   vdd   vdd  sky130_fd_pr__pfet_01v8  w=1 l=4
++ ad=0.5 as=0.5 pd=3 ps=3
+xv3c   v3    vpu   vdd   vdd  sky130_fd_pr__pfet_01v8  w=1 l=4
++ ad=0.5 as=0.5 pd=3 ps=3
+xv3d   v3    vpu   vdd   vdd  sky130_fd_pr__pfet_01v8  w=1 l=4
++ ad=0.5 as=0.5 pd=3 ps=3
+
+.ends cal_dac

@@ -1,0 +1,242 @@
+# ======================================================================
+#  benches.py  -  figure sets for each sign-off bench
+# ======================================================================
+
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from .errors import MeasureError
+from .figures import (
+    calibration_cycles,
+    clock_period,
+    position_error,
+    settle_time,
+    supply_peak,
+)
+from .holds import check_settled, find_holds, split_holds
+from .logic import first_rise, rising_edges, vector_string, winner_changes, winner_levels
+from .waves import COLUMNS, PIXELS
+
+CODE_TOLERANCE = 0.01
+SPOT_TOLERANCE = 1e-6
+WINDOW_WINNERS = 3
+
+
+# ----------------------------------------------------------------------
+#  Report
+# ----------------------------------------------------------------------
+
+@dataclass
+class Report:
+    figures: list = field(default_factory=list)
+    comments: list = field(default_factory=list)
+    notes: list = field(default_factory=list)
+
+    def add(self, name, value):
+        if "." in name:
+            raise ValueError(f"figure name {name} contains a dot")
+        self.figures.append((name, value))
+
+    def lines(self):
+        out = [f"{name} = {format_number(value)}" for name, value in self.figures]
+        out += [f"* {comment}" for comment in self.comments]
+        return out
+
+
+def format_number(value):
+    if isinstance(value, (bool, int, np.integer)):
+        return str(int(value))
+    return f"{float(value):.6g}"
+
+
+# ----------------------------------------------------------------------
+#  Common analysis of one run
+# ----------------------------------------------------------------------
+
+class Run:
+    def __init__(self, waves, signals=("v(spot)", "v(ipk)")):
+        self.waves = waves
+        self.levels = winner_levels(waves)
+        self.changes = winner_changes(waves)
+
+        self.release = first_rise(waves, "v(rst_n)")
+        if self.release is None:
+            raise MeasureError("reset never released (no rising edge on rst_n)")
+        self.done = first_rise(waves, "v(done)", after=self.release)
+        if self.done is None:
+            raise MeasureError("done never rises after reset release")
+
+        self.holds = find_holds(waves, self.levels, signals)
+        self.calibration, self.measurement = split_holds(self.holds, self.done)
+        for hold in self.measurement:
+            check_settled(hold, self.changes)
+
+    def need_holds(self, count):
+        if len(self.measurement) < count:
+            raise MeasureError(
+                f"{len(self.measurement)} measurement hold(s) after done at"
+                f" {self.done * 1e3:.6g} ms, at least {count} needed"
+            )
+
+    def supply_ua(self):
+        current = -self.waves["i(vsup)"]
+        return supply_peak(self.waves.time, current, self.release) * 1e6
+
+
+def describe_position(hold, position):
+    center = "none" if position.centroid is None else f"{position.centroid:.3f}"
+    error = f"{position.error:.3f}" if position.signed is None else f"{position.signed:+.3f}"
+    return (
+        f"hold spot={hold.spot:.2f} ipk={hold.ipk:.4g} winners={hold.winners}"
+        f" vector={hold.bits} centroid={center} error={error}"
+    )
+
+
+def no_winner_note(hold):
+    return f"no winner in {hold.describe()}, centroid undefined, error_px reported as 16"
+
+
+# ----------------------------------------------------------------------
+#  Benches
+# ----------------------------------------------------------------------
+
+def bench_typ(run):
+    run.need_holds(1)
+    hold = run.measurement[-1]
+    position = position_error(hold.vector, hold.spot)
+
+    report = Report()
+    report.add("winners", hold.winners)
+    if position.centroid is not None:
+        report.add("centroid_px", position.centroid)
+        report.add("error_signed_px", position.signed)
+    else:
+        report.notes.append(no_winner_note(hold))
+    report.add("error_px", position.error)
+    report.add("within_1px", position.within_1px)
+    report.add("within_half_px", position.within_half_px)
+    report.add("supply_ua", run.supply_ua())
+    report.add("hold_count", len(run.measurement))
+    report.comments.append(describe_position(hold, position))
+    return report
+
+
+def bench_position(run):
+    run.need_holds(1)
+
+    report = Report()
+    errors = []
+    for hold in run.measurement:
+        position = position_error(hold.vector, hold.spot)
+        errors.append(position.error)
+        if position.centroid is None:
+            report.notes.append(no_winner_note(hold))
+        report.comments.append(describe_position(hold, position))
+
+    counts = [hold.winners for hold in run.measurement]
+    report.add("error_px", max(errors))
+    report.add("winners_min", min(counts))
+    report.add("winners_max", max(counts))
+    report.add("supply_ua", run.supply_ua())
+    report.add("hold_count", len(run.measurement))
+    return report
+
+
+def bench_settle(run):
+    run.need_holds(2)
+
+    report = Report()
+    settles, rising, falling = [], [], []
+    for previous, following in zip(run.measurement[:-1], run.measurement[1:]):
+        if abs(following.spot - previous.spot) < SPOT_TOLERANCE:
+            continue
+        settle = settle_time(previous, following, run.changes)
+        settles.append(settle)
+        (rising if following.spot > previous.spot else falling).append(settle)
+        report.comments.append(
+            f"step spot={previous.spot:.2f}->{following.spot:.2f}"
+            f" at={previous.end * 1e3:.6g}ms settle={settle * 1e3:.6g}ms"
+            f" vector={previous.bits}->{following.bits}"
+        )
+
+    if not rising or not falling:
+        raise MeasureError(
+            f"settle needs a spot step each way between measurement holds,"
+            f" found {len(rising)} up and {len(falling)} down"
+        )
+
+    report.add("settle_ms", max(settles) * 1e3)
+    report.add("settle_up_ms", max(rising) * 1e3)
+    report.add("settle_down_ms", max(falling) * 1e3)
+    report.add("hold_count", len(run.measurement))
+    return report
+
+
+def bench_calib(run):
+    clock = rising_edges(run.waves, "v(clk)")
+    period = clock_period(clock)
+    cycles = calibration_cycles(
+        clock, run.release, run.done, run.changes, period, run.waves.end
+    )
+    final = run.levels[-1]
+
+    report = Report()
+    report.add("cycles", cycles)
+    report.add("winners", int(np.count_nonzero(final)))
+    report.add("hold_count", len(run.measurement))
+    report.comments.append(
+        f"release={run.release * 1e3:.6g}ms done={run.done * 1e3:.6g}ms"
+        f" period={period * 1e6:.6g}us vector={vector_string(final)}"
+    )
+    return report
+
+
+def bench_codesweep(run):
+    run.need_holds(1)
+
+    winners = {}
+    lines = []
+    for hold in run.measurement:
+        code = int(round(hold.code))
+        if abs(hold.code - code) > CODE_TOLERANCE or not 0 <= code < PIXELS:
+            raise MeasureError(f"{hold.describe()}: v(code) = {hold.code:g} is not a code")
+        winners[code] = hold.winners
+        lines.append(f"code={code} winners={hold.winners} vector={hold.bits}")
+
+    if 0 not in winners:
+        raise MeasureError("code sweep has no measurement hold at code 0")
+
+    codes = sorted(winners)
+    counts = [winners[code] for code in codes]
+
+    report = Report()
+    for code in codes:
+        report.add(f"winners_code{code}", winners[code])
+    report.add("code0_winners", winners[0])
+    report.add("monotonic", int(all(b <= a for a, b in zip(counts[:-1], counts[1:]))))
+    report.add("window_codes", sum(count == WINDOW_WINNERS for count in counts))
+    report.add("hold_count", len(run.measurement))
+    report.comments.extend(lines)
+    return report
+
+
+# ----------------------------------------------------------------------
+#  Dispatch
+# ----------------------------------------------------------------------
+
+BENCHES = {
+    "typ": (bench_typ, COLUMNS, ("v(spot)", "v(ipk)")),
+    "position": (bench_position, COLUMNS, ("v(spot)", "v(ipk)")),
+    "settle": (bench_settle, COLUMNS, ("v(spot)", "v(ipk)")),
+    "calib": (bench_calib, COLUMNS, ("v(spot)", "v(ipk)")),
+    "codesweep": (bench_codesweep, COLUMNS + ("v(code)",), ("v(spot)", "v(ipk)", "v(code)")),
+}
+
+
+def measure_bench(bench, waves):
+    if bench not in BENCHES:
+        raise MeasureError(f"unknown bench {bench}, expected one of {', '.join(BENCHES)}")
+    function, required, signals = BENCHES[bench]
+    waves.require(required)
+    return function(Run(waves, signals))

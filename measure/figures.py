@@ -1,0 +1,136 @@
+# ======================================================================
+#  figures.py  -  centroid, settling, calibration and supply figures
+# ======================================================================
+
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.integrate import cumulative_trapezoid
+
+from .errors import MeasureError
+from .waves import PIXELS
+
+NO_WINNER_ERROR = float(PIXELS)
+SUPPLY_WINDOW = 1e-3
+
+
+# ----------------------------------------------------------------------
+#  Centroid and position error
+# ----------------------------------------------------------------------
+
+def centroid(vector):
+    """Mean pixel index of the winners, or None without a winner."""
+    indices = np.flatnonzero(np.asarray(vector, dtype=bool))
+    if indices.size == 0:
+        return None
+    return float(indices.mean())
+
+
+@dataclass
+class Position:
+    centroid: float
+    signed: float
+    error: float
+    within_1px: int
+    within_half_px: int
+
+
+def position_error(vector, spot):
+    center = centroid(vector)
+    if center is None:
+        return Position(None, None, NO_WINNER_ERROR, 0, 0)
+
+    signed = center - spot
+    error = abs(signed)
+    return Position(center, signed, error, int(error <= 1.0), int(error <= 0.5))
+
+
+# ----------------------------------------------------------------------
+#  Settling after a spot step
+# ----------------------------------------------------------------------
+
+def settle_time(previous, following, changes):
+    """Time from the start of the ramp out of previous to the last winner
+    change before the end of following."""
+    step = previous.end
+    if np.array_equal(previous.vector, following.vector):
+        raise MeasureError(
+            f"spot step at {step * 1e3:.6g} ms moved nothing,"
+            f" winners stuck at {following.bits}"
+        )
+
+    window = changes[(changes > step) & (changes <= following.end)]
+    if window.size == 0:
+        raise MeasureError(f"spot step at {step * 1e3:.6g} ms: no winner change found")
+    return float(window[-1] - step)
+
+
+# ----------------------------------------------------------------------
+#  Calibration cycles
+# ----------------------------------------------------------------------
+
+def clock_period(rises):
+    if len(rises) < 2:
+        raise MeasureError("fewer than two clock rising edges")
+    return float(np.median(np.diff(rises)))
+
+
+def calibration_cycles(clock_rises, release, done, changes, period, end):
+    """Clock rising edges from reset release until done, extended to two
+    periods past the last winner change after done."""
+    late = changes[changes > done]
+    final = done
+    if late.size:
+        final = max(done, float(late[-1]) + 2.0 * period)
+    if final > end:
+        raise MeasureError(
+            f"winners changed at {late[-1] * 1e3:.6g} ms,"
+            f" less than two clock periods before the end of the run"
+        )
+
+    counted = (clock_rises > release) & (clock_rises <= final)
+    return int(np.count_nonzero(counted))
+
+
+# ----------------------------------------------------------------------
+#  Supply current window
+# ----------------------------------------------------------------------
+
+def _charge(time, current, cumulative, at):
+    index = np.clip(np.searchsorted(time, at, side="right") - 1, 0, len(time) - 2)
+    start = time[index]
+    slope = (current[index + 1] - current[index]) / (time[index + 1] - start)
+    offset = at - start
+    return cumulative[index] + current[index] * offset + 0.5 * slope * offset * offset
+
+
+def supply_peak(time, current, start, window=SUPPLY_WINDOW):
+    """Largest mean of current over any window lying in [start, end]."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    last = time[-1] - window
+    if last < start:
+        raise MeasureError(
+            f"only {(time[-1] - start) * 1e3:.6g} ms after reset release,"
+            f" {window * 1e3:g} ms needed for the supply window"
+        )
+
+    cumulative = cumulative_trapezoid(current, time, initial=0.0)
+
+    # Window starts where either edge meets a sample
+    starts = np.concatenate(([start, last], time, time - window))
+    starts = np.unique(starts[(starts >= start) & (starts <= last)])
+
+    # Between those starts the window mean is quadratic, so add the
+    # interior maxima where the current entering equals the current leaving.
+    balance = np.interp(starts + window, time, current) - np.interp(starts, time, current)
+    turning = (balance[:-1] > 0.0) & (balance[1:] < 0.0)
+    left = starts[:-1][turning]
+    right = starts[1:][turning]
+    fraction = balance[:-1][turning] / (balance[:-1][turning] - balance[1:][turning])
+    starts = np.concatenate((starts, left + fraction * (right - left)))
+
+    charge = _charge(time, current, cumulative, starts + window) - _charge(
+        time, current, cumulative, starts
+    )
+    return float(np.max(charge) / window)

@@ -1,0 +1,146 @@
+// =============================================================================
+// wta_cal.sv
+// Successive-approximation calibration of the lateral conductance code
+// =============================================================================
+
+module wta_cal (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic [15:0] win,
+  output logic [3:0]  code,
+  output logic        done
+);
+
+  // ---------------------------------------------------------------------------
+  // Timing and search constants
+  // ---------------------------------------------------------------------------
+
+  localparam int SETTLE_CYCLES = 6;
+  localparam int TRIAL_CYCLES  = 5;
+  localparam int FINAL_CYCLES  = 5;
+  localparam int MIN_WINNERS   = 3;
+
+  // ---------------------------------------------------------------------------
+  // Final code placement
+  // ---------------------------------------------------------------------------
+
+  // The search ends one step below the code where the winner count drops.
+  // The applied code is moved back towards the middle of the three-winner window.
+  localparam int FINAL_OFFSET  = 1;
+  localparam int FINAL_SHIFT   = 1;
+
+  function automatic logic [3:0] final_code(input logic [3:0] last_pass);
+    return 4'((5'(last_pass) + 5'(FINAL_OFFSET)) >> FINAL_SHIFT);
+  endfunction
+
+  // ---------------------------------------------------------------------------
+  // Reset synchroniser
+  // ---------------------------------------------------------------------------
+
+  logic [1:0] reset_sync;
+  logic       core_rst_n;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) reset_sync <= 2'b00;
+    else        reset_sync <= {reset_sync[0], 1'b1};
+  end
+
+  assign core_rst_n = reset_sync[1];
+
+  // ---------------------------------------------------------------------------
+  // Winner synchroniser
+  // ---------------------------------------------------------------------------
+
+  logic [15:0] win_meta;
+  logic [15:0] win_sync;
+
+  always_ff @(posedge clk or negedge core_rst_n) begin
+    if (!core_rst_n) begin
+      win_meta <= '0;
+      win_sync <= '0;
+    end else begin
+      win_meta <= win;
+      win_sync <= win_meta;
+    end
+  end
+
+  // ---------------------------------------------------------------------------
+  // Trial decision
+  // ---------------------------------------------------------------------------
+
+  logic [4:0] winners;
+  logic [3:0] trial_bit;
+  logic [3:0] found;
+
+  always_comb begin
+    winners = '0;
+    for (int pixel = 0; pixel < 16; pixel++)
+      winners = winners + 5'(win_sync[pixel]);
+  end
+
+  assign found = (winners < 5'(MIN_WINNERS)) ? (code & ~trial_bit) : code;
+
+  // ---------------------------------------------------------------------------
+  // Sequencer
+  // ---------------------------------------------------------------------------
+
+  typedef enum logic [1:0] {
+    SETTLE,
+    TRIAL,
+    FINAL,
+    IDLE
+  } state_t;
+
+  state_t     state;
+  logic [2:0] wait_count;
+
+  always_ff @(posedge clk or negedge core_rst_n) begin
+    if (!core_rst_n) begin
+      state      <= SETTLE;
+      wait_count <= '0;
+      trial_bit  <= '0;
+      code       <= '0;
+      done       <= 1'b0;
+    end else begin
+      case (state)
+        SETTLE: begin
+          if (wait_count == 3'(SETTLE_CYCLES - 1)) begin
+            state      <= TRIAL;
+            wait_count <= '0;
+            trial_bit  <= 4'b1000;
+            code       <= 4'b1000;
+          end else begin
+            wait_count <= wait_count + 3'd1;
+          end
+        end
+
+        TRIAL: begin
+          if (wait_count == 3'(TRIAL_CYCLES - 1)) begin
+            wait_count <= '0;
+            trial_bit  <= trial_bit >> 1;
+            if (trial_bit[0]) begin
+              state <= FINAL;
+              code  <= final_code(found);
+            end else begin
+              code  <= found | (trial_bit >> 1);
+            end
+          end else begin
+            wait_count <= wait_count + 3'd1;
+          end
+        end
+
+        FINAL: begin
+          if (wait_count == 3'(FINAL_CYCLES - 1)) begin
+            state <= IDLE;
+            done  <= 1'b1;
+          end else begin
+            wait_count <= wait_count + 3'd1;
+          end
+        end
+
+        default: ;
+      endcase
+    end
+  end
+
+endmodule

@@ -1,0 +1,505 @@
+# ======================================================================
+#  test_measure.py  -  tests of the waveform measurement package
+# ======================================================================
+
+import filecmp
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import make_waves
+from make_waves import EDGE, Table, standard
+from measure import (
+    MeasureError,
+    calibration_cycles,
+    centroid,
+    find_holds,
+    level,
+    parse_table,
+    position_error,
+    read_waves,
+    split_holds,
+    supply_peak,
+    vector_string,
+    winner_levels,
+)
+from measure.post import main
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+LINE = re.compile(r"^([a-z0-9_]+) = (\S+)$")
+
+
+# ----------------------------------------------------------------------
+#  Helpers
+# ----------------------------------------------------------------------
+
+@dataclass
+class Result:
+    code: int
+    out: str
+    err: str
+    figures: dict
+
+
+@pytest.fixture
+def post(monkeypatch, capsys):
+    def run(bench, folder):
+        monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+        code = main([bench])
+        out, err = capsys.readouterr()
+        figures = {}
+        for line in out.splitlines():
+            if line.startswith("*"):
+                continue
+            match = LINE.match(line)
+            assert match, f"stray stdout line {line!r}"
+            figures[match[1]] = float(match[2])
+        return Result(code, out, err, figures)
+
+    return run
+
+
+def fails(result, text):
+    assert result.code != 0
+    assert result.out == ""
+    assert len(result.err.strip().splitlines()) == 1
+    assert text in result.err
+
+
+def crossing(time):
+    """Time at which a generated logic edge starting at time crosses vdd/2."""
+    return time + EDGE / 2
+
+
+# ----------------------------------------------------------------------
+#  Reading the table
+# ----------------------------------------------------------------------
+
+def test_committed_cases_are_current(tmp_path):
+    make_waves.write_cases(tmp_path)
+    for case in ("typ_good", "truncated", "missing_column", "garbled"):
+        assert filecmp.cmp(tmp_path / case / "waves.txt", CASES / case / "waves.txt", shallow=False), (
+            f"tests/cases/{case} is stale, rerun tests/cases/make_waves.py"
+        )
+
+
+def test_missing_file_fails(post, tmp_path):
+    fails(post("typ", tmp_path), "file not found")
+
+
+def test_missing_column_fails(post):
+    fails(post("typ", CASES / "missing_column"), "v(win5) missing")
+
+
+def test_garbled_line_fails(post):
+    fails(post("typ", CASES / "garbled"), "line 12: unparsable number")
+
+
+def test_truncated_run_fails(post):
+    fails(post("typ", CASES / "truncated"), "truncated at 2.9 ms of 3 ms")
+
+
+def test_end_tolerance(post, tmp_path):
+    standard(end=3e-3 * (1 - 1e-7), planned=3e-3).write(tmp_path / "close")
+    standard(end=3e-3 * (1 - 1e-5), planned=3e-3).write(tmp_path / "short")
+    assert post("typ", tmp_path / "close").code == 0
+    fails(post("typ", tmp_path / "short"), "truncated")
+
+
+def test_short_row_fails():
+    text = standard().text()
+    lines = text.splitlines()
+    lines[30] = " ".join(lines[30].split()[:-1])
+    with pytest.raises(MeasureError, match="line 31: 24 fields, header has 25"):
+        parse_table("\n".join(lines))
+
+
+def test_nan_fails():
+    text = make_waves.garble(standard().text(), 40, 6, "nan")
+    with pytest.raises(MeasureError, match=r"line 40: v\(spot\) is nan"):
+        parse_table(text)
+
+
+def test_too_few_rows_fails():
+    lines = standard().text().splitlines()[:10]
+    with pytest.raises(MeasureError, match="only 9 rows"):
+        parse_table("\n".join(lines))
+
+
+def test_time_must_increase():
+    lines = standard().text().splitlines()
+    lines[50] = lines[49]
+    with pytest.raises(MeasureError, match="line 51: time does not increase"):
+        parse_table("\n".join(lines))
+
+
+def test_branch_name_alias():
+    text = standard().text().replace("i(vsup)", "vsup#branch")
+    waves = parse_table(text)
+    assert waves["i(vsup)"][0] == pytest.approx(-50e-6)
+
+
+# ----------------------------------------------------------------------
+#  Logic levels
+# ----------------------------------------------------------------------
+
+def test_level_threshold_follows_supply():
+    table = Table(vdd=1.62)
+    table.set("v(clk)", [(0.0, 0.85)])
+    waves = parse_table(table.text())
+    assert level(waves, "v(clk)").all()
+
+    table = Table(vdd=1.98)
+    table.set("v(clk)", [(0.0, 0.95)])
+    waves = parse_table(table.text())
+    assert not level(waves, "v(clk)").any()
+
+
+def test_vector_string_puts_pixel_zero_first():
+    waves = parse_table(standard().text())
+    levels = winner_levels(waves)
+    assert vector_string(levels[-1]) == "0000000111000000"
+    assert np.flatnonzero(levels[-1]).tolist() == [7, 8, 9]
+
+
+# ----------------------------------------------------------------------
+#  Centroid and typ
+# ----------------------------------------------------------------------
+
+def test_centroid_of_known_vector():
+    vector = [int(bit) for bit in "0001100001000000"]
+    assert centroid(vector) == pytest.approx(16 / 3, abs=1e-12)
+    assert centroid([0] * 15 + [1]) == 15.0
+    assert centroid([0] * 16) is None
+
+
+def test_position_error_sign_and_flags():
+    vector = [int(bit) for bit in "0001100001000000"]
+
+    low = position_error(vector, 5.0)
+    assert low.signed == pytest.approx(1 / 3)
+    assert (low.within_1px, low.within_half_px) == (1, 1)
+
+    high = position_error(vector, 6.0)
+    assert high.signed == pytest.approx(-2 / 3)
+    assert high.error == pytest.approx(2 / 3)
+    assert (high.within_1px, high.within_half_px) == (1, 0)
+
+    far = position_error(vector, 6.4)
+    assert far.error == pytest.approx(6.4 - 16 / 3)
+    assert (far.within_1px, far.within_half_px) == (0, 0)
+
+
+def test_typ_figures(post):
+    result = post("typ", CASES / "typ_good")
+    assert result.code == 0, result.err
+    assert result.figures == pytest.approx(
+        {
+            "winners": 3,
+            "centroid_px": 8.0,
+            "error_signed_px": 0.6,
+            "error_px": 0.6,
+            "within_1px": 1,
+            "within_half_px": 0,
+            "supply_ua": 50.0,
+            "hold_count": 1,
+        }
+    )
+    assert "vector=0000000111000000" in result.out
+
+
+def test_zero_winners(post, tmp_path):
+    standard(vector="0" * 16).write(tmp_path)
+    result = post("typ", tmp_path)
+    assert result.code == 0
+    assert result.figures["winners"] == 0
+    assert result.figures["error_px"] == 16.0
+    assert result.figures["within_1px"] == 0
+    assert result.figures["within_half_px"] == 0
+    assert "centroid_px" not in result.figures
+    assert "error_signed_px" not in result.figures
+    assert "no winner" in result.err
+
+
+def test_module_runs_from_project_root():
+    environment = dict(os.environ, SIGNOFF_DIR=str(CASES / "typ_good"))
+    result = subprocess.run(
+        [sys.executable, "-m", "measure.post", "typ"],
+        cwd=ROOT,
+        env=environment,
+        capture_output=True,
+        text=True,
+    )
+    assert result.returncode == 0, result.stderr
+    assert "error_px = 0.6" in result.stdout.splitlines()
+
+
+# ----------------------------------------------------------------------
+#  Holds
+# ----------------------------------------------------------------------
+
+def test_holds_split_at_done():
+    waves = parse_table(standard().text())
+    holds = find_holds(waves, winner_levels(waves))
+    calibration, measurement = split_holds(holds, crossing(make_waves.DONE))
+    assert [hold.start for hold in calibration] == [0.0]
+    assert [hold.start for hold in measurement] == pytest.approx([make_waves.STEP + 10e-6])
+    assert measurement[0].end == pytest.approx(3e-3)
+    assert measurement[0].spot == pytest.approx(7.4)
+
+
+def test_unsettled_hold_fails(post, tmp_path):
+    # the measurement hold runs 1.21 to 3 ms, so its last quarter starts at 2.5525 ms
+    standard(late_changes=[(2.6e-3, "0000000110000000")]).write(tmp_path)
+    fails(post("typ", tmp_path), "unsettled")
+
+
+def test_change_before_last_quarter_is_settled(post, tmp_path):
+    standard(late_changes=[(2.5e-3, "0000000110000000")]).write(tmp_path)
+    result = post("typ", tmp_path)
+    assert result.code == 0, result.err
+    assert result.figures["winners"] == 2
+    assert result.figures["centroid_px"] == 7.5
+
+
+def test_done_never_rises_fails(post, tmp_path):
+    table = standard()
+    table.logic("v(done)", [])
+    table.write(tmp_path)
+    fails(post("typ", tmp_path), "done never rises")
+
+
+def test_no_measurement_hold_fails(post, tmp_path):
+    table = standard()
+    table.stimulus("v(spot)", 7.4, [])
+    table.write(tmp_path)
+    fails(post("typ", tmp_path), "0 measurement hold(s)")
+
+
+# ----------------------------------------------------------------------
+#  Position
+# ----------------------------------------------------------------------
+
+def three_holds():
+    table = standard()
+    table.stimulus("v(spot)", 6.0, [(1.2e-3, 7.0), (1.8e-3, 7.4), (2.4e-3, 7.8)])
+    table.winners(
+        [
+            (1.252e-3, "0000001110000000"),
+            (1.852e-3, "0000000111000000"),
+            (2.452e-3, "0000001100000000"),
+        ]
+    )
+    return table
+
+
+def test_typ_takes_last_hold(post, tmp_path):
+    three_holds().write(tmp_path)
+    result = post("typ", tmp_path)
+    assert result.code == 0, result.err
+    assert result.figures["winners"] == 2
+    assert result.figures["error_signed_px"] == pytest.approx(-1.3)
+    assert result.figures["hold_count"] == 3
+
+
+def test_position_takes_worst_absolute_error(post, tmp_path):
+    three_holds().write(tmp_path)
+    result = post("position", tmp_path)
+    assert result.code == 0, result.err
+    assert result.figures == pytest.approx(
+        {"error_px": 1.3, "winners_min": 2, "winners_max": 3, "supply_ua": 50.0, "hold_count": 3}
+    )
+    holds = [line for line in result.out.splitlines() if line.startswith("* hold")]
+    assert len(holds) == 3
+    assert "vector=0000001100000000 centroid=6.500 error=-1.300" in holds[2]
+
+
+# ----------------------------------------------------------------------
+#  Settling
+# ----------------------------------------------------------------------
+
+AT_SEVEN = "0000001110000000"
+AT_EIGHT = "0000000111000000"
+FAST = 0.2e-3
+SLOW = 0.45e-3
+
+
+def settle_table(spots, settles, stuck=False):
+    """Spot moves after done to spots[0], then to spots[1] and spots[2]."""
+    table = standard()
+    table.logic("v(done)", [(0.8e-3, 1)])
+    steps = [0.9e-3, 1.5e-3, 2.2e-3]
+    table.stimulus("v(spot)", 6.0, list(zip(steps, spots)))
+
+    vectors = {7.0: AT_SEVEN, 8.0: AT_EIGHT}
+    changes = [(0.952e-3, vectors[spots[0]])]
+    for step, spot, settle in zip(steps[1:], spots[1:], settles):
+        if stuck:
+            continue
+        changes.append((step + 0.05e-3, "0000001111000000"))
+        changes.append((step + settle, vectors[spot]))
+    table.winners(changes)
+    return table
+
+
+@pytest.mark.parametrize(
+    "spots, settles",
+    [((7.0, 8.0, 7.0), (FAST, SLOW)), ((8.0, 7.0, 8.0), (SLOW, FAST))],
+    ids=["slow_last", "slow_first"],
+)
+def test_settle_worst_of_both_directions(post, tmp_path, spots, settles):
+    settle_table(spots, settles).write(tmp_path)
+    result = post("settle", tmp_path)
+    assert result.code == 0, result.err
+
+    up = crossing(FAST) * 1e3
+    down = crossing(SLOW) * 1e3
+    assert result.figures["settle_ms"] == pytest.approx(down, abs=1e-6)
+    assert result.figures["settle_up_ms"] == pytest.approx(up, abs=1e-6)
+    assert result.figures["settle_down_ms"] == pytest.approx(down, abs=1e-6)
+    assert result.figures["hold_count"] == 3
+    assert result.out.count("* step") == 2
+
+
+def test_stuck_step_fails(post, tmp_path):
+    settle_table((7.0, 8.0, 7.0), (FAST, SLOW), stuck=True).write(tmp_path)
+    fails(post("settle", tmp_path), "moved nothing")
+
+
+# ----------------------------------------------------------------------
+#  Supply window
+# ----------------------------------------------------------------------
+
+def pulse(base, height, start, width, rise=1e-6):
+    return [
+        (start, base),
+        (start + rise, base + height),
+        (start + width, base + height),
+        (start + width + rise, base),
+    ]
+
+
+def test_supply_peak_known_window():
+    # 500 uA before the release at 0.2 ms must be left out of the window
+    points = [(0.0, 500e-6), (0.1e-3, 500e-6), (0.101e-3, 10e-6)]
+    points += pulse(10e-6, 40e-6, 1.5e-3, 0.5e-3) + [(3e-3, 10e-6)]
+    time = np.unique(np.concatenate([np.linspace(0, 3e-3, 37), [t for t, _ in points]]))
+    current = np.interp(time, *zip(*points))
+
+    assert supply_peak(time, current, 0.2e-3) == pytest.approx(30e-6, rel=1e-9)
+
+
+def test_supply_peak_between_samples():
+    # the best window [1.5, 2.5] ms has no sample at either end
+    time = np.array([0.0, 1e-3, 2e-3, 3e-3, 4e-3])
+    current = np.array([0.0, 0.0, 100e-6, 0.0, 0.0])
+    assert supply_peak(time, current, 0.0) == pytest.approx(75e-6, rel=1e-9)
+
+
+def test_supply_run_too_short():
+    with pytest.raises(MeasureError, match="supply window"):
+        supply_peak(np.array([0.0, 1e-3]), np.array([1.0, 1.0]), 0.2e-3)
+
+
+def test_supply_sign_from_source_current(post, tmp_path):
+    # the 500 uA before reset release must not enter the window
+    points = [(0.0, 500e-6), (0.1e-3, 500e-6), (0.101e-3, 10e-6)]
+    points += pulse(10e-6, 40e-6, 1.5e-3, 0.5e-3)
+    table = standard()
+    table.set("i(vsup)", [(t, -value) for t, value in points])
+    table.write(tmp_path)
+    result = post("typ", tmp_path)
+    assert result.code == 0, result.err
+    assert result.figures["supply_ua"] == pytest.approx(30.0, rel=1e-6)
+
+
+# ----------------------------------------------------------------------
+#  Calibration cycles
+# ----------------------------------------------------------------------
+
+def calib_table():
+    table = Table(end=2e-3)
+    table.logic("v(rst_n)", [(0.26e-3, 1)])
+    table.clock()
+    table.logic("v(done)", [(0.6e-3, 1)])
+    table.stimulus("v(ipk)", 100.0, [])
+    table.stimulus("v(spot)", 5.2, [])
+    table.winners([(0.352e-3, "0000111110000000"), (0.622e-3, "0000011100000000")])
+    table.supply(50.0)
+    return table
+
+
+def test_calibration_cycles(post, tmp_path):
+    # counted window is 0.2605 to 0.8225 ms: rises at 0.3505 ... 0.7505
+    # (5), falls at 0.3005 ... 0.8005 (6), rises before done alone (3)
+    calib_table().write(tmp_path)
+    result = post("calib", tmp_path)
+    assert result.code == 0, result.err
+    assert result.figures == {"cycles": 5, "winners": 3, "hold_count": 0}
+
+
+def test_calibration_cycles_without_late_change():
+    rises = crossing(np.arange(0.05e-3, 2e-3, 0.1e-3))
+    changes = np.array([crossing(0.352e-3)])
+    count = calibration_cycles(rises, crossing(0.26e-3), crossing(0.6e-3), changes, 1e-4, 2e-3)
+    assert count == 3
+
+
+def test_calibration_change_near_end_fails():
+    rises = crossing(np.arange(0.05e-3, 2e-3, 0.1e-3))
+    changes = np.array([1.85e-3])
+    with pytest.raises(MeasureError, match="two clock periods"):
+        calibration_cycles(rises, 0.26e-3, 0.6e-3, changes, 1e-4, 2e-3)
+
+
+# ----------------------------------------------------------------------
+#  Code sweep
+# ----------------------------------------------------------------------
+
+def sweep_table(counts):
+    table = standard(end=2.2e-3)
+    table.logic("v(done)", [(0.3e-3, 1)])
+    table.stimulus("v(spot)", 7.4, [])
+    starts = [0.4e-3 + 0.3e-3 * code for code in range(len(counts))]
+    table.stimulus("v(code)", 15.0, list(zip(starts, range(len(counts)))))
+    table.winners(
+        [(start + 0.052e-3, "1" * count + "0" * (16 - count)) for start, count in zip(starts, counts)]
+    )
+    return table
+
+
+def test_codesweep_monotonic(post, tmp_path):
+    sweep_table([5, 4, 3, 3, 2, 1]).write(tmp_path)
+    result = post("codesweep", tmp_path)
+    assert result.code == 0, result.err
+    assert result.figures == {
+        "winners_code0": 5,
+        "winners_code1": 4,
+        "winners_code2": 3,
+        "winners_code3": 3,
+        "winners_code4": 2,
+        "winners_code5": 1,
+        "code0_winners": 5,
+        "monotonic": 1,
+        "window_codes": 2,
+        "hold_count": 6,
+    }
+
+
+def test_codesweep_not_monotonic(post, tmp_path):
+    sweep_table([5, 4, 3, 4, 2, 1]).write(tmp_path)
+    result = post("codesweep", tmp_path)
+    assert result.code == 0, result.err
+    assert result.figures["monotonic"] == 0
+    assert result.figures["window_codes"] == 1
+
+
+def test_codesweep_needs_code_column(post):
+    fails(post("codesweep", CASES / "typ_good"), "v(code) missing")
