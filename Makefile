@@ -10,38 +10,45 @@ PYTHON     ?= python3
 
 include rtl/rtl.mk
 
-.PHONY: all typ corners mc calib layout sweep datasheet test clean
+.PHONY: all typ corners mc calib test clean
 
-all: $(WTA_CAL_COSIM_LIB)
+all: $(WTA_CAL_COSIM_LIB) build/python.stamp
+
+# ----------------------------------------------------------------------------
+# Python packages of the measurement code
+# ----------------------------------------------------------------------------
+build/python.stamp:
+	mkdir -p build
+	$(PYTHON) -c "import numpy, scipy, pytest" 2>/dev/null || \
+	  $(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
+	touch $@
 
 # ----------------------------------------------------------------------------
 # Main job
 # ----------------------------------------------------------------------------
-typ: $(WTA_CAL_COSIM_LIB)
-	signoff sim $(CONFIG) typ --corner tt --at spot=$(SPOT) --at ipeak=$(IPEAK) | tee build/typ.log
-	$(PYTHON) -m measure.report build/typ.log
+# The post log holds the winner vector, its centroid and the error.
+typ: $(WTA_CAL_COSIM_LIB) build/python.stamp
+	signoff sim $(CONFIG) typ --corner tt --samples 0 --at spot=$(SPOT) --at ipeak=$(IPEAK)
+	cat build/signoff/speckcentroid.sim.typ/spec/typ/*/post.log
 
-calib: $(WTA_CAL_COSIM_LIB)
-	signoff sim $(CONFIG) calib --corner tt
+calib: $(WTA_CAL_COSIM_LIB) build/python.stamp
+	signoff sim $(CONFIG) calib --corner tt --samples 0
+	cat build/signoff/speckcentroid.sim.calib/spec/calib/*/post.log
 
 # ----------------------------------------------------------------------------
 # Corners and mismatch
 # ----------------------------------------------------------------------------
-corners: $(WTA_CAL_COSIM_LIB)
-	for corner in ss_cold ff_hot; do \
-	  for bench in typ calib; do \
-	    signoff sim $(CONFIG) $$bench --corner $$corner || true; \
-	  done; \
-	done
+corners: $(WTA_CAL_COSIM_LIB) build/python.stamp
+	signoff sim $(CONFIG) typ position settle calib loop codesweep level \
+	  --corner ss_cold,ff_hot --samples 0
 
-mc: $(WTA_CAL_COSIM_LIB)
-	signoff sim $(CONFIG) typ --corner tt --samples 20 --at ipeak=10p
-	signoff sim $(CONFIG) typ --corner tt --samples 20 --at ipeak=100p
+mc: $(WTA_CAL_COSIM_LIB) build/python.stamp
+	signoff sim $(CONFIG) typ --corner tt --samples 20
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
-test: $(WTA_CAL_COSIM_LIB)
+test: $(WTA_CAL_COSIM_LIB) build/python.stamp
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG)
 

@@ -4,6 +4,7 @@ bias_gen operating point at the bias lines
 * ============================================================================
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../design/bias_gen.spice
+.include photodiode.spice
 
 * ngspice puts gmin across every junction. The default 1 pS adds about 1 pA
 * at 1 V and would swamp the photodiode's dark current at 27 C and below.
@@ -17,14 +18,14 @@ bias_gen operating point at the bias lines
 vsupply  vdd    0      {vdd}
 vmeter   vdd    vddb   0
 * 50 nA source with 100 Gohm output resistance
-ibias    vdd    nin    50n
-rbias    vdd    nin    100G
+iref     vdd    nin    50n
+rref     vdd    nin    100G
 vin      nin    ibias  0
 
 * ---------------------------------------------------------------------------
 * Covered reference photodiode
 * ---------------------------------------------------------------------------
-xpdark   0      pdc    sky130_fd_pr__photodiode  area=11300 perim=425
+xpdark   pdc    covered_photodiode
 vpdark   pdark  pdc    0
 
 xbias    ibias  pdark  vcas   vdark  vsink  vth    vdac   vddb   0  bias_gen
@@ -32,7 +33,7 @@ xbias    ibias  pdark  vcas   vdark  vsink  vth    vdac   vddb   0  bias_gen
 * ---------------------------------------------------------------------------
 * Measured consumers
 * ---------------------------------------------------------------------------
-* drains held at 0.6 V, near the ring cell's common node
+* drains held at 0.6 V
 vdrain   drain  0      0.6
 vsink_m  drain  dsink  0
 xsink    dsink  vsink  0      0    sky130_fd_pr__nfet_01v8  w=1 l=4
@@ -52,10 +53,15 @@ xdark    ddark  vdark  0      0    sky130_fd_pr__nfet_01v8  w=1 l=4
 * ---------------------------------------------------------------------------
 * remaining consumer gates, drain tied to source, plus 50 fF of wire
 xsinkld  0      vsink  0      0    sky130_fd_pr__nfet_01v8  w=1 l=4 m=17
++ ad=0.5 as=0.5 pd=3 ps=3
 xthld    0      vth    0      0    sky130_fd_pr__nfet_01v8  w=1 l=4 m=31
++ ad=0.5 as=0.5 pd=3 ps=3
 xdarkld  0      vdark  0      0    sky130_fd_pr__nfet_01v8  w=1 l=4 m=33
++ ad=0.5 as=0.5 pd=3 ps=3
 xcasnld  0      vcas   0      0    sky130_fd_pr__nfet_01v8  w=1 l=1 m=18
-xcaspld  vddb   vcas   vddb   vddb sky130_fd_pr__pfet_01v8  w=1 l=1 m=36
++ ad=0.5 as=0.5 pd=3 ps=3
+xcaspld  vdd    vcas   vdd    vdd  sky130_fd_pr__pfet_01v8  w=1 l=1 m=36
++ ad=0.5 as=0.5 pd=3 ps=3
 cvsink   vsink  0      50f
 cvth     vth    0      50f
 cvdac    vdac   0      50f
@@ -67,14 +73,14 @@ cvcas    vcas   0      50f
 * ---------------------------------------------------------------------------
 * Copies of the ring cell's photodiode cascode and mirror at the ends of the
 * photocurrent range. The sense node is held at 0.6 V.
-xpdlow   0      pdlow  sky130_fd_pr__photodiode  area=11300 perim=425
+xpdlow   pdlow  covered_photodiode
 iphlow   pdlow  0      10p
 xcaslow  pglow  vcas   pdlow  0    sky130_fd_pr__nfet_01v8  w=1 l=1
 + ad=0.5 as=0.5 pd=3 ps=3
 xp1low   pglow  pglow  vdd    vdd  sky130_fd_pr__pfet_01v8  w=1 l=2
 + ad=0.5 as=0.5 pd=3 ps=3
 
-xpdhigh  0      pdhigh sky130_fd_pr__photodiode  area=11300 perim=425
+xpdhigh  pdhigh covered_photodiode
 iphhigh  pdhigh 0      1n
 xcashigh pghigh vcas   pdhigh 0    sky130_fd_pr__nfet_01v8  w=1 l=1
 + ad=0.5 as=0.5 pd=3 ps=3
@@ -88,26 +94,25 @@ vsense   vhigh  0      0.6
 
 .control
 op
-let ibias_na     = i(vin)*1e9
-let bias_na      = i(vmeter)*1e9
-let v_ibias      = v(ibias)
-let v_vcas       = v(vcas)
-let v_vsink      = v(vsink)
-let v_vth        = v(vth)
-let v_vdac       = v(vdac)
-let v_vdark      = v(vdark)
-let isink_na     = i(vsink_m)*1e9
-let ith_na       = i(vth_m)*1e9
-let idac_na      = i(vdac_m)*1e9
-let idark_pa     = i(vdark_m)*1e12
-let pd_dark_pa   = i(vpdark)*1e12
-let dark_ratio   = i(vdark_m)/i(vpdark)
-let pd_10p_v     = v(pdlow)
-let pd_1n_v      = v(pdhigh)
-let mirror_vsd_v = v(vdd)-v(pahigh)
-print ibias_na bias_na v_ibias v_vcas v_vsink v_vth v_vdac v_vdark
-print isink_na ith_na idac_na idark_pa pd_dark_pa dark_ratio
-print pd_10p_v pd_1n_v mirror_vsd_v
+let ibias_in    = i(vin)
+let bias_supply = i(vmeter)
+let v_ibias     = v(ibias)
+let v_vcas      = v(vcas)
+let v_vsink     = v(vsink)
+let v_vth       = v(vth)
+let v_vdac      = v(vdac)
+let v_vdark     = v(vdark)
+let isink       = i(vsink_m)
+let ith         = i(vth_m)
+let idac        = i(vdac_m)
+let idark       = i(vdark_m)
+let pd_dark     = i(vpdark)
+let dark_ratio  = idark/pd_dark
+let pd_10p      = v(pdlow)
+let pd_1n       = v(pdhigh)
+let mirror_vsd  = v(vdd) - v(pahigh)
+print ibias_in bias_supply v_ibias v_vcas v_vsink v_vth v_vdac v_vdark
+print isink ith idac idark pd_dark dark_ratio pd_10p pd_1n mirror_vsd
 .endc
 
 .end

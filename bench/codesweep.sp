@@ -10,11 +10,11 @@ codesweep: winner count against the DAC code
 * ---------------------------------------------------------------------------
 * Conditions
 * ---------------------------------------------------------------------------
-* The code steps from 0 to 15, thold each, with the reference beam on. The
-* logic is left out, so rst_n and done are bench markers that open the
-* sweep, and the code comes from the bench through 1 kOhm.
+* The reference beam comes on at tsweep and the code steps from 0 to 15,
+* thold each. The logic is left out, so rst_n and done are bench markers
+* that open the sweep, and the code comes from the bench through 1 kOhm.
 .param vdd=1.8
-.param tsweep=1m thold=2m
+.param tsweep=0.6m thold=2m
 .param tstop={tsweep + 16*thold}
 .csparam tstop={tstop}
 
@@ -22,10 +22,10 @@ codesweep: winner count against the DAC code
 * Reference beam and markers
 * ---------------------------------------------------------------------------
 vspot  spot   0  8.0
-vipk   ipk    0  1000
+vipk   ipk    0  pwl(0 0 {tsweep-10u} 0 {tsweep} 1000)
 vtend  tend   0  {tstop*1e3}
 vrst   rst_n  0  pwl(0 0 0.5m 0 {0.5m+1u} {vdd})
-vdone  done   0  pwl(0 0 {tsweep-10u} 0 {tsweep} {vdd})
+vdone  done   0  pwl(0 0 {tsweep-60u} 0 {tsweep-50u} {vdd})
 vclk   clk    0  0
 
 * ---------------------------------------------------------------------------
@@ -46,7 +46,7 @@ bcode  code   0  v = (v(code_src0) + 2*v(code_src1) + 4*v(code_src2) + 8*v(code_
 save v(vdd) v(tend) v(rst_n) v(clk) v(done) v(spot) v(ipk) v(code) v(win0)
 + v(win1) v(win2) v(win3) v(win4) v(win5) v(win6) v(win7) v(win8) v(win9)
 + v(win10) v(win11) v(win12) v(win13) v(win14) v(win15) i(vsup)
-tran 2u $&tstop
+tran 10u $&tstop 0 20u
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt v(vdd) v(tend) v(rst_n) v(clk) v(done) v(spot) v(ipk)

@@ -7,7 +7,9 @@
 * ---------------------------------------------------------------------------
 * Supply
 * ---------------------------------------------------------------------------
-vsup     vdd   0      pwl(0 0 100u {vdd})
+* The run starts from the operating point at full supply. A ramp from zero
+* stalls ngspice near 0.53 V at ss_cold, so power-up is the reset release.
+vsup     vdd   0      {vdd}
 
 * ---------------------------------------------------------------------------
 * Bias current, 50 nA with 1 GOhm of source resistance

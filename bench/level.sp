@@ -23,32 +23,27 @@ vcode2 code2  0  0
 vcode3 code3  0  {vdd}
 
 .control
-op
-let level_1n = v(xdut.sum)
-let c_1n     = v(xdut.xcore.c8)
-let srep_1n  = v(xdut.xdac.srep)
-alter vipk dc = 100
-op
-let level_100p = v(xdut.sum)
-let c_100p     = v(xdut.xcore.c8)
-let srep_100p  = v(xdut.xdac.srep)
-alter vipk dc = 10
-op
-let level_10p = v(xdut.sum)
-let c_10p     = v(xdut.xcore.c8)
-let srep_10p  = v(xdut.xdac.srep)
-let level_shift_100p_mv = 1e3*(level_1n - level_100p)
-let c_shift_100p_mv     = 1e3*(c_1n - c_100p)
-let level_shift_10p_mv  = 1e3*(level_1n - level_10p)
-let c_shift_10p_mv      = 1e3*(c_1n - c_10p)
-let tracking_100p       = level_shift_100p_mv/c_shift_100p_mv
-let tracking_10p        = level_shift_10p_mv/c_shift_10p_mv
-let gshift_100p_mv      = 1e3*((srep_100p - c_100p) - (srep_1n - c_1n))
-let gshift_10p_mv       = 1e3*((srep_10p - c_10p) - (srep_1n - c_1n))
-let follower_offset_mv  = 1e3*(srep_1n - level_1n)
-print level_1n level_100p level_10p c_1n c_100p c_10p
-print level_shift_100p_mv c_shift_100p_mv tracking_100p gshift_100p_mv
-print level_shift_10p_mv c_shift_10p_mv tracking_10p gshift_10p_mv
+foreach light 1000 100 10
+  alter vipk dc = $light
+  op
+  let level = v(xdut.sum)
+  let cell = v(xdut.xcore.c8)
+  let replica = v(xdut.xdac.srep)
+  set level_$light = "$&level"
+  set cell_$light = "$&cell"
+  set replica_$light = "$&replica"
+end
+let level_shift_100p_mv = 1e3*($level_1000 - $level_100)
+let cell_shift_100p_mv  = 1e3*($cell_1000 - $cell_100)
+let level_shift_10p_mv  = 1e3*($level_1000 - $level_10)
+let cell_shift_10p_mv   = 1e3*($cell_1000 - $cell_10)
+let tracking_100p       = level_shift_100p_mv/cell_shift_100p_mv
+let tracking_10p        = level_shift_10p_mv/cell_shift_10p_mv
+let gshift_100p_mv      = 1e3*(($replica_100 - $cell_100) - ($replica_1000 - $cell_1000))
+let gshift_10p_mv       = 1e3*(($replica_10 - $cell_10) - ($replica_1000 - $cell_1000))
+let follower_offset_mv  = 1e3*($replica_1000 - $level_1000)
+print level_shift_100p_mv cell_shift_100p_mv tracking_100p gshift_100p_mv
+print level_shift_10p_mv cell_shift_10p_mv tracking_10p gshift_10p_mv
 print follower_offset_mv
 .endc
 .end

@@ -33,7 +33,7 @@ vtend  tend  0  {tstop*1e3}
 save v(vdd) v(tend) v(rst_n) v(clk) v(done) v(spot) v(ipk) v(win0) v(win1)
 + v(win2) v(win3) v(win4) v(win5) v(win6) v(win7) v(win8) v(win9) v(win10)
 + v(win11) v(win12) v(win13) v(win14) v(win15) i(vsup)
-tran 2u $&tstop
+tran 10u $&tstop 0 100u
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt v(vdd) v(tend) v(rst_n) v(clk) v(done) v(spot) v(ipk)

@@ -3,18 +3,18 @@
 * ============================================================================
 * Junction areas: every diffusion is 0.5 um long beyond the gate (as, ad = 0.5*w,
 * ps, pd = 2*w + 1).
-*
-* Every current mirror is a self-cascode. A W/L = 1/4 unit sets the ratio, and
-* a W/L = 4/1 device on the same gate above it holds the unit's drain near
-* 70 mV in every branch. Plain L = 4 units ran 6 to 9% high, because the
-* outputs sit 0.5 V above their diode and the kit's nfet keeps a large DIBL
-* even at L = 16.
 
 .subckt bias_gen ibias pdark vcas vdark vsink vth vdac vdd vss
 
 * ---------------------------------------------------------------------------
 * Input mirror
 * ---------------------------------------------------------------------------
+* Every mirror here is a self-cascode. A W/L = 1/4 unit sets the ratio, and a
+* W/L = 4/1 device on the same gate above it holds the unit's drain near 70 mV
+* in every branch. Plain L = 4 units would run 6 to 9% high, because the outputs
+* sit 0.5 V above their diode and the kit's nfet keeps a large DIBL even at
+* L = 16.
+
 * ten 5 nA units take the 50 nA input
 xmib0   nmid   ibias  vss    vss  sky130_fd_pr__nfet_01v8  w=1 l=4
 + ad=0.5 as=0.5 pd=3 ps=3
@@ -147,7 +147,7 @@ xmth    vth    vth    vss    vss  sky130_fd_pr__nfet_01v8  w=1 l=4
 xmdac   vdac   vdac   vss    vss  sky130_fd_pr__nfet_01v8  w=1 l=4
 + ad=0.5 as=0.5 pd=3 ps=3
 * At 40 nA vcas sits near 0.54 V. The photodiode nodes then stay within
-* 0.14 to 0.28 V from 10 pA to 1 nA, and the pixel mirror keeps 0.23 V of
+* 0.13 to 0.28 V from 10 pA to 1 nA, and the pixel mirror keeps 0.23 V of
 * Vsd at ss/1.62 V. Less current lowers the photodiode node toward 0.1 V.
 xmcas   vcas   vcas   vss    vss  sky130_fd_pr__nfet_01v8  w=1 l=4
 + ad=0.5 as=0.5 pd=3 ps=3

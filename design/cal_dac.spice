@@ -1,6 +1,8 @@
 * ============================================================================
 * cal_dac.spice  Level follower, 4-bit current DAC and replica
 * ============================================================================
+* Junction areas: every diffusion is 0.5 um long beyond the gate (as, ad = 0.5*w,
+* ps, pd = 2*w + 1), the single-finger form of a contacted end.
 
 .subckt cal_dac code0 code1 code2 code3 vdac vdark sum vres vdd vss
 
@@ -70,24 +72,24 @@ xmbp   vpu   vpu   vdd   vdd  sky130_fd_pr__pfet_01v8  w=1 l=4
 * PMOS pair works with the level near ground; W*L = 32 um2 for about
 * 1.3 mV of offset (one sigma)
 xmi1   dn    srep  tail  vdd  sky130_fd_pr__pfet_01v8  w=8 l=4
-+ ad=4 as=4 pd=10 ps=10
++ ad=4 as=4 pd=17 ps=17
 xmi2   fg    sum   tail  vdd  sky130_fd_pr__pfet_01v8  w=8 l=4
-+ ad=4 as=4 pd=10 ps=10
++ ad=4 as=4 pd=17 ps=17
 * diode loads, equal so that both input drains sit alike
 xml4   dn    dn    vss   vss  sky130_fd_pr__nfet_01v8  w=2 l=4
-+ ad=1 as=1 pd=4 ps=4
++ ad=1 as=1 pd=5 ps=5
 xml5   fg    fg    vss   vss  sky130_fd_pr__nfet_01v8  w=2 l=4
-+ ad=1 as=1 pd=4 ps=4
++ ad=1 as=1 pd=5 ps=5
 * follower sink, four copies of the output diode, up to 75 nA; L = 4 for
 * the output resistance that sets the loop's DC gain
 xmfs1  srep  fg    vss   vss  sky130_fd_pr__nfet_01v8  w=2 l=4
-+ ad=1 as=1 pd=4 ps=4
++ ad=1 as=1 pd=5 ps=5
 xmfs2  srep  fg    vss   vss  sky130_fd_pr__nfet_01v8  w=2 l=4
-+ ad=1 as=1 pd=4 ps=4
++ ad=1 as=1 pd=5 ps=5
 xmfs3  srep  fg    vss   vss  sky130_fd_pr__nfet_01v8  w=2 l=4
-+ ad=1 as=1 pd=4 ps=4
++ ad=1 as=1 pd=5 ps=5
 xmfs4  srep  fg    vss   vss  sky130_fd_pr__nfet_01v8  w=2 l=4
-+ ad=1 as=1 pd=4 ps=4
++ ad=1 as=1 pd=5 ps=5
 
 * ---------------------------------------------------------------------------
 * Replica of the active resistor
@@ -95,30 +97,30 @@ xmfs4  srep  fg    vss   vss  sky130_fd_pr__nfet_01v8  w=2 l=4
 * W/L a tenth of the ring's resistors, so their conductance is 9.5 Idac/UT
 * and a 1 nA reference spot keeps three winners from code 3 to code 15
 xmrep  vres  vres  srep  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=4
-+ ad=0.21 as=0.21 pd=1.42 ps=1.42
++ ad=0.21 as=0.21 pd=1.84 ps=1.84
 * dominant pole of the follower loop, with the ring's 16 gates
 xmcc   vss   vres  vss   vss  sky130_fd_pr__nfet_01v8  w=5 l=5
-+ ad=2.5 as=2.5 pd=6 ps=6
++ ad=2.5 as=2.5 pd=11 ps=11
 
 * ---------------------------------------------------------------------------
 * Gate drivers
 * ---------------------------------------------------------------------------
 xdrv0p sw0   code0 vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=1
-+ ad=0.21 as=0.21 pd=1.42 ps=1.42
++ ad=0.21 as=0.21 pd=1.84 ps=1.84
 xdrv0n sw0   code0 vss   vss  sky130_fd_pr__nfet_01v8  w=0.42 l=1
-+ ad=0.21 as=0.21 pd=1.42 ps=1.42
++ ad=0.21 as=0.21 pd=1.84 ps=1.84
 xdrv1p sw1   code1 vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=1
-+ ad=0.21 as=0.21 pd=1.42 ps=1.42
++ ad=0.21 as=0.21 pd=1.84 ps=1.84
 xdrv1n sw1   code1 vss   vss  sky130_fd_pr__nfet_01v8  w=0.42 l=1
-+ ad=0.21 as=0.21 pd=1.42 ps=1.42
++ ad=0.21 as=0.21 pd=1.84 ps=1.84
 xdrv2p sw2   code2 vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=1
-+ ad=0.21 as=0.21 pd=1.42 ps=1.42
++ ad=0.21 as=0.21 pd=1.84 ps=1.84
 xdrv2n sw2   code2 vss   vss  sky130_fd_pr__nfet_01v8  w=0.42 l=1
-+ ad=0.21 as=0.21 pd=1.42 ps=1.42
++ ad=0.21 as=0.21 pd=1.84 ps=1.84
 xdrv3p sw3   code3 vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=1
-+ ad=0.21 as=0.21 pd=1.42 ps=1.42
++ ad=0.21 as=0.21 pd=1.84 ps=1.84
 xdrv3n sw3   code3 vss   vss  sky130_fd_pr__nfet_01v8  w=0.42 l=1
-+ ad=0.21 as=0.21 pd=1.42 ps=1.42
++ ad=0.21 as=0.21 pd=1.84 ps=1.84
 
 * ---------------------------------------------------------------------------
 * Binary-weighted sources
@@ -130,13 +132,13 @@ xs0    vres  sw0   u0    vdd  sky130_fd_pr__pfet_01v8  w=1 l=0.5
 xu0a   u0    vpu   vdd   vdd  sky130_fd_pr__pfet_01v8  w=1 l=4
 + ad=0.5 as=0.5 pd=3 ps=3
 xs1    vres  sw1   u1    vdd  sky130_fd_pr__pfet_01v8  w=2 l=0.5
-+ ad=1 as=1 pd=4 ps=4
++ ad=1 as=1 pd=5 ps=5
 xu1a   u1    vpu   vdd   vdd  sky130_fd_pr__pfet_01v8  w=1 l=4
 + ad=0.5 as=0.5 pd=3 ps=3
 xu1b   u1    vpu   vdd   vdd  sky130_fd_pr__pfet_01v8  w=1 l=4
 + ad=0.5 as=0.5 pd=3 ps=3
 xs2    vres  sw2   u2    vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5
-+ ad=2 as=2 pd=6 ps=6
++ ad=2 as=2 pd=9 ps=9
 xu2a   u2    vpu   vdd   vdd  sky130_fd_pr__pfet_01v8  w=1 l=4
 + ad=0.5 as=0.5 pd=3 ps=3
 xu2b   u2    vpu   vdd   vdd  sky130_fd_pr__pfet_01v8  w=1 l=4
@@ -146,7 +148,7 @@ xu2c   u2    vpu   vdd   vdd  sky130_fd_pr__pfet_01v8  w=1 l=4
 xu2d   u2    vpu   vdd   vdd  sky130_fd_pr__pfet_01v8  w=1 l=4
 + ad=0.5 as=0.5 pd=3 ps=3
 xs3    vres  sw3   u3    vdd  sky130_fd_pr__pfet_01v8  w=8 l=0.5
-+ ad=4 as=4 pd=10 ps=10
++ ad=4 as=4 pd=17 ps=17
 xu3a   u3    vpu   vdd   vdd  sky130_fd_pr__pfet_01v8  w=1 l=4
 + ad=0.5 as=0.5 pd=3 ps=3
 xu3b   u3    vpu   vdd   vdd  sky130_fd_pr__pfet_01v8  w=1 l=4
@@ -177,13 +179,13 @@ xt1    tail  sw1   v1    vdd  sky130_fd_pr__pfet_01v8  w=1 l=0.5
 xv1a   v1    vpu   vdd   vdd  sky130_fd_pr__pfet_01v8  w=1 l=4
 + ad=0.5 as=0.5 pd=3 ps=3
 xt2    tail  sw2   v2    vdd  sky130_fd_pr__pfet_01v8  w=2 l=0.5
-+ ad=1 as=1 pd=4 ps=4
++ ad=1 as=1 pd=5 ps=5
 xv2a   v2    vpu   vdd   vdd  sky130_fd_pr__pfet_01v8  w=1 l=4
 + ad=0.5 as=0.5 pd=3 ps=3
 xv2b   v2    vpu   vdd   vdd  sky130_fd_pr__pfet_01v8  w=1 l=4
 + ad=0.5 as=0.5 pd=3 ps=3
 xt3    tail  sw3   v3    vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5
-+ ad=2 as=2 pd=6 ps=6
++ ad=2 as=2 pd=9 ps=9
 xv3a   v3    vpu   vdd   vdd  sky130_fd_pr__pfet_01v8  w=1 l=4
 + ad=0.5 as=0.5 pd=3 ps=3
 xv3b   v3    vpu   vdd   vdd  sky130_fd_pr__pfet_01v8  w=1 l=4

@@ -2,7 +2,7 @@
 * ring_cell.spice  Pixel path and winner-take-all cell
 * ============================================================================
 * Junction areas: every diffusion is 0.5 um long beyond the gate (as, ad = 0.5*w,
-* ps, pd = w + 1), the kit's single-finger default for a contacted end.
+* ps, pd = 2*w + 1), the single-finger form of a contacted end.
 
 .subckt ring_cell pd c cnext out sum vcas vdark vsink vres vdd vss
 
@@ -49,7 +49,7 @@ xms    v    c     vss   vss  sky130_fd_pr__nfet_01v8  w=1 l=2
 * flow: low threshold keeps v below the mirror's compliance at 1.62 V,
 * and W*L = 1 um2 holds the sense node near 30 fF
 xmf    out  v     c     vss  sky130_fd_pr__nfet_01v8_lvt  w=2 l=0.5
-+ ad=1 as=1 pd=4 ps=4
++ ad=1 as=1 pd=5 ps=5
 * sink: same W/L as the vsink diode in bias_gen (Is = 20 nA)
 xmk    c    vsink vss   vss  sky130_fd_pr__nfet_01v8  w=1 l=4
 + ad=0.5 as=0.5 pd=3 ps=3

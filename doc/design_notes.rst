@@ -1,0 +1,145 @@
+=============================================
+speckcentroid design notes
+=============================================
+
+1. Photodiode
+=============
+
+The bench photodiode is the kit's ``sky130_fd_pr__photodiode`` (n-well to
+substrate), 102 um square (area 10404 um2, perimeter 408 um). Its capacitance
+and dark current were read from an AC and an operating-point run of the
+covered diode alone (tt models, ``.option gmin=1e-15``).
+
+The following table gives the figures.
+
+=====================  ==========  ==========  ==========
+Quantity               0 C         27 C        70 C
+=====================  ==========  ==========  ==========
+Dark current at 0.21 V 0.0084 pA   0.62 pA     159 pA
+=====================  ==========  ==========  ==========
+
+The capacitance is 1.04 pF at 0.15 V, 1.01 pF at 0.21 V and 0.97 pF at 0.28 V
+(27 C), which covers the photodiode node from 1 nA to 10 pA. Note that
+ngspice's default gmin (1 pS) adds about 0.2 pA to every junction at this
+bias, more than the true dark current at 0 C. The benches keep the default,
+and the covered diode carries the same excess, so the dark copy removes it.
+
+2. Winner count against the code
+================================
+
+With the 1 nA reference at 8.0 px the codesweep bench at tt (``signoff sim
+signoff/speckcentroid.toml codesweep --corner tt``, schematic) gives the
+counts below. The count never rises with the code, code 0 gives more than
+three winners and the three-winner window spans codes 3 to 15.
+
+The following table lists the winner count at each code.
+
+======  ====  ====  ====  ====  ====  =====
+Code    0     1     2     3     4     5-15
+======  ====  ====  ====  ====  ====  =====
+Count   7     5     5     3     3     3
+======  ====  ====  ====  ====  ====  =====
+
+The search therefore ends on code 15 at tt and applies code 8.
+
+3. Design failures
+==================
+
+Each failure met while building the first cut is listed with its cause and
+fix.
+
+3.1 Photodiode cascode in triode
+--------------------------------
+
+The pixel mirror was first a stacked-diode cascode. At 1 nA its input
+branch dropped 1.6 V, the drain of the photodiode cascode sat at 0.18 V,
+level with its source, and the cascode no longer held the photodiode node.
+The output cascodes now take their gate from vcas and the input branch is a
+single diode, which leaves 0.47 V across the upper mirror device at 1 nA at tt
+and 0.23 V at ss_cold.
+
+3.2 Dummy cells drew 295 uA
+---------------------------
+
+The end dummies had their flow transistor's drain at vdd and source at vss.
+Their sense node floated up to 1.08 V and each flow transistor conducted
+about 150 uA. The dummies now hold out and c at vss, so the flow transistor
+has no voltage across it.
+
+3.3 Three-winner window at the top of the code range
+----------------------------------------------------
+
+With the replica equal to the ring's resistors, the 1 nA reference gave three
+winners only from code 11 to 15. The search then found 15 and the mid-window
+code (8) gave five winners. The replica is now W/L = 0.42/4, a tenth of the
+resistor's, and the window spans codes 3 to 15.
+
+3.4 Level follower oscillated
+-----------------------------
+
+The first follower was a five-transistor amplifier driving the sink of the
+replica source. Both of its nodes were high-impedance, the loop had 80 dB
+of gain with poles near 2 kHz and 30 kHz, and the phase at crossover was
+-202 degrees. In transient it ran as a relaxation oscillator at code 8, and
+the calibration cost 430 time points a clock cycle. The pair now has diode
+loads, the sink mirrors the output diode four times, and the tail is switched
+with the DAC at half its current, so the pair stays balanced at every code.
+The dominant pole sits on vres. The loop bench gives 77 to 81 degrees at tt.
+
+3.5 Follower offset
+-------------------
+
+With L = 1 loads the follower had 29 dB of loop gain and 4 to 6 mV of
+systematic offset. L = 4 loads and sinks raise the gain to 35 to 37 dB and
+leave 2.3 mV at code 8 and 1 nA (level bench). At code 1 the offset is 15 mV,
+because the half-unit tail device of bit 0 (L = 8) does not give exactly half
+a unit. Code 1 is never the final code of the search at tt.
+
+3.6 Time step held at the print step
+------------------------------------
+
+ngspice caps the time step at the print step when no maximum is given. The
+benches printed every 2 us, so a 10 pA settle run took 25 minutes at 500
+points a millisecond. Each transient now gives its own maximum step (20 us
+where a settling time is measured, 100 us elsewhere).
+
+3.7 Supply ramp stalls at ss_cold
+---------------------------------
+
+With the supply ramped from zero, ngspice stopped advancing near 0.53 V at
+ss_cold (0 C, 1.62 V) and every run at that corner timed out after 30
+minutes. The same circuit from its operating point at full supply runs in
+about a minute. The benches now start from the operating point at full
+supply and take the reset release as power-up. Start-up under a ramp stays
+open in the pending list.
+
+3.8 Operating point on a ramped supply
+--------------------------------------
+
+The level bench's operating points were taken with the supply's value at
+time zero, which was 0 V, so every figure read about 1e-15. The supply now
+carries its DC value.
+
+3.9 Comparator and bias mirrors
+-------------------------------
+
+A first comparator pulled both inverters down through one shared footer.
+Its output low level followed the footer node up to 0.77 V at ff while the
+comparator was parked. The first stage now has its own footer and a small
+hysteresis current, and the output inverter's pull-up is fed by a 1/20 copy
+of the flow, which caps its crowbar current near 0.5 nA. Plain L = 4 bias
+mirrors ran 6 to 9% high because of the nfet's drain-induced barrier
+lowering, so every bias mirror is a self-cascode.
+
+3.10 Dark-copy mismatch at 70 C (open)
+--------------------------------------
+
+Twenty fixed-seed samples of the typ bench at ff_hot (``signoff sim
+signoff/speckcentroid.toml typ --corner ff_hot --samples 20``, schematic) put
+0.40 of the samples within 0.5 px at 100 pA and 0.50 within 1 px at 10 pA,
+with two to seven winners. At 70 C each pixel path carries 160 pA of dark
+current beside the light, so a mirror or dark sink a few percent off moves
+the net current by a large part of the spot. The same run at tt meets both
+mismatch rows. The fix (larger mirror and dark-sink devices, a matching
+budget of 3% for the dark path) is not made yet, and the row stands in the
+pending list.
