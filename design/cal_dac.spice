@@ -69,7 +69,7 @@ xmbp   vpu   vpu   vdd   vdd  sky130_fd_pr__pfet_01v8  w=1 l=4
 * The tail is switched with the DAC at half its current, and the sink
 * mirror gives four times the output branch. The pair then sits balanced
 * at every code, and every pole of the loop scales with the code.
-* PMOS pair works with the level near ground; W*L = 32 um2 for about
+* PMOS pair, which works with the level near ground, W*L = 32 um2 for about
 * 1.3 mV of offset (one sigma)
 xmi1   dn    srep  tail  vdd  sky130_fd_pr__pfet_01v8  w=8 l=4
 + ad=4 as=4 pd=17 ps=17
@@ -80,7 +80,7 @@ xml4   dn    dn    vss   vss  sky130_fd_pr__nfet_01v8  w=2 l=4
 + ad=1 as=1 pd=5 ps=5
 xml5   fg    fg    vss   vss  sky130_fd_pr__nfet_01v8  w=2 l=4
 + ad=1 as=1 pd=5 ps=5
-* follower sink, four copies of the output diode, up to 75 nA; L = 4 for
+* follower sink, four copies of the output diode, up to 75 nA, L = 4 for
 * the output resistance that sets the loop's DC gain
 xmfs1  srep  fg    vss   vss  sky130_fd_pr__nfet_01v8  w=2 l=4
 + ad=1 as=1 pd=5 ps=5
@@ -105,6 +105,7 @@ xmcc   vss   vres  vss   vss  sky130_fd_pr__nfet_01v8  w=5 l=5
 * ---------------------------------------------------------------------------
 * Gate drivers
 * ---------------------------------------------------------------------------
+* minimum width and L = 1 for little leakage, idle after the search
 xdrv0p sw0   code0 vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=1
 + ad=0.21 as=0.21 pd=1.84 ps=1.84
 xdrv0n sw0   code0 vss   vss  sky130_fd_pr__nfet_01v8  w=0.42 l=1
@@ -126,7 +127,8 @@ xdrv3n sw3   code3 vss   vss  sky130_fd_pr__nfet_01v8  w=0.42 l=1
 * Binary-weighted sources
 * ---------------------------------------------------------------------------
 * unit pfet W/L = 1/4 as the bias diode, 5 nA each, into the replica. The
-* switch is on when its code bit is high.
+* switch is on when its code bit is high, and its width follows the bit's
+* weight so that every switch drops the same few millivolts.
 xs0    vres  sw0   u0    vdd  sky130_fd_pr__pfet_01v8  w=1 l=0.5
 + ad=0.5 as=0.5 pd=3 ps=3
 xu0a   u0    vpu   vdd   vdd  sky130_fd_pr__pfet_01v8  w=1 l=4

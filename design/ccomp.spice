@@ -10,7 +10,7 @@
 * Flow mirror
 * ---------------------------------------------------------------------------
 * LVT keeps iin at 1.0 V at ss/1.62 V and 320 nA, where a regular pfet of
-* any size drops more than 0.8 V; W*L = 8 um2 for matching at 10 nA
+* any size drops more than 0.8 V, and W*L = 8 um2 matches it at 10 nA
 xmdiode  iin    iin    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=4 l=2
 + ad=2 as=2 pd=9 ps=9
 * copy, same size as the diode

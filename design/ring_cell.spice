@@ -43,7 +43,7 @@ xmdk   v    vdark vss   vss  sky130_fd_pr__nfet_01v8  w=1 l=4
 * ---------------------------------------------------------------------------
 * Winner-take-all cell
 * ---------------------------------------------------------------------------
-* sense: c follows n*UT*ln(I); W*L = 2 um2 for a few mV of offset
+* sense device, c follows n*UT*ln(I), W*L = 2 um2 for a few mV of offset
 xms    v    c     vss   vss  sky130_fd_pr__nfet_01v8  w=1 l=2
 + ad=0.5 as=0.5 pd=3 ps=3
 * flow: low threshold keeps v below the mirror's compliance at 1.62 V,

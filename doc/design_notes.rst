@@ -84,14 +84,16 @@ of gain with poles near 2 kHz and 30 kHz, and the phase at crossover was
 the calibration cost 430 time points a clock cycle. The pair now has diode
 loads, the sink mirrors the output diode four times, and the tail is switched
 with the DAC at half its current, so the pair stays balanced at every code.
-The dominant pole sits on vres. The loop bench gives 77 to 81 degrees at tt.
+The dominant pole sits on vres. The loop bench gives 77 to 81 degrees at tt
+(``signoff sim signoff/speckcentroid.toml loop --corner tt``, schematic).
 
 3.5 Follower offset
 -------------------
 
 With L = 1 loads the follower had 29 dB of loop gain and 4 to 6 mV of
 systematic offset. L = 4 loads and sinks raise the gain to 35 to 37 dB and
-leave 2.3 mV at code 8 and 1 nA (level bench). At code 1 the offset is 15 mV,
+leave 2.3 mV at code 8 and 1 nA (``signoff sim signoff/speckcentroid.toml
+level --corner tt``, schematic). At code 1 the offset is 15 mV,
 because the half-unit tail device of bit 0 (L = 8) does not give exactly half
 a unit. Code 1 is never the final code of the search at tt.
 

@@ -97,8 +97,8 @@ The findings are listed in the following table.
      - Each 10 kHz clock edge costs the simulator time points, so CI ran
        over its aim.
      - moderate
-     - The bench clock stops 0.5 ms after the 40-cycle limit (calib runs it
-       10 ms longer).
+     - The bench clock stops at 4.8 ms, 1 ms after done at 33 cycles and
+       0.3 ms after the 40-cycle limit (calib runs it 10 ms longer).
      - CI wall time in the README
    * - 11
      - At 70 C the sum carries 16 x 160 pA of dark current against 0.32 nA

@@ -37,10 +37,12 @@ The blocks are listed in the following table.
 
 ## 2. Results
 
-The figures below come from `signoff run signoff/speckcentroid.toml` on this
-revision (schematic netlists with estimated wire loads, because the core is
-not drawn yet). Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C) and ff_hot
-(1.98 V, 70 C).
+The figures below come from `signoff run signoff/speckcentroid.toml` as
+`bash .ci/run` runs it on a clean clone (schematic netlists with estimated
+wire loads, because the core is not drawn yet). Corners are tt (1.8 V, 27 C),
+ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C). That run took 12.4 minutes
+of wall time on 8 cores, and its longest single simulation (the settle bench
+at 10 pA) about 2.5 minutes on one core.
 
 The following table gives the worst figure of each row over its corners.
 
@@ -52,8 +54,8 @@ The following table gives the worst figure of each row over its corners.
 | position_error_range: worst error, 10 pA to 1 nA | at most 0.5 px | 0.25 px | tt | met, schematic |
 | mismatch_10pA: share within 1 px, 20 samples | at least 0.9 | 1.00 | tt | met, schematic |
 | mismatch_100pA (stretch): share within 0.5 px | at least 0.9 | 0.95 | tt | met, schematic |
-| settling: one-pixel step, 100 pA | at most 3 ms | 0.93 ms | every corner | met, schematic (extracted pending) |
-| settling_10pA (stretch) | at most 20 ms | 7.7 ms | tt | met, schematic |
+| settling: one-pixel step, 100 pA | at most 3 ms | 0.89 ms | every corner | met, schematic (extracted pending) |
+| settling_10pA (stretch) | at most 20 ms | 7.4 ms | tt | met, schematic |
 | calibration_cycles | at most 40 | 33 | every corner | met, schematic |
 | calibration_winners | 2 to 4 | 3 | every corner | met, schematic |
 | supply_current | at most 1.5 uA | 0.63 uA | tt | met, schematic |
