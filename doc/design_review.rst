@@ -63,8 +63,10 @@ The findings are listed in the following table.
    * - 5
      - A comparator parked at its trip point draws several microamps.
      - serious
-     - Both inverters of ``ccomp`` pull down through one footer biased at the
-       threshold current, so a parked comparator draws at most Ith more.
+     - The first stage of ``ccomp`` pulls down through a footer biased at the
+       threshold current and has a small hysteresis current. The output
+       inverter's pull-up is fed by a 1/20 copy of the flow, so a parked
+       comparator draws at most Ith and about 0.5 nA more.
      - ``supply_current`` as the largest 1 ms window over calibration and
        measurement, ``position.supply_ua``
    * - 6
