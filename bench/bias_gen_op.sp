@@ -44,8 +44,12 @@ xth      dth    vth    0      0    sky130_fd_pr__nfet_01v8  w=1 l=4
 vdac_m   drain  ddac   0
 xdac     ddac   vdac   0      0    sky130_fd_pr__nfet_01v8  w=1 l=4
 + ad=0.5 as=0.5 pd=3 ps=3
-vdark_m  drain  ddark  0
-xdark    ddark  vdark  0      0    sky130_fd_pr__nfet_01v8  w=1 l=4
+* pixel dark source, its drain at the photodiode node's 0.2 V
+vpix     pix    0      0.2
+vdark_m  ddark  pix    0
+xdark    dmid   vdark  vdd    vdd  sky130_fd_pr__pfet_01v8  w=4 l=10
++ ad=2 as=2 pd=9 ps=9
+xdarkt   ddark  vdark  dmid   vdd  sky130_fd_pr__pfet_01v8  w=1 l=2
 + ad=0.5 as=0.5 pd=3 ps=3
 
 * ---------------------------------------------------------------------------
@@ -56,7 +60,9 @@ xsinkld  0      vsink  0      0    sky130_fd_pr__nfet_01v8  w=1 l=4 m=17
 + ad=0.5 as=0.5 pd=3 ps=3
 xthld    0      vth    0      0    sky130_fd_pr__nfet_01v8  w=1 l=4 m=31
 + ad=0.5 as=0.5 pd=3 ps=3
-xdarkld  0      vdark  0      0    sky130_fd_pr__nfet_01v8  w=1 l=4 m=33
+xdarkld  vdd    vdark  vdd    vdd  sky130_fd_pr__pfet_01v8  w=4 l=10 m=17
++ ad=2 as=2 pd=9 ps=9
+xdarktld vdd    vdark  vdd    vdd  sky130_fd_pr__pfet_01v8  w=1 l=2 m=17
 + ad=0.5 as=0.5 pd=3 ps=3
 xcasnld  0      vcas   0      0    sky130_fd_pr__nfet_01v8  w=1 l=1 m=18
 + ad=0.5 as=0.5 pd=3 ps=3
@@ -106,7 +112,7 @@ let isink       = i(vsink_m)
 let ith         = i(vth_m)
 let idac        = i(vdac_m)
 let idark       = i(vdark_m)
-let pd_dark     = i(vpdark)
+let pd_dark     = -i(vpdark)
 let dark_ratio  = idark/pd_dark
 let pd_10p      = v(pdlow)
 let pd_1n       = v(pdhigh)

@@ -50,7 +50,7 @@ xpd15 pd15 spot ipk lit_photodiode index=15
 xpdark pdark covered_photodiode
 
 xbias  ibias pdark vcas vdark vsink vth vdac vdd 0 bias_gen
-xdac   code0 code1 code2 code3 vdac vdark sum vres vdd 0 cal_dac
+xdac   code0 code1 code2 code3 vdac sum vres vdd 0 cal_dac
 xcore pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
 + out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13
 + out14 out15 sum vcas vdark vsink vres vdd 0 ring_core

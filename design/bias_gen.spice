@@ -153,20 +153,17 @@ xmcas   vcas   vcas   vss    vss  sky130_fd_pr__nfet_01v8  w=1 l=4
 + ad=0.5 as=0.5 pd=3 ps=3
 
 * ---------------------------------------------------------------------------
-* Dark-current copy
+* Dark-current reference
 * ---------------------------------------------------------------------------
-* Front end of ring_cell on the covered photodiode, same sizes throughout
-* so that its own junction leakage matches the pixel's.
-xmdcas  pg     vcas   pdark  vss  sky130_fd_pr__nfet_01v8  w=1 l=1
+* The covered photodiode's current flows through a copy of the pixel cascode
+* into a diode-connected self-cascode, whose gate is vdark. The lower device
+* equals the pixel's. The wide upper device saturates it, and the pixels'
+* narrow upper devices do not, which sets their copies about 6% low.
+xmdcas  vdark  vcas   pdark  vss  sky130_fd_pr__nfet_01v8  w=1 l=1
 + ad=0.5 as=0.5 pd=3 ps=3
-xmdp1   pg     pg     vdd    vdd  sky130_fd_pr__pfet_01v8  w=1 l=2
-+ ad=0.5 as=0.5 pd=3 ps=3
-xmdp2   pa     pg     vdd    vdd  sky130_fd_pr__pfet_01v8  w=1 l=2
-+ ad=0.5 as=0.5 pd=3 ps=3
-xmdp2c  vdark  vcas   pa     vdd  sky130_fd_pr__pfet_01v8  w=1 l=1
-+ ad=0.5 as=0.5 pd=3 ps=3
-* same W/L as the dark sinks in ring_cell
-xmdark  vdark  vdark  vss    vss  sky130_fd_pr__nfet_01v8  w=1 l=4
-+ ad=0.5 as=0.5 pd=3 ps=3
+xmdref  dref   vdark  vdd    vdd  sky130_fd_pr__pfet_01v8  w=4 l=10
++ ad=2 as=2 pd=9 ps=9
+xmdreft vdark  vdark  dref   vdd  sky130_fd_pr__pfet_01v8  w=8 l=0.5
++ ad=4 as=4 pd=17 ps=17
 
 .ends bias_gen

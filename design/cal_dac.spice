@@ -4,55 +4,20 @@
 * Junction areas: every diffusion is 0.5 um long beyond the gate (as, ad = 0.5*w,
 * ps, pd = 2*w + 1), the single-finger form of a contacted end.
 
-.subckt cal_dac code0 code1 code2 code3 vdac vdark sum vres vdd vss
+.subckt cal_dac code0 code1 code2 code3 vdac sum vres vdd vss
 
 * ---------------------------------------------------------------------------
 * Level diode on the sum
 * ---------------------------------------------------------------------------
-* three sense-sized diodes: the sum of a spot of FWHM 3 px is about 3.2
-* times its peak, so the level sits near the winning cell's c
-xml1   sum   sum   vss   vss  sky130_fd_pr__nfet_01v8  w=1 l=2
-+ ad=0.5 as=0.5 pd=3 ps=3
-xml2   sum   sum   vss   vss  sky130_fd_pr__nfet_01v8  w=1 l=2
-+ ad=0.5 as=0.5 pd=3 ps=3
-xml3   sum   sum   vss   vss  sky130_fd_pr__nfet_01v8  w=1 l=2
-+ ad=0.5 as=0.5 pd=3 ps=3
-
-* ---------------------------------------------------------------------------
-* Dark copies, one per pixel
-* ---------------------------------------------------------------------------
-xmd0   sum   vdark vss   vss  sky130_fd_pr__nfet_01v8  w=1 l=4
-+ ad=0.5 as=0.5 pd=3 ps=3
-xmd1   sum   vdark vss   vss  sky130_fd_pr__nfet_01v8  w=1 l=4
-+ ad=0.5 as=0.5 pd=3 ps=3
-xmd2   sum   vdark vss   vss  sky130_fd_pr__nfet_01v8  w=1 l=4
-+ ad=0.5 as=0.5 pd=3 ps=3
-xmd3   sum   vdark vss   vss  sky130_fd_pr__nfet_01v8  w=1 l=4
-+ ad=0.5 as=0.5 pd=3 ps=3
-xmd4   sum   vdark vss   vss  sky130_fd_pr__nfet_01v8  w=1 l=4
-+ ad=0.5 as=0.5 pd=3 ps=3
-xmd5   sum   vdark vss   vss  sky130_fd_pr__nfet_01v8  w=1 l=4
-+ ad=0.5 as=0.5 pd=3 ps=3
-xmd6   sum   vdark vss   vss  sky130_fd_pr__nfet_01v8  w=1 l=4
-+ ad=0.5 as=0.5 pd=3 ps=3
-xmd7   sum   vdark vss   vss  sky130_fd_pr__nfet_01v8  w=1 l=4
-+ ad=0.5 as=0.5 pd=3 ps=3
-xmd8   sum   vdark vss   vss  sky130_fd_pr__nfet_01v8  w=1 l=4
-+ ad=0.5 as=0.5 pd=3 ps=3
-xmd9   sum   vdark vss   vss  sky130_fd_pr__nfet_01v8  w=1 l=4
-+ ad=0.5 as=0.5 pd=3 ps=3
-xmd10  sum   vdark vss   vss  sky130_fd_pr__nfet_01v8  w=1 l=4
-+ ad=0.5 as=0.5 pd=3 ps=3
-xmd11  sum   vdark vss   vss  sky130_fd_pr__nfet_01v8  w=1 l=4
-+ ad=0.5 as=0.5 pd=3 ps=3
-xmd12  sum   vdark vss   vss  sky130_fd_pr__nfet_01v8  w=1 l=4
-+ ad=0.5 as=0.5 pd=3 ps=3
-xmd13  sum   vdark vss   vss  sky130_fd_pr__nfet_01v8  w=1 l=4
-+ ad=0.5 as=0.5 pd=3 ps=3
-xmd14  sum   vdark vss   vss  sky130_fd_pr__nfet_01v8  w=1 l=4
-+ ad=0.5 as=0.5 pd=3 ps=3
-xmd15  sum   vdark vss   vss  sky130_fd_pr__nfet_01v8  w=1 l=4
-+ ad=0.5 as=0.5 pd=3 ps=3
+* Three sense-sized diodes: the sum of a spot of FWHM 3 px is about 3.2
+* times its peak, so the level sits near the winning cell's c. The sum holds
+* no dark current, since each pixel takes its own off on the photodiode node.
+xml1   sum   sum   vss   vss  sky130_fd_pr__nfet_01v8  w=2 l=4
++ ad=1 as=1 pd=5 ps=5
+xml2   sum   sum   vss   vss  sky130_fd_pr__nfet_01v8  w=2 l=4
++ ad=1 as=1 pd=5 ps=5
+xml3   sum   sum   vss   vss  sky130_fd_pr__nfet_01v8  w=2 l=4
++ ad=1 as=1 pd=5 ps=5
 
 * ---------------------------------------------------------------------------
 * PMOS unit bias

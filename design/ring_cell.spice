@@ -4,7 +4,22 @@
 * Junction areas: every diffusion is 0.5 um long beyond the gate (as, ad = 0.5*w,
 * ps, pd = 2*w + 1), the single-finger form of a contacted end.
 
-.subckt ring_cell pd c cnext out sum vcas vdark vsink vres vdd vss
+.subckt ring_cell pd c cnext out sum v fg vcas vdark vsink vres vdd vss
+
+* ---------------------------------------------------------------------------
+* Dark-current source on the photodiode node
+* ---------------------------------------------------------------------------
+* Self-cascode copy of the covered photodiode's current, taken off before the
+* cascode so that the mirror carries the light alone. The lower device's
+* W*L = 40 um2 gives about 1.5% matching at 160 pA. The upper device is
+* narrower than the reference's, so the lower one's drain sits near 2.3 UT
+* against the reference's 5 UT and every copy aims about 6% below the dark
+* current. An excess would charge the photodiode node up and cut a dim
+* pixel off.
+xmd    dm    vdark vdd   vdd  sky130_fd_pr__pfet_01v8  w=4 l=10
++ ad=2 as=2 pd=9 ps=9
+xmdt   pd    vdark dm    vdd  sky130_fd_pr__pfet_01v8  w=1 l=2
++ ad=0.5 as=0.5 pd=3 ps=3
 
 * ---------------------------------------------------------------------------
 * Photodiode cascode
@@ -19,37 +34,37 @@ xmcas  pg    vcas  pd    vss  sky130_fd_pr__nfet_01v8  w=1 l=1
 * The output cascodes take their gate from vcas. A stacked-diode cascode
 * left the input branch 0.2 V at 1 nA and pushed the photodiode cascode
 * into triode.
-* W/L = 1/2 keeps each gate near 17 fF and the mismatch near 7%
-xmp1   pg    pg    vdd   vdd  sky130_fd_pr__pfet_01v8  w=1 l=2
-+ ad=0.5 as=0.5 pd=3 ps=3
+* W/L = 2/4, W*L = 8 um2 for about 3.5% matching, W/L = 0.5 as before for
+* the compliance at ss_cold
+xmp1   pg    pg    vdd   vdd  sky130_fd_pr__pfet_01v8  w=2 l=4
++ ad=1 as=1 pd=5 ps=5
 * sense output
-xmp2   pa    pg    vdd   vdd  sky130_fd_pr__pfet_01v8  w=1 l=2
-+ ad=0.5 as=0.5 pd=3 ps=3
+xmp2   pa    pg    vdd   vdd  sky130_fd_pr__pfet_01v8  w=2 l=4
++ ad=1 as=1 pd=5 ps=5
 xmp2c  v     vcas  pa    vdd  sky130_fd_pr__pfet_01v8  w=1 l=1
 + ad=0.5 as=0.5 pd=3 ps=3
 * level sum output
-xmp3   pb    pg    vdd   vdd  sky130_fd_pr__pfet_01v8  w=1 l=2
-+ ad=0.5 as=0.5 pd=3 ps=3
+xmp3   pb    pg    vdd   vdd  sky130_fd_pr__pfet_01v8  w=2 l=4
++ ad=1 as=1 pd=5 ps=5
 xmp3c  sum   vcas  pb    vdd  sky130_fd_pr__pfet_01v8  w=1 l=1
-+ ad=0.5 as=0.5 pd=3 ps=3
-
-* ---------------------------------------------------------------------------
-* Dark-current copy
-* ---------------------------------------------------------------------------
-* same W/L as the dark diode in bias_gen, so it sinks one dark current
-xmdk   v    vdark vss   vss  sky130_fd_pr__nfet_01v8  w=1 l=4
 + ad=0.5 as=0.5 pd=3 ps=3
 
 * ---------------------------------------------------------------------------
 * Winner-take-all cell
 * ---------------------------------------------------------------------------
-* sense device, c follows n*UT*ln(I), W*L = 2 um2 for a few mV of offset
-xms    v    c     vss   vss  sky130_fd_pr__nfet_01v8  w=1 l=2
-+ ad=0.5 as=0.5 pd=3 ps=3
-* flow: low threshold keeps v below the mirror's compliance at 1.62 V,
-* and W*L = 1 um2 holds the sense node near 30 fF
-xmf    out  v     c     vss  sky130_fd_pr__nfet_01v8_lvt  w=2 l=0.5
+* sense device, c follows n*UT*ln(I), W*L = 8 um2 for about 2 mV of offset
+xms    v    c     vss   vss  sky130_fd_pr__nfet_01v8  w=2 l=4
 + ad=1 as=1 pd=5 ps=5
+* Flow: low threshold keeps v below the mirror's compliance at 1.62 V,
+* and W*L = 1 um2 holds the sense node near 30 fF. Its gate fg is a port
+* of its own, joined to v in ring_core, so that a bench can open the loop.
+xmf    out  fg    c     vss  sky130_fd_pr__nfet_01v8_lvt  w=2 l=0.5
++ ad=1 as=1 pd=5 ps=5
+* Compensation: MOS capacitor, about 15 fF in inversion, which a winner's
+* sense node always is. Without it the sense and flow loop of a winner had
+* -29 deg of phase margin at ff_hot and 1 nA and oscillated near 1 MHz.
+xmcv   vss  v     vss   vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=2
++ ad=0.5 as=0.5 pd=3 ps=3
 * sink: same W/L as the vsink diode in bias_gen (Is = 20 nA)
 xmk    c    vsink vss   vss  sky130_fd_pr__nfet_01v8  w=1 l=4
 + ad=0.5 as=0.5 pd=3 ps=3
