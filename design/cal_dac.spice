@@ -12,12 +12,12 @@
 * Three sense-sized diodes: the sum of a spot of FWHM 3 px is about 3.2
 * times its peak, so the level sits near the winning cell's c. The sum holds
 * no dark current, since each pixel takes its own off on the photodiode node.
-xml1   sum   sum   vss   vss  sky130_fd_pr__nfet_01v8  w=2 l=4
-+ ad=1 as=1 pd=5 ps=5
-xml2   sum   sum   vss   vss  sky130_fd_pr__nfet_01v8  w=2 l=4
-+ ad=1 as=1 pd=5 ps=5
-xml3   sum   sum   vss   vss  sky130_fd_pr__nfet_01v8  w=2 l=4
-+ ad=1 as=1 pd=5 ps=5
+xml1   sum   sum   vss   vss  sky130_fd_pr__nfet_01v8  w=1 l=2
++ ad=0.5 as=0.5 pd=3 ps=3
+xml2   sum   sum   vss   vss  sky130_fd_pr__nfet_01v8  w=1 l=2
++ ad=0.5 as=0.5 pd=3 ps=3
+xml3   sum   sum   vss   vss  sky130_fd_pr__nfet_01v8  w=1 l=2
++ ad=0.5 as=0.5 pd=3 ps=3
 
 * ---------------------------------------------------------------------------
 * PMOS unit bias

@@ -52,18 +52,19 @@ xmp3c  sum   vcas  pb    vdd  sky130_fd_pr__pfet_01v8  w=1 l=1
 * ---------------------------------------------------------------------------
 * Winner-take-all cell
 * ---------------------------------------------------------------------------
-* sense device, c follows n*UT*ln(I), W*L = 8 um2 for about 2 mV of offset
-xms    v    c     vss   vss  sky130_fd_pr__nfet_01v8  w=2 l=4
-+ ad=1 as=1 pd=5 ps=5
+* sense device, c follows n*UT*ln(I). W*L = 2 um2, because a larger gate
+* on c let the loop oscillate and slowed the 10 pA settling.
+xms    v    c     vss   vss  sky130_fd_pr__nfet_01v8  w=1 l=2
++ ad=0.5 as=0.5 pd=3 ps=3
 * Flow: low threshold keeps v below the mirror's compliance at 1.62 V,
 * and W*L = 1 um2 holds the sense node near 30 fF. Its gate fg is a port
 * of its own, joined to v in ring_core, so that a bench can open the loop.
 xmf    out  fg    c     vss  sky130_fd_pr__nfet_01v8_lvt  w=2 l=0.5
 + ad=1 as=1 pd=5 ps=5
-* Compensation: MOS capacitor, about 15 fF in inversion, which a winner's
-* sense node always is. Without it the sense and flow loop of a winner had
-* -29 deg of phase margin at ff_hot and 1 nA and oscillated near 1 MHz.
-xmcv   vss  v     vss   vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=2
+* Compensation: MOS capacitor, about 4 fF in inversion, which a winner's
+* sense node always is. It keeps the sense node's pole dominant at 1 nA.
+* More slows the 10 pA sub-pixel steps, which charge v with about 1 pA.
+xmcv   vss  v     vss   vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.5
 + ad=0.5 as=0.5 pd=3 ps=3
 * sink: same W/L as the vsink diode in bias_gen (Is = 20 nA)
 xmk    c    vsink vss   vss  sky130_fd_pr__nfet_01v8  w=1 l=4
