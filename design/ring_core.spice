@@ -35,10 +35,4 @@ xcell13  pd13 c13 c14 out13 sum v13 v13 vcas vdark vsink vres vdd vss ring_cell
 xcell14  pd14 c14 c15 out14 sum v14 v14 vcas vdark vsink vres vdd vss ring_cell
 xcell15  pd15 c15 c0  out15 sum v15 v15 vcas vdark vsink vres vdd vss ring_cell
 
-* ---------------------------------------------------------------------------
-* Wire load
-* ---------------------------------------------------------------------------
-* return wire from cell 15 to cell 0 along the array, about 300 um of metal 2
-cwire_return  c0  vss  30f
-
 .ends ring_core
