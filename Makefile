@@ -4,13 +4,17 @@
 
 SHELL      := bash
 CONFIG     := signoff/speckcentroid.toml
+CORE       := signoff/ring_core.toml
+CORE_GDS   := build/layout/ring_core.gds
+PDK_ROOT   ?= /opt/pdk
+MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SPOT       ?= 7.4
 IPEAK      ?= 100p
 PYTHON     ?= python3
 
 include rtl/rtl.mk
 
-.PHONY: all typ corners mc calib test clean
+.PHONY: all typ corners mc calib layout layout-gds layout-png test clean
 
 all: $(WTA_CAL_COSIM_LIB) build/python.stamp
 
@@ -46,10 +50,34 @@ mc: $(WTA_CAL_COSIM_LIB) build/python.stamp
 	signoff sim $(CONFIG) typ --corner tt --samples 20
 
 # ----------------------------------------------------------------------------
+# Layout of the ring core
+# ----------------------------------------------------------------------------
+# Magic exits with 0 after a Tcl error, so the old GDS is removed first and
+# a missing one fails the rule.
+$(CORE_GDS): layout/ring_core.tcl
+	mkdir -p $(dir $@)
+	rm -f $@
+	$(MAGIC) layout/ring_core.tcl < /dev/null > build/layout/magic.log 2>&1
+	test -s $@
+
+layout-gds: $(CORE_GDS)
+
+# DRC, LVS, extraction and the core bench, then the channel on the extracted core
+layout: $(WTA_CAL_COSIM_LIB) build/python.stamp $(CORE_GDS)
+	signoff run $(CORE)
+	signoff sim $(CONFIG) typ --corner tt --samples 0
+	cat build/signoff/speckcentroid.sim.typ/spec/typ/*/post.log
+
+# doc/ring_core_layout.png, drawn by KLayout's Python module
+layout-png: $(CORE_GDS)
+	$(PYTHON_EXE) layout/ring_core_png.py $(CORE_GDS) doc/ring_core_layout.png
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
-test: $(WTA_CAL_COSIM_LIB) build/python.stamp
+test: $(WTA_CAL_COSIM_LIB) build/python.stamp $(CORE_GDS)
 	$(PYTHON) -m pytest -q tests
+	signoff run $(CORE)
 	signoff run $(CONFIG)
 
 clean:

@@ -46,13 +46,15 @@ xcomp15 out15 vth win15 vdd vss ccomp
 * ---------------------------------------------------------------------------
 * Wire loads
 * ---------------------------------------------------------------------------
-* bias lines run the length of the array (about 250 um of metal 1 or 2)
-cw_vres   vres   vss  40f
-cw_vsink  vsink  vss  40f
-cw_vcas   vcas   vss  40f
-cw_vdark  vdark  vss  40f
+* bias lines and sum from their blocks to the core's edge, about 50 um each;
+* the runs through the array come with the core's extraction
+cw_vres   vres   vss  8f
+cw_vsink  vsink  vss  8f
+cw_vcas   vcas   vss  8f
+cw_vdark  vdark  vss  8f
+cw_sum    sum    vss  8f
+* threshold line along the comparators (about 250 um of metal 1 or 2)
 cw_vth    vth    vss  40f
-cw_sum    sum    vss  40f
 * flow lines from the core to the comparators, about 50 um each
 cw_out0  out0  vss  8f
 cw_out1  out1  vss  8f
