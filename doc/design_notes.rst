@@ -133,15 +133,59 @@ of the flow, which caps its crowbar current near 0.5 nA. Plain L = 4 bias
 mirrors ran 6 to 9% high because of the nfet's drain-induced barrier
 lowering, so every bias mirror is a self-cascode.
 
-3.10 Dark-copy mismatch at 70 C (open)
---------------------------------------
+3.10 Dark-copy mismatch at 70 C
+-------------------------------
 
 Twenty fixed-seed samples of the typ bench at ff_hot (``signoff sim
 signoff/speckcentroid.toml typ --corner ff_hot --samples 20``, schematic) put
 0.40 of the samples within 0.5 px at 100 pA and 0.50 within 1 px at 10 pA,
-with two to seven winners. At 70 C each pixel path carries 160 pA of dark
-current beside the light, so a mirror or dark sink a few percent off moves
-the net current by a large part of the spot. The same run at tt meets both
-mismatch rows. The fix (larger mirror and dark-sink devices, a matching
-budget of 3% for the dark path) is not made yet, and the row stands in the
-pending list.
+with two to seven winners. At 70 C each pixel path carried 160 pA of dark
+current through its mirror, and a separate W/L = 1/4 sink took a copy off
+again, so two mismatched copies of a current larger than the spot decided the
+winners. The dark current is now taken off on the photodiode node by one
+self-cascode pfet copy per pixel (lower device 4/10), so the mirror carries
+the light alone and the sum needs no dark copies.
+
+3.11 Dark copy aimed low by width
+---------------------------------
+
+The first reference device was drawn 5% wider than the pixel copies, to aim
+every copy below the dark current. In plain ngspice runs at ff and 70 C the
+copy moved from 1.00 to 0.995 of the dark current, and a 12% wider reference
+moved it by 1.3%. Both widths lie in the same model bin (3 to 5 um), whose
+width terms almost cancel in weak inversion. The lower devices are now equal,
+and the aim comes from the upper devices. The reference's wide 8/0.5 device
+saturates its lower device (drain at about 5 UT), while the pixel's 1/2
+device leaves it near 2.3 UT. Six seeds of eight copies with the kit's
+mismatch models gave a mean of 0.943 of the dark current, a largest copy of
+0.990 and 1.4% spread between copies at ff and 70 C (0.919, 0.976 and 2.2% at
+tt and 27 C).
+
+3.12 Sense and flow loop oscillated
+-----------------------------------
+
+With the sense device grown to W/L = 2/4 for matching, the winning cell's
+loop oscillated near 1 MHz during the calibration at ff_hot. The larger gate
+on c pushed the second pole down to the crossover of the sense node, and an
+AC run with the loop broken at the flow gate gave -29 deg of phase margin at
+1 nA and code 8. The calibration then cost 7,500 time points a millisecond
+and the typ run took 6 minutes in place of 10 s. A 15 fF MOS capacitor on
+the sense node gave 90 deg, but slowed the 10 pA sub-pixel steps, and the
+position bench at 10 pA failed because the winners of the 7.75 px hold
+changed 20.6 ms after the step, inside the last quarter of its 27 ms hold.
+The sense device is back at 1/2 (and the level diodes with it), and the
+capacitor is an nfet_01v8_lvt of 1/0.5, about 4 fF. The same hold then
+settles 9.6 ms after the step (``signoff sim signoff/speckcentroid.toml
+position --corner tt --at ipeak=10p``, schematic).
+
+3.13 Junction gmin charged unlit photodiodes
+--------------------------------------------
+
+ngspice places gmin across every junction. With its default of 1 pS, the
+drain of each pixel's dark source added about 1.6 pA into the photodiode
+node at tt, more than the true dark current of 0.62 pA. The unlit pixels'
+nodes charged up to 0.97 V, where a pixel that the spot later reaches must
+first discharge 0.7 V. The channel benches now run with gmin at 1 fS (the
+[spice] options of the sign-off configuration), and the same nodes sit at
+0.43 V, about 0.09 V above the covered photodiode's node, because their
+cascodes carry only the 6% residual of the dark current.

@@ -17,9 +17,9 @@ set sizes {
     mp2c   pfet_01v8          1     1
     mp3c   pfet_01v8          1     1
     mcas   nfet_01v8          1     1
-    ms     nfet_01v8          2     4
+    ms     nfet_01v8          1     2
     mf     nfet_01v8_lvt      2     0.5
-    mcv    nfet_01v8_lvt      1     2
+    mcv    nfet_01v8_lvt      1     0.5
     mk     nfet_01v8          1     4
     mr     nfet_01v8          1     1
 }
@@ -284,7 +284,8 @@ wire metal2 0.3 [gate_x mcas] [gate_top mcas] [gate_x mcas] $y_vcas
 via2 [gate_x mcas] $y_vcas
 
 # vsink and vres
-set x_vsink [expr {[gate_x mk] - 1.0}]
+# clear of the c riser, which comes down at mf's source strip
+set x_vsink [expr {min([gate_x mk] - 1.0, [sd_left mf] - 0.65)}]
 via1 $x_vsink $y_vsink h
 via2 $x_vsink $y_vsink
 via1 [gate_x mr] $y_vres h
@@ -348,7 +349,8 @@ label v c metal2
 set x_c [sd_left mf]
 via1 $x_c [sd_mid mf]
 wire metal2 0.3 $x_c [sd_mid mf] $x_c $y_ring 0.4 $y_ring
-set x_cg [expr {[gate_end ms] - 0.4}]
+# at the strip's right end, clear of the pg riser from mcas
+set x_cg [expr {[gate_end ms] - 0.2}]
 via1 $x_cg [gate_bottom ms] h
 wire metal2 0.3 $x_cg [gate_bottom ms] $x_c [gate_bottom ms]
 via1 [sd_right mk] [sd_mid mk]
