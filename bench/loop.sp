@@ -1,9 +1,9 @@
-loop: phase margin of the level follower
+loop: phase margins of the level follower and the winning cell
 * ============================================================================
-* loop.sp  Phase margin of the level follower
+* loop.sp  Phase margins of the channel's feedback loops
 * ============================================================================
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../design/ring_core.spice
+.include ../design/ring_cell.spice
 .include ../design/ccomp.spice
 .include ../design/cal_dac.spice
 .include ../design/bias_gen.spice
@@ -12,48 +12,100 @@ loop: phase margin of the level follower
 * ---------------------------------------------------------------------------
 * Method
 * ---------------------------------------------------------------------------
-* The follower is a unity-feedback loop from the level (sum) to the
-* replica source (srep), so its closed-loop gain H = srep/sum gives the
-* loop gain A = H/(1 - H) exactly. A small AC current into sum excites it
-* and the DC operating point stays as it is. The blocks are wired as in
-* the channel, because sum is not a port of the channel.
+* Level follower: a unity-feedback loop from the level (sum) to the replica
+* source (srep), so its closed-loop gain H = srep/sum gives the loop gain
+* A = H/(1 - H) exactly. A small AC current into sum excites it.
+*
+* Winning cell: the sense and flow loop of cell 8, the centre winner of a
+* spot at 8.0 px, is opened at its flow gate by a 0 V source between v8 and
+* fg8, which keeps the operating point and the flow gate's load on the
+* loop. Two AC runs (Middlebrook's double injection) give the voltage and
+* current loop gains Tv = -v(v8)/v(fg8) and Ti = iinj/i(vprobe) - 1, and
+* the loop gain is T = (Tv*Ti - 1)/(Tv + Ti + 2).
+*
+* The blocks are wired as in the channel, because sum is not a port of the
+* channel. The ring is built here from ring_cell as ring_core builds it,
+* with the probe in cell 8, so this loop is simulated on the schematic cell
+* even once the core is drawn.
 
 .param vdd=1.8
 .csparam supply={vdd}
-vsup     vdd   0  {vdd}
-ibench   vdd   ibias  50n
-rbench   vdd   ibias  1g
-vspot    spot  0  8.0
-vipk     ipk   0  1000
-vcode0   code0 0  {vdd}
-vcode1   code1 0  0
-vcode2   code2 0  0
-vcode3   code3 0  0
-iprobe   0     sum  dc 0 ac 1p
 
-xpd0  pd0  spot ipk lit_photodiode index=0
-xpd1  pd1  spot ipk lit_photodiode index=1
-xpd2  pd2  spot ipk lit_photodiode index=2
-xpd3  pd3  spot ipk lit_photodiode index=3
-xpd4  pd4  spot ipk lit_photodiode index=4
-xpd5  pd5  spot ipk lit_photodiode index=5
-xpd6  pd6  spot ipk lit_photodiode index=6
-xpd7  pd7  spot ipk lit_photodiode index=7
-xpd8  pd8  spot ipk lit_photodiode index=8
-xpd9  pd9  spot ipk lit_photodiode index=9
-xpd10 pd10 spot ipk lit_photodiode index=10
-xpd11 pd11 spot ipk lit_photodiode index=11
-xpd12 pd12 spot ipk lit_photodiode index=12
-xpd13 pd13 spot ipk lit_photodiode index=13
-xpd14 pd14 spot ipk lit_photodiode index=14
-xpd15 pd15 spot ipk lit_photodiode index=15
+* ---------------------------------------------------------------------------
+* Supply, bias, spot and code
+* ---------------------------------------------------------------------------
+vsup     vdd    0      {vdd}
+ibench   vdd    ibias  50n
+rbench   vdd    ibias  1g
+vspot    spot   0      8.0
+vipk     ipk    0      1000
+vcode0   code0  0      {vdd}
+vcode1   code1  0      0
+vcode2   code2  0      0
+vcode3   code3  0      0
+
+* ---------------------------------------------------------------------------
+* Probes
+* ---------------------------------------------------------------------------
+ifollow  0      sum    dc 0 ac 0
+vprobe   v8     fg8    dc 0 ac 0
+iinject  0      v8     dc 0 ac 0
+
+* ---------------------------------------------------------------------------
+* Photodiodes
+* ---------------------------------------------------------------------------
+xpd0   pd0   spot ipk lit_photodiode index=0
+xpd1   pd1   spot ipk lit_photodiode index=1
+xpd2   pd2   spot ipk lit_photodiode index=2
+xpd3   pd3   spot ipk lit_photodiode index=3
+xpd4   pd4   spot ipk lit_photodiode index=4
+xpd5   pd5   spot ipk lit_photodiode index=5
+xpd6   pd6   spot ipk lit_photodiode index=6
+xpd7   pd7   spot ipk lit_photodiode index=7
+xpd8   pd8   spot ipk lit_photodiode index=8
+xpd9   pd9   spot ipk lit_photodiode index=9
+xpd10  pd10  spot ipk lit_photodiode index=10
+xpd11  pd11  spot ipk lit_photodiode index=11
+xpd12  pd12  spot ipk lit_photodiode index=12
+xpd13  pd13  spot ipk lit_photodiode index=13
+xpd14  pd14  spot ipk lit_photodiode index=14
+xpd15  pd15  spot ipk lit_photodiode index=15
 xpdark pdark covered_photodiode
 
+* ---------------------------------------------------------------------------
+* Bias and calibration
+* ---------------------------------------------------------------------------
 xbias  ibias pdark vcas vdark vsink vth vdac vdd 0 bias_gen
 xdac   code0 code1 code2 code3 vdac sum vres vdd 0 cal_dac
-xcore pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
-+ out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13
-+ out14 out15 sum vcas vdark vsink vres vdd 0 ring_core
+
+* ---------------------------------------------------------------------------
+* Ring as in ring_core, probe in cell 8
+* ---------------------------------------------------------------------------
+xdummy0  vdd 0 0 0 vdd vdummy0 vdummy0 vcas vdark vsink vres vdd 0 ring_cell
+xdummy1  vdd 0 0 0 vdd vdummy1 vdummy1 vcas vdark vsink vres vdd 0 ring_cell
+
+xcell0   pd0  c0  c1  out0  sum v0  v0  vcas vdark vsink vres vdd 0 ring_cell
+xcell1   pd1  c1  c2  out1  sum v1  v1  vcas vdark vsink vres vdd 0 ring_cell
+xcell2   pd2  c2  c3  out2  sum v2  v2  vcas vdark vsink vres vdd 0 ring_cell
+xcell3   pd3  c3  c4  out3  sum v3  v3  vcas vdark vsink vres vdd 0 ring_cell
+xcell4   pd4  c4  c5  out4  sum v4  v4  vcas vdark vsink vres vdd 0 ring_cell
+xcell5   pd5  c5  c6  out5  sum v5  v5  vcas vdark vsink vres vdd 0 ring_cell
+xcell6   pd6  c6  c7  out6  sum v6  v6  vcas vdark vsink vres vdd 0 ring_cell
+xcell7   pd7  c7  c8  out7  sum v7  v7  vcas vdark vsink vres vdd 0 ring_cell
+xcell8   pd8  c8  c9  out8  sum v8  fg8 vcas vdark vsink vres vdd 0 ring_cell
+xcell9   pd9  c9  c10 out9  sum v9  v9  vcas vdark vsink vres vdd 0 ring_cell
+xcell10  pd10 c10 c11 out10 sum v10 v10 vcas vdark vsink vres vdd 0 ring_cell
+xcell11  pd11 c11 c12 out11 sum v11 v11 vcas vdark vsink vres vdd 0 ring_cell
+xcell12  pd12 c12 c13 out12 sum v12 v12 vcas vdark vsink vres vdd 0 ring_cell
+xcell13  pd13 c13 c14 out13 sum v13 v13 vcas vdark vsink vres vdd 0 ring_cell
+xcell14  pd14 c14 c15 out14 sum v14 v14 vcas vdark vsink vres vdd 0 ring_cell
+xcell15  pd15 c15 c0  out15 sum v15 v15 vcas vdark vsink vres vdd 0 ring_cell
+
+cwire_return  c0  0  30f
+
+* ---------------------------------------------------------------------------
+* Comparators
+* ---------------------------------------------------------------------------
 xcomp0  out0  vth win0  vdd 0 ccomp
 xcomp1  out1  vth win1  vdd 0 ccomp
 xcomp2  out2  vth win2  vdd 0 ccomp
@@ -71,14 +123,37 @@ xcomp13 out13 vth win13 vdd 0 ccomp
 xcomp14 out14 vth win14 vdd 0 ccomp
 xcomp15 out15 vth win15 vdd 0 ccomp
 
-* wire loads as in the channel
+* ---------------------------------------------------------------------------
+* Wire loads as in the channel
+* ---------------------------------------------------------------------------
 cw_vres   vres   0  40f
+cw_vsink  vsink  0  40f
+cw_vcas   vcas   0  40f
+cw_vdark  vdark  0  40f
+cw_vth    vth    0  40f
 cw_sum    sum    0  40f
+cw_out0   out0   0  8f
+cw_out1   out1   0  8f
+cw_out2   out2   0  8f
+cw_out3   out3   0  8f
+cw_out4   out4   0  8f
+cw_out5   out5   0  8f
+cw_out6   out6   0  8f
+cw_out7   out7   0  8f
+cw_out8   out8   0  8f
+cw_out9   out9   0  8f
+cw_out10  out10  0  8f
+cw_out11  out11  0  8f
+cw_out12  out12  0  8f
+cw_out13  out13  0  8f
+cw_out14  out14  0  8f
+cw_out15  out15  0  8f
 
 .control
+save v(sum) v(xdac.srep) v(v8) v(fg8) i(vprobe)
 foreach light 1000 10
-  foreach code 1 8 15
-    alter vipk dc = $light
+  alter vipk dc = $light
+  foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let bit0 = $code % 2
     let bit1 = floor($code/2) % 2
     let bit2 = floor($code/4) % 2
@@ -87,16 +162,43 @@ foreach light 1000 10
     alter vcode1 dc = bit1*supply
     alter vcode2 dc = bit2*supply
     alter vcode3 dc = bit3*supply
-    ac dec 20 10 100meg
-    let gain = v(xdac.srep)/v(sum)
-    let loop_gain = gain/(1 - gain)
+    echo light $light pA code $code
+
+    * level follower, off at code 0 because its tail follows the DAC
+    if $code > 0
+      alter @ifollow[acmag] = 1p
+      ac dec 20 1 1g
+      let gain = v(xdac.srep)/v(sum)
+      let loop_gain = gain/(1 - gain)
+      let loop_db = db(loop_gain)
+      let loop_deg = 180/pi*cph(loop_gain)
+      meas ac follower_crossover_hz when loop_db=0
+      meas ac crossover_deg find loop_deg when loop_db=0
+      let phase_margin_deg = 180 + crossover_deg
+      print follower_crossover_hz phase_margin_deg
+      alter @ifollow[acmag] = 0
+    end
+
+    * winning cell, voltage injection
+    alter @vprobe[acmag]  = 1m
+    ac dec 20 1 1g
+    let voltage_gain = -v(v8)/v(fg8)
+    set voltage_plot = $curplot
+
+    * winning cell, current injection
+    alter @vprobe[acmag]  = 0
+    alter @iinject[acmag] = 1p
+    ac dec 20 1 1g
+    let current_gain = 1p/i(vprobe) - 1
+    let tv = {$voltage_plot}.voltage_gain
+    let loop_gain = (tv*current_gain - 1)/(tv + current_gain + 2)
     let loop_db = db(loop_gain)
     let loop_deg = 180/pi*cph(loop_gain)
-    meas ac crossover_hz when loop_db=0
+    meas ac winner_crossover_hz when loop_db=0
     meas ac crossover_deg find loop_deg when loop_db=0
     let phase_margin_deg = 180 + crossover_deg
-    echo light $light pA code $code
-    print crossover_hz phase_margin_deg
+    print winner_crossover_hz phase_margin_deg
+    alter @iinject[acmag] = 0
   end
 end
 .endc
