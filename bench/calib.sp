@@ -25,15 +25,26 @@ vspot  spot  0  8.0
 vipk   ipk   0  1000
 vtend  tend  0  {tstop*1e3}
 
+* ---------------------------------------------------------------------------
+* Power-up
+* ---------------------------------------------------------------------------
+* Every photodiode node starts discharged, as after the supply comes up. The
+* operating point holds them at 0 V and the transient releases them at t = 0.
+.ic v(pd0)=0 v(pd1)=0 v(pd2)=0 v(pd3)=0 v(pd4)=0 v(pd5)=0 v(pd6)=0 v(pd7)=0
++ v(pd8)=0 v(pd9)=0 v(pd10)=0 v(pd11)=0 v(pd12)=0 v(pd13)=0 v(pd14)=0
++ v(pd15)=0 v(pdark)=0
+
 .control
 save v(vdd) v(tend) v(rst_n) v(clk) v(done) v(spot) v(ipk) v(win0) v(win1)
 + v(win2) v(win3) v(win4) v(win5) v(win6) v(win7) v(win8) v(win9) v(win10)
-+ v(win11) v(win12) v(win13) v(win14) v(win15) i(vsup)
++ v(win11) v(win12) v(win13) v(win14) v(win15) i(vsup) v(code0) v(code1)
++ v(code2) v(code3)
 tran 10u $&tstop 0 20u
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt v(vdd) v(tend) v(rst_n) v(clk) v(done) v(spot) v(ipk)
 + v(win0) v(win1) v(win2) v(win3) v(win4) v(win5) v(win6) v(win7) v(win8)
 + v(win9) v(win10) v(win11) v(win12) v(win13) v(win14) v(win15) i(vsup)
++ v(code0) v(code1) v(code2) v(code3)
 .endc
 .end

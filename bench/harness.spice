@@ -8,7 +8,8 @@
 * Supply
 * ---------------------------------------------------------------------------
 * The run starts from the operating point at full supply. A ramp from zero
-* stalls ngspice near 0.53 V at ss_cold, so power-up is the reset release.
+* stalls ngspice near 0.53 V at ss_cold, so power-up is the reset release,
+* with the photodiode nodes discharged in the benches that calibrate.
 vsup     vdd   0      {vdd}
 
 * ---------------------------------------------------------------------------

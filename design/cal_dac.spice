@@ -59,10 +59,27 @@ xmfs4  srep  fg    vss   vss  sky130_fd_pr__nfet_01v8  w=2 l=4
 * ---------------------------------------------------------------------------
 * Replica of the active resistor
 * ---------------------------------------------------------------------------
-* W/L a tenth of the ring's resistors, so their conductance is 9.5 Idac/UT
-* and a 1 nA reference spot keeps three winners from code 3 to code 15
-xmrep  vres  vres  srep  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=4
-+ ad=0.21 as=0.21 pd=1.84 ps=1.84
+* Eight copies of the ring's W/L = 1/1 resistor in series, so that the
+* ring's conductance is 8 Idac/UT and the ratio holds across process. A
+* single narrow or long device sits in another model bin and drifts against
+* the ring. With this ratio the 1 nA reference spot gives three winners
+* from code 1 to code 10, 11 or 12 (ff_hot, tt, ss_cold).
+xmrep0  vres  vres  rs1   vss  sky130_fd_pr__nfet_01v8  w=1 l=1
++ ad=0.5 as=0.5 pd=3 ps=3
+xmrep1  rs1   vres  rs2   vss  sky130_fd_pr__nfet_01v8  w=1 l=1
++ ad=0.5 as=0.5 pd=3 ps=3
+xmrep2  rs2   vres  rs3   vss  sky130_fd_pr__nfet_01v8  w=1 l=1
++ ad=0.5 as=0.5 pd=3 ps=3
+xmrep3  rs3   vres  rs4   vss  sky130_fd_pr__nfet_01v8  w=1 l=1
++ ad=0.5 as=0.5 pd=3 ps=3
+xmrep4  rs4   vres  rs5   vss  sky130_fd_pr__nfet_01v8  w=1 l=1
++ ad=0.5 as=0.5 pd=3 ps=3
+xmrep5  rs5   vres  rs6   vss  sky130_fd_pr__nfet_01v8  w=1 l=1
++ ad=0.5 as=0.5 pd=3 ps=3
+xmrep6  rs6   vres  rs7   vss  sky130_fd_pr__nfet_01v8  w=1 l=1
++ ad=0.5 as=0.5 pd=3 ps=3
+xmrep7  rs7   vres  srep  vss  sky130_fd_pr__nfet_01v8  w=1 l=1
++ ad=0.5 as=0.5 pd=3 ps=3
 * dominant pole of the follower loop, with the ring's 16 gates
 xmcc   vss   vres  vss   vss  sky130_fd_pr__nfet_01v8  w=5 l=5
 + ad=2.5 as=2.5 pd=11 ps=11

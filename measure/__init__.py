@@ -4,7 +4,16 @@
 
 from .errors import MeasureError
 from .waves import Waves, read_waves, parse_table
-from .logic import level, crossings, rising_edges, winner_levels, winner_changes, vector_string
+from .logic import (
+    level,
+    crossings,
+    rising_edges,
+    falling_edges,
+    code_at,
+    winner_levels,
+    winner_changes,
+    vector_string,
+)
 from .holds import Hold, find_holds, split_holds, check_settled
 from .figures import (
     centroid,
@@ -13,6 +22,10 @@ from .figures import (
     clock_period,
     calibration_cycles,
     supply_peak,
+    applied_code,
+    three_winner_window,
+    window_margin,
+    search_result,
 )
 from .benches import BENCHES, Report, measure_bench
 
@@ -24,6 +37,8 @@ __all__ = [
     "level",
     "crossings",
     "rising_edges",
+    "falling_edges",
+    "code_at",
     "winner_levels",
     "winner_changes",
     "vector_string",
@@ -37,6 +52,10 @@ __all__ = [
     "clock_period",
     "calibration_cycles",
     "supply_peak",
+    "applied_code",
+    "three_winner_window",
+    "window_margin",
+    "search_result",
     "BENCHES",
     "Report",
     "measure_bench",

@@ -8,19 +8,32 @@ import numpy as np
 
 from .errors import MeasureError
 from .figures import (
+    WINDOW_WINNERS,
+    applied_code,
     calibration_cycles,
     clock_period,
     position_error,
+    search_result,
     settle_time,
     supply_peak,
+    three_winner_window,
+    window_margin,
 )
 from .holds import check_settled, find_holds, split_holds
-from .logic import first_rise, rising_edges, vector_string, winner_changes, winner_levels
+from .logic import (
+    CODE_NODES,
+    code_at,
+    falling_edges,
+    first_rise,
+    rising_edges,
+    vector_string,
+    winner_changes,
+    winner_levels,
+)
 from .waves import COLUMNS, PIXELS
 
 CODE_TOLERANCE = 0.01
 SPOT_TOLERANCE = 1e-6
-WINDOW_WINNERS = 3
 
 
 # ----------------------------------------------------------------------
@@ -181,9 +194,17 @@ def bench_calib(run):
     )
     final = run.levels[-1]
 
+    # The code moves on rising clock edges, so it is read mid-cycle.
+    falls = falling_edges(run.waves, "v(clk)")
+    falls = falls[(falls > run.release) & (falls < run.done)]
+    applied = int(code_at(run.waves, run.done)[0])
+    found, applied = search_result(code_at(run.waves, falls), applied)
+
     report = Report()
     report.add("cycles", cycles)
     report.add("winners", int(np.count_nonzero(final)))
+    report.add("found_code", found)
+    report.add("final_code", applied)
     report.add("hold_count", len(run.measurement))
     report.comments.append(
         f"release={run.release * 1e3:.6g}ms done={run.done * 1e3:.6g}ms"
@@ -216,6 +237,16 @@ def bench_codesweep(run):
     report.add("code0_winners", winners[0])
     report.add("monotonic", int(all(b <= a for a, b in zip(counts[:-1], counts[1:]))))
     report.add("window_codes", sum(count == WINDOW_WINNERS for count in counts))
+
+    window = three_winner_window(winners)
+    if window is None:
+        report.notes.append(f"no code gives {WINDOW_WINNERS} winners, window edges not printed")
+    else:
+        low, high = window
+        report.add("window_low", low)
+        report.add("window_high", high)
+        report.add("window_final", applied_code(high))
+        report.add("window_margin", window_margin(low, high))
     report.add("hold_count", len(run.measurement))
     report.comments.extend(lines)
     return report
@@ -229,7 +260,7 @@ BENCHES = {
     "typ": (bench_typ, COLUMNS, ("v(spot)", "v(ipk)")),
     "position": (bench_position, COLUMNS, ("v(spot)", "v(ipk)")),
     "settle": (bench_settle, COLUMNS, ("v(spot)", "v(ipk)")),
-    "calib": (bench_calib, COLUMNS, ("v(spot)", "v(ipk)")),
+    "calib": (bench_calib, COLUMNS + CODE_NODES, ("v(spot)", "v(ipk)")),
     "codesweep": (bench_codesweep, COLUMNS + ("v(code)",), ("v(spot)", "v(ipk)", "v(code)")),
 }
 

@@ -93,6 +93,69 @@ def calibration_cycles(clock_rises, release, done, changes, period, end):
 
 
 # ----------------------------------------------------------------------
+#  DAC code search
+# ----------------------------------------------------------------------
+
+CODE_BITS = 4
+WINDOW_WINNERS = 3
+
+
+def applied_code(found):
+    """Code that the logic applies after a search that ended on found."""
+    return (found + 1) >> 1
+
+
+def three_winner_window(winners):
+    """Lowest and highest code with exactly three winners, or None."""
+    inside = [code for code, count in winners.items() if count == WINDOW_WINNERS]
+    if not inside:
+        return None
+    return min(inside), max(inside)
+
+
+def window_margin(low, high):
+    """Codes between the applied code and the nearer edge of the window."""
+    final = applied_code(high)
+    return min(final - low, high - final)
+
+
+def search_result(codes, final):
+    """Found and applied code from the codes seen during the search.
+
+    codes are the code values in order from reset release to done, one
+    per clock cycle. The trials set the bits from the most significant
+    down, so trial k has bit 3-k set, the lower bits clear and the upper
+    bits as found so far. The applied code shows whether the last trial
+    kept bit 0.
+    """
+    sequence = [int(code) for code in codes]
+    runs = [code for index, code in enumerate(sequence) if index == 0 or code != sequence[index - 1]]
+    while runs and runs[0] == 0:
+        runs.pop(0)
+
+    # A found code of 1 applies 1, which merges with the last trial.
+    trials = runs[:-1] if len(runs) == CODE_BITS + 1 else runs
+    if len(trials) != CODE_BITS or runs[-1] != final:
+        raise MeasureError(
+            f"codes {runs} after reset release are not a {CODE_BITS}-bit search ending on {final}"
+        )
+
+    previous = 0
+    for index, code in enumerate(trials):
+        bit = 1 << (CODE_BITS - 1 - index)
+        upper = code & ~(2 * bit - 1)
+        if not code & bit or code & (bit - 1) or upper not in (previous, previous & ~(2 * bit)):
+            raise MeasureError(f"code {code} is not trial {index + 1} of a search (codes {runs})")
+        previous = code
+
+    upper = trials[-1] & ~1
+    last_bit = final - (upper >> 1)
+    if last_bit not in (0, 1):
+        raise MeasureError(f"applied code {final} does not follow the last trial {trials[-1]}")
+    return upper | last_bit, final
+
+
+# ----------------------------------------------------------------------
 #  Supply current window
 # ----------------------------------------------------------------------
 

@@ -32,6 +32,10 @@ def crossings(waves, name, direction=None):
     return time[before] + fraction * (time[after] - time[before])
 
 
+def falling_edges(waves, name):
+    return crossings(waves, name, -1)
+
+
 def rising_edges(waves, name):
     return crossings(waves, name, +1)
 
@@ -58,3 +62,20 @@ def winner_changes(waves):
 
 def vector_string(vector):
     return "".join("1" if bit else "0" for bit in vector)
+
+
+# ----------------------------------------------------------------------
+#  DAC code
+# ----------------------------------------------------------------------
+
+CODE_NODES = tuple(f"v(code{bit})" for bit in range(4))
+
+
+def code_at(waves, times):
+    """DAC code read from its bit nodes at the given times."""
+    times = np.atleast_1d(np.asarray(times, dtype=float))
+    half = 0.5 * np.interp(times, waves.time, waves["v(vdd)"])
+    code = np.zeros(times.shape, dtype=int)
+    for bit, name in enumerate(CODE_NODES):
+        code += (np.interp(times, waves.time, waves[name]) > half).astype(int) << bit
+    return code

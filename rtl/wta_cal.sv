@@ -15,10 +15,15 @@ module wta_cal (
   // Timing and search constants
   // ---------------------------------------------------------------------------
 
-  localparam int SETTLE_CYCLES = 6;
+  // After power-up the dark-current copies charge every photodiode node up,
+  // and the reference beam's pixels need about 1.2 ms to come back. Eight
+  // cycles were the least that gave the right first trial at every corner,
+  // and ten keep a margin within the 40-cycle budget (37 used).
+  localparam int SETTLE_CYCLES = 10;
   localparam int TRIAL_CYCLES  = 5;
   localparam int FINAL_CYCLES  = 5;
   localparam int MIN_WINNERS   = 3;
+  localparam int WAIT_BITS     = 4;
 
   // ---------------------------------------------------------------------------
   // Final code placement
@@ -92,7 +97,7 @@ module wta_cal (
   } state_t;
 
   state_t     state;
-  logic [2:0] wait_count;
+  logic [WAIT_BITS-1:0] wait_count;
 
   always_ff @(posedge clk or negedge core_rst_n) begin
     if (!core_rst_n) begin
@@ -104,18 +109,18 @@ module wta_cal (
     end else begin
       case (state)
         SETTLE: begin
-          if (wait_count == 3'(SETTLE_CYCLES - 1)) begin
+          if (wait_count == WAIT_BITS'(SETTLE_CYCLES - 1)) begin
             state      <= TRIAL;
             wait_count <= '0;
             trial_bit  <= 4'b1000;
             code       <= 4'b1000;
           end else begin
-            wait_count <= wait_count + 3'd1;
+            wait_count <= wait_count + WAIT_BITS'(1);
           end
         end
 
         TRIAL: begin
-          if (wait_count == 3'(TRIAL_CYCLES - 1)) begin
+          if (wait_count == WAIT_BITS'(TRIAL_CYCLES - 1)) begin
             wait_count <= '0;
             trial_bit  <= trial_bit >> 1;
             if (trial_bit[0]) begin
@@ -125,16 +130,16 @@ module wta_cal (
               code  <= found | (trial_bit >> 1);
             end
           end else begin
-            wait_count <= wait_count + 3'd1;
+            wait_count <= wait_count + WAIT_BITS'(1);
           end
         end
 
         FINAL: begin
-          if (wait_count == 3'(FINAL_CYCLES - 1)) begin
+          if (wait_count == WAIT_BITS'(FINAL_CYCLES - 1)) begin
             state <= IDLE;
             done  <= 1'b1;
           end else begin
-            wait_count <= wait_count + 3'd1;
+            wait_count <= wait_count + WAIT_BITS'(1);
           end
         end
 

@@ -24,9 +24,11 @@ from measure import (
     parse_table,
     position_error,
     read_waves,
+    search_result,
     split_holds,
     supply_peak,
     vector_string,
+    window_margin,
     winner_levels,
 )
 from measure.post import main
@@ -424,11 +426,32 @@ def test_supply_sign_from_source_current(post, tmp_path):
 #  Calibration cycles
 # ----------------------------------------------------------------------
 
-def calib_table():
-    table = Table(end=2e-3)
+SEARCH_START = 0.85e-3
+TRIAL = 0.5e-3
+
+
+def search_steps(high):
+    """Code steps of the logic's search when codes up to high give three."""
+    steps, code, bit, time = [], 8, 8, SEARCH_START
+    while bit:
+        steps.append((time, code))
+        time += TRIAL
+        kept = code if code <= high else code & ~bit
+        bit >>= 1
+        code = kept | bit if bit else (kept + 1) >> 1
+    steps.append((time, code))
+    return steps, time + TRIAL
+
+
+def calib_table(high=11):
+    # Edges sit 2 us after a clock rise, as a flop output would.
+    steps, done = search_steps(high)
+    table = Table(end=done + 1e-3)
     table.logic("v(rst_n)", [(0.26e-3, 1)])
     table.clock()
-    table.logic("v(done)", [(0.6e-3, 1)])
+    table.logic("v(done)", [(done + 2e-6, 1)])
+    for bit in range(4):
+        table.logic(f"v(code{bit})", [(time + 2e-6, (code >> bit) & 1) for time, code in steps])
     table.stimulus("v(ipk)", 100.0, [])
     table.stimulus("v(spot)", 5.2, [])
     table.winners([(0.352e-3, "0000111110000000"), (0.622e-3, "0000011100000000")])
@@ -437,12 +460,51 @@ def calib_table():
 
 
 def test_calibration_cycles(post, tmp_path):
-    # counted window is 0.2605 to 0.8225 ms: rises at 0.3505 ... 0.7505
-    # (5), falls at 0.3005 ... 0.8005 (6), rises before done alone (3)
+    # done at 3.352 ms, rises counted from 0.3505 to 3.3505 ms
     calib_table().write(tmp_path)
     result = post("calib", tmp_path)
     assert result.code == 0, result.err
-    assert result.figures == {"cycles": 5, "winners": 3, "hold_count": 0}
+    assert result.figures == {
+        "cycles": 31,
+        "winners": 3,
+        "found_code": 11,
+        "final_code": 6,
+        "hold_count": 0,
+    }
+
+
+@pytest.mark.parametrize("high, found, final", [(0, 0, 0), (1, 1, 1), (2, 2, 1), (8, 8, 4), (14, 14, 7), (15, 15, 8)])
+def test_calibration_codes(post, tmp_path, high, found, final):
+    calib_table(high).write(tmp_path)
+    result = post("calib", tmp_path)
+    assert result.code == 0, result.err
+    assert (result.figures["found_code"], result.figures["final_code"]) == (found, final)
+
+
+def test_calibration_needs_code_columns(post, tmp_path):
+    calib_table().write(tmp_path, drop=("v(code2)",))
+    fails(post("calib", tmp_path), "v(code2) missing")
+
+
+@pytest.mark.parametrize(
+    "codes, final",
+    [
+        ([0, 4, 2, 1, 0], 0),
+        ([8, 12, 10, 11, 6], 3),
+        ([8, 12, 6, 7, 4], 4),
+        ([8, 4, 2, 6], 6),
+        ([8, 12, 10], 5),
+    ],
+)
+def test_search_result_rejects_garbled_sequence(codes, final):
+    with pytest.raises(MeasureError):
+        search_result(codes, final)
+
+
+def test_search_result_merged_last_trial():
+    assert search_result([0, 0, 8, 8, 4, 4, 2, 2, 1, 1, 1, 1], 1) == (1, 1)
+    assert search_result([0, 8, 12, 10, 11, 6], 6) == (11, 6)
+    assert search_result([0, 8, 12, 10, 11, 5], 5) == (10, 5)
 
 
 def test_calibration_cycles_without_late_change():
@@ -464,7 +526,7 @@ def test_calibration_change_near_end_fails():
 # ----------------------------------------------------------------------
 
 def sweep_table(counts):
-    table = standard(end=2.2e-3)
+    table = standard(end=round(0.4e-3 + 0.3e-3 * len(counts), 9))
     table.logic("v(done)", [(0.3e-3, 1)])
     table.stimulus("v(spot)", 7.4, [])
     starts = [0.4e-3 + 0.3e-3 * code for code in range(len(counts))]
@@ -489,8 +551,34 @@ def test_codesweep_monotonic(post, tmp_path):
         "code0_winners": 5,
         "monotonic": 1,
         "window_codes": 2,
+        "window_low": 2,
+        "window_high": 3,
+        "window_final": 2,
+        "window_margin": 0,
         "hold_count": 6,
     }
+
+
+def test_codesweep_window_edges(post, tmp_path):
+    sweep_table([16, 5, 3, 3, 3, 3, 3, 1, 1]).write(tmp_path)
+    result = post("codesweep", tmp_path)
+    assert result.code == 0, result.err
+    figures = {name: result.figures[name] for name in ("window_low", "window_high", "window_final", "window_margin")}
+    assert figures == {"window_low": 2, "window_high": 6, "window_final": 3, "window_margin": 1}
+
+
+@pytest.mark.parametrize("low, high, margin", [(4, 12, 2), (0, 5, 2), (1, 11, 5), (2, 2, -1)])
+def test_window_margin_takes_nearer_edge(low, high, margin):
+    assert window_margin(low, high) == margin
+
+
+def test_codesweep_without_window(post, tmp_path):
+    sweep_table([5, 5, 1, 1]).write(tmp_path)
+    result = post("codesweep", tmp_path)
+    assert result.code == 0, result.err
+    assert "window_high" not in result.figures
+    assert "window_low" not in result.figures
+    assert "no code gives 3 winners" in result.err
 
 
 def test_codesweep_not_monotonic(post, tmp_path):
