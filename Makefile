@@ -7,10 +7,11 @@ CONFIG     := signoff/speckcentroid.toml
 SPOT       ?= 7.4
 IPEAK      ?= 100p
 PYTHON     ?= python3
+JOBS       ?= 3
 
 include rtl/rtl.mk
 
-.PHONY: all typ corners mc calib test clean
+.PHONY: all typ corners mc crossings calib test clean
 
 all: $(WTA_CAL_COSIM_LIB) build/python.stamp
 
@@ -44,6 +45,10 @@ corners: $(WTA_CAL_COSIM_LIB) build/python.stamp
 
 mc: $(WTA_CAL_COSIM_LIB) build/python.stamp
 	signoff sim $(CONFIG) typ --corner tt --samples 20
+
+# Each block's shortest bench at the crossed corners, outside CI
+crossings: $(WTA_CAL_COSIM_LIB) build/python.stamp
+	signoff run signoff/crossings.toml -j $(JOBS) --out build/crossings
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -112,7 +112,7 @@ let isink       = i(vsink_m)
 let ith         = i(vth_m)
 let idac        = i(vdac_m)
 let idark       = i(vdark_m)
-let pd_dark     = -i(vpdark)
+let pd_dark     = i(vpdark)
 let dark_ratio  = idark/pd_dark
 let pd_10p      = v(pdlow)
 let pd_1n       = v(pdhigh)

@@ -16,8 +16,8 @@ module wta_cal (
   // ---------------------------------------------------------------------------
 
   // After power-up the dark-current copies charge every photodiode node up,
-  // and the reference beam's pixels need about 1.2 ms to come back. Eight
-  // cycles were the least that gave the right first trial at every corner,
+  // and the reference beam's pixels need about 1.2 ms to come back. With six
+  // cycles the first trial read one winner at every corner, eight was right,
   // and ten keep a margin within the 40-cycle budget (37 used).
   localparam int SETTLE_CYCLES = 10;
   localparam int TRIAL_CYCLES  = 5;
