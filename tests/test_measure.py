@@ -27,6 +27,7 @@ from measure import (
     search_result,
     split_holds,
     supply_peak,
+    three_winner_window,
     vector_string,
     window_margin,
     winner_levels,
@@ -565,6 +566,15 @@ def test_codesweep_window_edges(post, tmp_path):
     assert result.code == 0, result.err
     figures = {name: result.figures[name] for name in ("window_low", "window_high", "window_final", "window_margin")}
     assert figures == {"window_low": 2, "window_high": 6, "window_final": 3, "window_margin": 1}
+
+
+@pytest.mark.parametrize("winners", [{1: 3, 2: 4, 3: 3, 4: 1}, {4: 1, 3: 3, 2: 4, 1: 3}])
+def test_window_edges_in_either_order(winners):
+    assert three_winner_window(winners) == (1, 3)
+
+
+def test_window_without_three_winners():
+    assert three_winner_window({0: 5, 1: 1}) is None
 
 
 @pytest.mark.parametrize("low, high, margin", [(4, 12, 2), (0, 5, 2), (1, 11, 5), (2, 2, -1)])
