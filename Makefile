@@ -46,7 +46,7 @@ corners: $(WTA_CAL_COSIM_LIB) build/python.stamp
 mc: $(WTA_CAL_COSIM_LIB) build/python.stamp
 	signoff sim $(CONFIG) typ --corner tt --samples 20
 
-# Each block's shortest bench at the crossed corners, outside CI
+# Each block's shortest bench at the crossed corners
 crossings: $(WTA_CAL_COSIM_LIB) build/python.stamp
 	signoff run signoff/crossings.toml -j $(JOBS) --out build/crossings
 
