@@ -11,10 +11,11 @@ MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magi
 SPOT       ?= 7.4
 IPEAK      ?= 100p
 PYTHON     ?= python3
+JOBS       ?= 3
 
 include rtl/rtl.mk
 
-.PHONY: all typ corners mc calib layout layout-gds layout-png test clean
+.PHONY: all typ corners mc crossings calib layout layout-gds layout-png test clean
 
 all: $(WTA_CAL_COSIM_LIB) build/python.stamp
 
@@ -48,6 +49,10 @@ corners: $(WTA_CAL_COSIM_LIB) build/python.stamp
 
 mc: $(WTA_CAL_COSIM_LIB) build/python.stamp
 	signoff sim $(CONFIG) typ --corner tt --samples 20
+
+# Each block's shortest bench at the crossed corners
+crossings: $(WTA_CAL_COSIM_LIB) build/python.stamp
+	signoff run signoff/crossings.toml -j $(JOBS) --out build/crossings
 
 # ----------------------------------------------------------------------------
 # Layout of the ring core
