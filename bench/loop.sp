@@ -101,7 +101,25 @@ xcell13  pd13 c13 c14 out13 sum v13 v13 vcas vdark vsink vres vdd 0 ring_cell
 xcell14  pd14 c14 c15 out14 sum v14 v14 vcas vdark vsink vres vdd 0 ring_cell
 xcell15  pd15 c15 c0  out15 sum v15 v15 vcas vdark vsink vres vdd 0 ring_cell
 
-cwire_return  c0  0  30f
+* Wiring of the drawn core, read from its extraction (about 6 fF on each
+* c, 36 fF on c0 with the return wire, 4 fF on the probed sense node)
+cwire_c0   c0   0  36f
+cwire_c1   c1   0  6f
+cwire_c2   c2   0  6f
+cwire_c3   c3   0  6f
+cwire_c4   c4   0  6f
+cwire_c5   c5   0  6f
+cwire_c6   c6   0  6f
+cwire_c7   c7   0  6f
+cwire_c8   c8   0  6f
+cwire_c9   c9   0  6f
+cwire_c10  c10  0  6f
+cwire_c11  c11  0  6f
+cwire_c12  c12  0  6f
+cwire_c13  c13  0  6f
+cwire_c14  c14  0  6f
+cwire_c15  c15  0  6f
+cwire_v8   v8   0  4f
 
 * ---------------------------------------------------------------------------
 * Comparators
@@ -124,14 +142,14 @@ xcomp14 out14 vth win14 vdd 0 ccomp
 xcomp15 out15 vth win15 vdd 0 ccomp
 
 * ---------------------------------------------------------------------------
-* Wire loads as in the channel
+* Wire loads: the channel's estimates plus the core's extracted lines
 * ---------------------------------------------------------------------------
-cw_vres   vres   0  40f
-cw_vsink  vsink  0  40f
-cw_vcas   vcas   0  40f
-cw_vdark  vdark  0  40f
+cw_vres   vres   0  62f
+cw_vsink  vsink  0  89f
+cw_vcas   vcas   0  100f
+cw_vdark  vdark  0  179f
 cw_vth    vth    0  40f
-cw_sum    sum    0  40f
+cw_sum    sum    0  75f
 cw_out0   out0   0  8f
 cw_out1   out1   0  8f
 cw_out2   out2   0  8f
