@@ -30,9 +30,12 @@ vtend  tend  0  {tstop*1e3}
 * ---------------------------------------------------------------------------
 * Every photodiode node starts discharged, as after the supply comes up. The
 * operating point holds them at 0 V and the transient releases them at t = 0.
+* vdark starts at vdd, where a supply ramp leaves it (the dark copies off).
+* Held low by a discharged covered photodiode at full supply, it would turn
+* every copy fully on and drive the unlit photodiode nodes to 1.5 V.
 .ic v(pd0)=0 v(pd1)=0 v(pd2)=0 v(pd3)=0 v(pd4)=0 v(pd5)=0 v(pd6)=0 v(pd7)=0
 + v(pd8)=0 v(pd9)=0 v(pd10)=0 v(pd11)=0 v(pd12)=0 v(pd13)=0 v(pd14)=0
-+ v(pd15)=0 v(pdark)=0
++ v(pd15)=0 v(pdark)=0 v(xdut.vdark)={vdd}
 
 .control
 save v(vdd) v(tend) v(rst_n) v(clk) v(done) v(spot) v(ipk) v(win0) v(win1)

@@ -13,8 +13,9 @@ core: ring core alone, one spot at a fixed code
 * Conditions
 * ---------------------------------------------------------------------------
 * The code stands in for the one that the power-up search would apply. It
-* follows the DAC's range and must move with it.
-.param code=4
+* follows the DAC's range and must move with it: 6 is the final code at tt
+* (found 12 or 13, window 1 to 11 of the codesweep bench).
+.param code=6
 .param vdd=1.8
 .param spot=7.4 ipeak=100p
 .param tstop=3m
@@ -68,7 +69,7 @@ xpdark pdark covered_photodiode
 * Core with its bias, DAC and comparators
 * ---------------------------------------------------------------------------
 xbias  ibias pdark vcas vdark vsink vth vdac vdd 0 bias_gen
-xdac   code0 code1 code2 code3 vdac sum vres vdd 0 cal_dac
+xdac   code0 code1 code2 code3 vdac vdark sum vres vdd 0 cal_dac
 
 xcore pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
 + out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13

@@ -76,7 +76,7 @@ xpdark pdark covered_photodiode
 * Bias and calibration
 * ---------------------------------------------------------------------------
 xbias  ibias pdark vcas vdark vsink vth vdac vdd 0 bias_gen
-xdac   code0 code1 code2 code3 vdac sum vres vdd 0 cal_dac
+xdac   code0 code1 code2 code3 vdac vdark sum vres vdd 0 cal_dac
 
 * ---------------------------------------------------------------------------
 * Ring as in ring_core, probe in cell 8

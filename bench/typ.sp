@@ -15,10 +15,12 @@ typ: one spot after power-up calibration
 .param spot=7.4 ipeak=100p
 .param treset=0.5m clock_pulses=46
 * The reference beam goes off at tmeas, 0.5 ms after the 40-cycle limit.
-* The hold covers the recovery after calibration (about 10 ms at 100 pA,
-* 60 ms at 10 pA) and a last quarter in which the winners must not move.
+* The hold covers the recovery after calibration and a last quarter in which
+* the winners must not move. The unlit pixels decay as C*n*UT/t towards their
+* small dark residual, and at 10 pA their tail still moves the level after
+* 60 ms, so a 10 pA hold lasts 132 ms.
 .param tmeas=5m
-.param thold={12m + 0.6n/ipeak*1m}
+.param thold={12m + 1.2n/ipeak*1m}
 .param tstop={tmeas + thold}
 .csparam tstop={tstop}
 
@@ -34,9 +36,12 @@ vtend  tend  0  {tstop*1e3}
 * ---------------------------------------------------------------------------
 * Every photodiode node starts discharged, as after the supply comes up. The
 * operating point holds them at 0 V and the transient releases them at t = 0.
+* vdark starts at vdd, where a supply ramp leaves it (the dark copies off).
+* Held low by a discharged covered photodiode at full supply, it would turn
+* every copy fully on and drive the unlit photodiode nodes to 1.5 V.
 .ic v(pd0)=0 v(pd1)=0 v(pd2)=0 v(pd3)=0 v(pd4)=0 v(pd5)=0 v(pd6)=0 v(pd7)=0
 + v(pd8)=0 v(pd9)=0 v(pd10)=0 v(pd11)=0 v(pd12)=0 v(pd13)=0 v(pd14)=0
-+ v(pd15)=0 v(pdark)=0
++ v(pd15)=0 v(pdark)=0 v(xdut.vdark)={vdd}
 
 .control
 save v(vdd) v(tend) v(rst_n) v(clk) v(done) v(spot) v(ipk) v(win0) v(win1)

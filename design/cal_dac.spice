@@ -4,19 +4,35 @@
 * Junction areas: every diffusion is 0.5 um long beyond the gate (as, ad = 0.5*w,
 * ps, pd = 2*w + 1), the single-finger form of a contacted end.
 
-.subckt cal_dac code0 code1 code2 code3 vdac sum vres vdd vss
+.subckt cal_dac code0 code1 code2 code3 vdac vdark sum vres vdd vss
 
 * ---------------------------------------------------------------------------
 * Level diode on the sum
 * ---------------------------------------------------------------------------
 * Three sense-sized diodes: the sum of a spot of FWHM 3 px is about 3.2
-* times its peak, so the level sits near the winning cell's c. The sum holds
-* no dark current, since each pixel takes its own off on the photodiode node.
+* times its peak, so the level sits near the winning cell's c.
 xml1   sum   sum   vss   vss  sky130_fd_pr__nfet_01v8  w=1 l=2
 + ad=0.5 as=0.5 pd=3 ps=3
 xml2   sum   sum   vss   vss  sky130_fd_pr__nfet_01v8  w=1 l=2
 + ad=0.5 as=0.5 pd=3 ps=3
 xml3   sum   sum   vss   vss  sky130_fd_pr__nfet_01v8  w=1 l=2
++ ad=0.5 as=0.5 pd=3 ps=3
+
+* ---------------------------------------------------------------------------
+* Dark residual off the sum
+* ---------------------------------------------------------------------------
+* Each pixel's dark copy aims about 6% low, so the sum carries about 16 x 6%
+* of the dark current. At 70 C that is 134 pA against 320 pA for a 100 pA
+* spot, and the level then tracked the light only 0.85 times. One more
+* pixel-sized copy (94% of the dark current) is mirrored off the sum.
+xmsd    sdm    vdark  vdd   vdd  sky130_fd_pr__pfet_01v8  w=4 l=10
++ ad=2 as=2 pd=9 ps=9
+xmsdt   sdn    vdark  sdm   vdd  sky130_fd_pr__pfet_01v8  w=1 l=2
++ ad=0.5 as=0.5 pd=3 ps=3
+* 1:1 nfet mirror, W*L = 4 um2 each, a few percent of 150 pA
+xmsdd   sdn    sdn    vss   vss  sky130_fd_pr__nfet_01v8  w=1 l=4
++ ad=0.5 as=0.5 pd=3 ps=3
+xmsds   sum    sdn    vss   vss  sky130_fd_pr__nfet_01v8  w=1 l=4
 + ad=0.5 as=0.5 pd=3 ps=3
 
 * ---------------------------------------------------------------------------

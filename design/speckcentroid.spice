@@ -14,7 +14,7 @@
 * Bias and calibration
 * ---------------------------------------------------------------------------
 xbias  ibias pdark vcas vdark vsink vth vdac vdd vss bias_gen
-xdac   code0 code1 code2 code3 vdac sum vres vdd vss cal_dac
+xdac   code0 code1 code2 code3 vdac vdark sum vres vdd vss cal_dac
 
 * ---------------------------------------------------------------------------
 * Ring
