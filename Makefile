@@ -51,7 +51,7 @@ mc: $(WTA_CAL_COSIM_LIB) build/python.stamp
 	signoff sim $(CONFIG) typ --corner tt --samples 20
 
 # Each block's shortest bench at the crossed corners
-crossings: $(WTA_CAL_COSIM_LIB) build/python.stamp
+crossings: $(WTA_CAL_COSIM_LIB) build/python.stamp $(CORE_GDS)
 	signoff run signoff/crossings.toml -j $(JOBS) --out build/crossings
 
 # ----------------------------------------------------------------------------

@@ -21,8 +21,9 @@ Dark current at 0.21 V 0.0084 pA   0.62 pA     159 pA
 The capacitance is 1.04 pF at 0.15 V, 1.01 pF at 0.21 V and 0.97 pF at 0.28 V
 (27 C), which covers the photodiode node from 1 nA to 10 pA. Note that
 ngspice's default gmin (1 pS) adds about 0.2 pA to every junction at this
-bias, more than the true dark current at 0 C. The benches keep the default,
-and the covered diode carries the same excess, so the dark copy removes it.
+bias, more than the true dark current at 0 C, and more at the dark copies'
+drains (section 3.13). Every sign-off configuration therefore sets gmin to
+1 fS.
 
 2. Winner count against the code
 ================================
@@ -189,3 +190,90 @@ first discharge 0.7 V. The channel benches now run with gmin at 1 fS (the
 [spice] options of the sign-off configuration), and the same nodes sit at
 0.43 V, about 0.09 V above the covered photodiode's node, because their
 cascodes carry only the 6% residual of the dark current.
+A 20-sample run of typ at 10 pA and tt with the default gmin (and the
+intermediate 2/4 sense device) put only 0.79 of the samples within 1 px,
+with lone winners on the far side of the ring. Each unlit sense node then
+received about 3.5 pA of gmin current from the mirror's output junctions.
+
+3.14 Search window beyond code 15
+---------------------------------
+
+The replica of W/L = 0.42/4 lay in another model bin than the ring's 1/1
+resistors, and every trial of the search gave three winners, so the search
+ended on 15 at every corner. The replica is now eight copies of the ring's
+1/1 resistor in series. Stacks of four and six still gave three winners at
+code 15, sixteen put the window's upper edge at code 5. With eight the
+codesweep bench gives the window from code 1 to 10, 11 and 12 (ff_hot, tt,
+ss_cold) and one winner at code 15 (``signoff sim signoff/speckcentroid.toml
+codesweep --corner tt,ss_cold,ff_hot``, schematic).
+
+3.15 First trial before the photodiodes had settled
+---------------------------------------------------
+
+With every photodiode node discharged at reset release, the first trial
+(code 8) read one winner at every corner, because the reference pixels took
+about 1.2 ms to charge up, and the search ended on code 7. The settle wait
+is now 10 cycles, and its counter has four bits. The search then takes 37
+of the 40 cycles.
+
+3.16 Covered photodiode discharged at full supply
+-------------------------------------------------
+
+With pdark held at 0 V at full supply, its cascode pulled vdark down to
+0.72 V at tt, every dark copy turned fully on, and the unlit photodiode
+nodes were driven to about 1.5 V. From there they discharge only at their
+net dark current, which takes seconds at tt. The search then found code 13
+from pixels that were still high, and a spot at 2.0 px gave one winner. A
+100 us supply ramp from zero (plain ngspice, tt and ff_hot) leaves vdark at
+vdd while the covered photodiode charges, and nothing overshoots. The benches
+that calibrate therefore start with vdark at vdd and every photodiode node
+at 0 V. No circuit holds the copies off when the covered photodiode is
+discharged at full supply, and that case is listed as open.
+
+3.17 Level tracking at 70 C
+---------------------------
+
+Each pixel's dark copy aims about 6% low, so 16 residuals of 8.4 pA (134 pA
+in all) reached the sum at 70 C against 320 pA of light for a 100 pA spot.
+The level bench gave a tracking ratio of 0.853 at ff_hot and at the 70 C
+crossings. cal_dac now mirrors one more pixel-sized dark copy off the sum,
+and the ratio is 1.028 at ff_hot and 1.002 at tt (``signoff sim
+signoff/speckcentroid.toml level --corner ff_hot,tt``, schematic).
+
+3.18 Recovery after calibration at 10 pA
+----------------------------------------
+
+Without a dark current of 0.6 pA in each pixel path, an unlit pixel that
+held the 1 nA reference keeps decaying as C*n*UT/t far longer, and the 13
+such tails still moved the level sum by several percent after 60 ms at
+10 pA. In three of 20 mismatch samples at tt an edge winner changed between
+62 and 68 ms, inside the last quarter of the 72 ms hold, and the run failed
+as unsettled. The typ bench now holds 12 ms + 1.2 nA/ipeak ms after the
+reference goes off (132 ms at 10 pA).
+
+3.19 Layout
+-----------
+
+Guard rings laid on top of each other gave about 1,100 contact-spacing
+errors (licon.2), because the contacts of two rings do not line up. The rings
+now stand 0.5 um apart and local-interconnect straps join them. Metal-1 jogs
+round the ends of the gate strips sat 0.09 to 0.115 um from the source and
+drain strips (m1.2); they moved 0.4 to 0.45 um from the strip centre. When
+the sense device went back to 1/2, the narrower row brought the c riser onto
+the vsink via (ports vsink and vss shorted through the sink) and the c strap
+onto the pg riser (m2.2). Both positions are now taken from the devices
+that they must clear.
+
+3.20 Bench comparisons in a control block
+-----------------------------------------
+
+In an ngspice control block ``>`` redirects output to a file. The first core
+bench wrote a file named ``half`` and printed -1 winners. Comparisons there
+use ``gt`` and ``ge``.
+
+3.21 Sign of the dark ratio
+---------------------------
+
+The bias bench took the covered photodiode's current with the wrong sign, so
+its dark ratio printed negative at every corner. It now reads the current
+into the junction.
