@@ -23,7 +23,7 @@ The capacitance is 1.04 pF at 0.15 V, 1.01 pF at 0.21 V and 0.97 pF at 0.28 V
 ngspice's default gmin (1 pS) adds about 0.2 pA to every junction at this
 bias, more than the true dark current at 0 C, and more at the dark copies'
 drains (section 3.13). Every sign-off configuration therefore sets gmin to
-1 fS.
+10 fS.
 
 2. Winner count against the code
 ================================
@@ -186,10 +186,14 @@ ngspice places gmin across every junction. With its default of 1 pS, the
 drain of each pixel's dark source added about 1.6 pA into the photodiode
 node at tt, more than the true dark current of 0.62 pA. The unlit pixels'
 nodes charged up to 0.97 V, where a pixel that the spot later reaches must
-first discharge 0.7 V. The channel benches now run with gmin at 1 fS (the
-[spice] options of the sign-off configuration), and the same nodes sit at
-0.43 V, about 0.09 V above the covered photodiode's node, because their
-cascodes carry only the 6% residual of the dark current.
+first discharge 0.7 V. The channel benches now run with gmin at 10 fS (the
+[spice] options of each sign-off configuration), which adds 16 fA at 1.6 V,
+and the same nodes sit near 0.43 V, about 0.09 V above the covered
+photodiode's node, because their cascodes carry only the 6% residual of the
+dark current (operating point of the typ bench at tt, schematic, gmin at
+1 fS). At 1 fS the level bench's operating points at tt and 0 C converged
+to false states (vsink at 0.15 V, tracking ratio 0.16), and 10 fS is the
+smallest value tried that converged there.
 A 20-sample run of typ at 10 pA and tt with the default gmin (and the
 intermediate 2/4 sense device) put only 0.79 of the samples within 1 px,
 with lone winners on the far side of the ring. Each unlit sense node then
