@@ -12,12 +12,15 @@ position: spot positions across the array
 * Conditions
 * ---------------------------------------------------------------------------
 * Sub-pixel steps get a short hold. The jumps to 7.0, 13.0 and 2.0 px get
-* the recovery time, because pixels that held the light decay as C*n*UT/t.
+* the recovery time, because pixels that held the light decay as C*n*UT/t,
+* and unlit pixels, which carry only their dark residual, must first come
+* down by n*UT*ln(I/residual) (10.4 ms for the jump to 2.0 px at ss_cold and
+* 100 pA).
 .param vdd=1.8
 .param ipeak=100p
 .param treset=0.5m clock_pulses=46
 .param tmeas=5m
-.param trecover={6m + 0.6n/ipeak*1m}
+.param trecover={8m + 1.2n/ipeak*1m}
 .param thold={4m + 0.23n/ipeak*1m}
 .param t1={tmeas + trecover}
 .param t2={t1 + thold}

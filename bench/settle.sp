@@ -18,7 +18,7 @@ settle: one-pixel spot step both ways
 .param ipeak=100p
 .param treset=0.5m clock_pulses=46
 .param tmeas=5m
-.param trecover={6m + 0.6n/ipeak*1m}
+.param trecover={8m + 1.2n/ipeak*1m}
 .param thold={4m + 0.23n/ipeak*1m}
 .param tup={tmeas + trecover}
 .param tdown={tup + thold}
