@@ -32,22 +32,22 @@ build/python.stamp:
 # Main job
 # ----------------------------------------------------------------------------
 # The post log holds the winner vector, its centroid and the error.
-typ: $(WTA_CAL_COSIM_LIB) build/python.stamp
+typ: $(WTA_CAL_COSIM_LIB) build/python.stamp $(CORE_GDS)
 	signoff sim $(CONFIG) typ --corner tt --samples 0 --at spot=$(SPOT) --at ipeak=$(IPEAK)
 	cat build/signoff/speckcentroid.sim.typ/spec/typ/*/post.log
 
-calib: $(WTA_CAL_COSIM_LIB) build/python.stamp
+calib: $(WTA_CAL_COSIM_LIB) build/python.stamp $(CORE_GDS)
 	signoff sim $(CONFIG) calib --corner tt --samples 0
 	cat build/signoff/speckcentroid.sim.calib/spec/calib/*/post.log
 
 # ----------------------------------------------------------------------------
 # Corners and mismatch
 # ----------------------------------------------------------------------------
-corners: $(WTA_CAL_COSIM_LIB) build/python.stamp
+corners: $(WTA_CAL_COSIM_LIB) build/python.stamp $(CORE_GDS)
 	signoff sim $(CONFIG) typ position settle calib loop codesweep level \
 	  --corner ss_cold,ff_hot --samples 0
 
-mc: $(WTA_CAL_COSIM_LIB) build/python.stamp
+mc: $(WTA_CAL_COSIM_LIB) build/python.stamp $(CORE_GDS)
 	signoff sim $(CONFIG) typ --corner tt --samples 20
 
 # Each block's shortest bench at the crossed corners
@@ -84,6 +84,7 @@ test: $(WTA_CAL_COSIM_LIB) build/python.stamp $(CORE_GDS)
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CORE)
 	signoff run $(CONFIG)
+	signoff run signoff/crossings.toml
 
 clean:
 	rm -rf build
