@@ -14,7 +14,7 @@ core: ring core alone, one spot at a fixed code
 * ---------------------------------------------------------------------------
 * The code stands in for the one that the power-up search would apply. It
 * follows the DAC's range and must move with it: 6 is the final code at tt
-* (found 12 or 13, window 1 to 11 of the codesweep bench).
+* (the search finds 12, and the codesweep bench gives the window 1 to 12).
 .param code=6
 .param vdd=1.8
 .param spot=7.4 ipeak=100p

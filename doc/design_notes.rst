@@ -28,20 +28,25 @@ drains (section 3.13). Every sign-off configuration therefore sets gmin to
 2. Winner count against the code
 ================================
 
-With the 1 nA reference at 8.0 px the codesweep bench at tt (``signoff sim
-signoff/speckcentroid.toml codesweep --corner tt``, schematic) gives the
-counts below. The count never rises with the code, code 0 gives more than
-three winners and the three-winner window spans codes 3 to 15.
+With the 1 nA reference at 8.0 px the codesweep bench (``signoff sim
+signoff/speckcentroid.toml codesweep --corner tt,ss_cold,ff_hot``, extracted
+core) gives the counts below. The count never rises with the code, code 0
+gives 16 winners, code 15 one, and the final code lies at least four codes
+inside the three-winner window.
 
 The following table lists the winner count at each code.
 
-======  ====  ====  ====  ====  ====  =====
-Code    0     1     2     3     4     5-15
-======  ====  ====  ====  ====  ====  =====
-Count   7     5     5     3     3     3
-======  ====  ====  ====  ====  ====  =====
+=======  ====  ====  ====  ====  =====  =====  =====  =====  ==========
+Corner   0     1     2     3-10  11     12     13     14     15
+=======  ====  ====  ====  ====  =====  =====  =====  =====  ==========
+tt       16    3     3     3     3      3      1      1      1
+ss_cold  16    3     3     3     3      3      3      3      1
+ff_hot   16    5     3     3     3      1      1      1      1
+=======  ====  ====  ====  ====  =====  =====  =====  =====  ==========
 
-The search therefore ends on code 15 at tt and applies code 8.
+The window therefore runs from code 1 to 12 at tt, 1 to 14 at ss_cold and
+2 to 11 at ff_hot. The calib bench's search, which starts from discharged
+photodiodes, finds codes 12, 14 and 10 and applies 6, 7 and 5.
 
 3. Design failures
 ==================
@@ -281,3 +286,65 @@ use ``gt`` and ``ge``.
 The bias bench took the covered photodiode's current with the wrong sign, so
 its dark ratio printed negative at every corner. It now reads the current
 into the junction.
+
+4. Matching runs
+================
+
+The runs below belong to the dark-current fix and are not rows of the
+sign-off. Each uses fixed seeds and the extracted core.
+
+The following table gives their figures.
+
+=================================================  ===========  ===========
+Run                                                First cut    Now
+=================================================  ===========  ===========
+typ, tt, 10 pA, spot 8.0 px, 50 samples: samples   8            1
+with a spot pixel losing between two winners
+same run: share within 1 px                        1.00         1.00
+typ, ff_hot, 100 pA, 20 samples: share within      0.40         0.90
+0.5 px (row ``dark_mismatch_hot``)
+typ, ff_hot, 10 pA, 20 samples: share within 1 px  0.50         0.60
+=================================================  ===========  ===========
+
+The first-cut figures of the gap run come from commit 410cb94 (schematic).
+The present ones come from ``signoff sim signoff/speckcentroid.toml typ
+--corner tt --samples 50 --at ipeak=10p --at spot=8.0`` (gmin at 1 fS) and
+``signoff sim signoff/speckcentroid.toml typ --corner ff_hot --samples
+20``. At ff_hot and 100 pA the two misses are one lone winner at the far
+side of the ring (cell 15) and one three-winner set shifted by a pixel
+(7 to 9 in place of 6 to 8). At 10 pA and 70 C the 6% residual of each
+pixel's dark current (9.6 pA, 2.3 pA of spread) is as large as the spot, so
+far cells win and the share within 1 px is 0.60. That case lies outside the
+specification's intensity range, which is set at the typical corner.
+
+5. Crossed corners
+==================
+
+Each block's shortest bench runs once at every crossing of the
+specification's ranges (``make crossings``, that is ``signoff run
+signoff/crossings.toml``, extracted core and schematic periphery). Every row
+of that configuration is met.
+
+The following table gives the figures at each crossing.
+
+========================  =========  =========  =========  =========  =========
+Figure                    ss 0 C     ff 70 C    ff 70 C    tt 0 C     tt 70 C
+                          1.62 V,    1.62 V     1.98 V,    1.8 V      1.8 V
+                          low RC                high RC
+========================  =========  =========  =========  =========  =========
+Pixel mirror Vsd at 1 nA  0.226 V    0.446 V    0.744 V    0.401 V    0.566 V
+Dark copy over dark       (10 fA)    0.944      0.944      (10 fA)    0.943
+Comparator threshold      9.33 nA    8.81 nA    9.18 nA    9.41 nA    9.55 nA
+Comparator parked supply  19.9 nA    20.7 nA    21.5 nA    20.5 nA    21.0 nA
+Comparator rise           7.5 us     4.9 us     6.3 us     6.6 us     6.7 us
+Level tracking, 100 pA    1.003      1.027      1.027      1.002      1.025
+Window (codes)            1 to 14    2 to 12    2 to 11    1 to 13    2 to 12
+Final-code margin         6          4          4          6          4
+Core winners, code 6      2          2          2          2          2
+typ winners, error        2, 0.1 px  2, 0.1 px  2, 0.1 px  2, 0.1 px  2, 0.1 px
+Calibration cycles        37         37         37         37         37
+Found, final code         14, 7      11, 6      10, 5      13, 7      11, 6
+========================  =========  =========  =========  =========  =========
+
+At 0 C the dark current is about 10 fA, under the simulator's gmin floor, so
+the dark-copy ratio is not judged there.

@@ -39,10 +39,10 @@ The findings are listed in the following table.
      - At 70 C the photodiode's dark current (160 pA) exceeds a 100 pA spot,
        so the contrast falls below half and the winners spread.
      - serious
-     - A covered photodiode feeds a dark copy that is sunk on every sense
-       node and sixteen times on the level sum (``bias_gen``, ``ring_cell``,
-       ``cal_dac``).
-     - ``locate_corners`` at ff_hot (pending), level bench at ff_hot
+     - A covered photodiode sets vdark, and a pfet copy of its current is
+       taken off every pixel's photodiode node (finding R1 below). The sum's
+       residual is taken off by one more copy in ``cal_dac``.
+     - ``locate_corners`` at ff_hot, level bench at ff_hot
    * - 3
      - A one-winner ring meets a 0.5 px error for a symmetric spot, so the
        error alone cannot see the winner count.
@@ -50,14 +50,14 @@ The findings are listed in the following table.
      - The main rows judge ``typ.winners`` from 2 to 4. The model bench
        compares signed errors and winner sets.
      - ``locate_typ``, ``locate_corners``, planted fault on the resistor
-       gates, ``model_agreement`` (pending)
+       gates (16 winners), ``model_agreement`` (pending)
    * - 4
      - With the threshold above the sink current, code 0 gives no winner and
        the search can end at code 0 with none.
      - serious
      - The threshold (10 nA) lies below the sink current (20 nA), so code 0
-       gives more than three winners. The replica is sized so that the
-       three-winner window starts near code 3 at 1 nA.
+       gives more than three winners (16 at every corner). The window's
+       place is set by the replica (finding R2).
      - codesweep bench (``code0_winners``, ``code_monotonic``,
        ``code_window``), ``calibration_winners``
    * - 5
@@ -74,7 +74,8 @@ The findings are listed in the following table.
        held the 1 nA reference have decayed.
      - serious
      - Every bench waits a recovery time after the reference goes off
-       (6 ms + 0.6 nA/ipeak ms). A winner vector that moves in the last
+       (8 ms + 1.2 nA/ipeak ms in the position and settle benches, 12 ms +
+       1.2 nA/ipeak ms in typ). A winner vector that moves in the last
        quarter of its hold fails the run.
      - ``position_error_range`` at 10 pA, post script's unsettled check
    * - 7
@@ -87,20 +88,23 @@ The findings are listed in the following table.
        a constant.
      - moderate
      - done rises 5 cycles after the final code. ``calib.cycles`` is counted
-       in the simulation up to done or the last winner change after it.
+       in the simulation up to done or the last winner change after it
+       (37 cycles with the 10-cycle wait of finding R4).
      - ``calibration_cycles``, ``calibration_winners``
    * - 9
      - Scaled from 100 pA, the settling at 10 pA exceeds 20 ms.
      - moderate
-     - The sense node with the flow gate is held near 30 fF, and holds at
-       10 pA last 27 ms or more.
+     - The sense node with the flow gate and the compensation capacitor is
+       held well under 30 fF (4 fF of extracted wiring), and the settle
+       bench holds 40 ms at 10 pA.
      - ``settling_10pA`` (stretch)
    * - 10
      - Each 10 kHz clock edge costs the simulator time points, so CI ran
        over its aim.
      - moderate
-     - The bench clock stops at 4.8 ms, 1 ms after done at 33 cycles and
-       0.3 ms after the 40-cycle limit (calib runs it 10 ms longer).
+     - The bench clock stops at 4.85 ms, about 0.7 ms after done at 37
+       cycles and 0.35 ms after the 40-cycle limit (calib runs it 10 ms
+       longer).
      - CI wall time in the README
    * - 11
      - At 70 C the sum carries 16 x 160 pA of dark current against 0.32 nA
@@ -109,23 +113,94 @@ The findings are listed in the following table.
        dark current is 0.74 pA.
      - serious
      - Held as the row ``dark_mismatch_hot`` (20 fixed-seed samples of the
-       typ bench at ff_hot). It fails: 0.40 of the samples lie within
-       0.5 px, with up to seven winners. The matching of the pixel mirrors
-       and dark sinks is not yet budgeted to the 3% that the case needs.
-     - ``dark_mismatch_hot`` (pending)
+       typ bench at ff_hot). The first channel gave 0.40; finding R1 fixed
+       the cause.
+     - ``dark_mismatch_hot``
    * - 12
      - The position and settling rows ask for the extracted core, but a
        configuration of kind models judges the schematic, so a sense node
        drawn at 60 fF in place of 30 fF would pass unseen.
      - serious
-     - Not built yet. The core is not drawn, so both rows are met on the
-       schematic only and stand in the pending list until the position
-       bench at 100 pA and the settle bench run on the extracted core.
-     - ``position_error-extracted`` and ``settling-extracted`` (pending)
+     - The core is drawn (``layout/ring_core.tcl``) and the channel's
+       configuration gives it its layout, so every channel bench simulates
+       the core as Magic extracts it on each run.
+     - ``position_error``, ``settling``, ``locate_corners`` on the
+       extracted core; ``core_winners`` in ``signoff/ring_core.toml``
 
-3. Open points
+3. Review of the first channel
+==============================
+
+The first channel was reviewed as netlists and waveforms. Each finding
+below has its failing case, severity, fix and the run that covers it. The
+runs name the sign-off configuration's benches; unless marked otherwise they
+use the extracted core with the other blocks as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ff_hot, 12 of 20 mismatch samples of typ missed 0.5 px. Each
+       pixel's 160 pA of dark current passed the pixel mirror and a separate
+       small sink took a copy off again, so two mismatched copies of a
+       current larger than the spot decided the winners. At tt and 10 pA,
+       8 of 50 samples had a spot pixel losing between two winners.
+     - serious
+     - One self-cascode pfet copy per pixel takes the dark current off on
+       the photodiode node, aimed about 6% low so that it never exceeds the
+       pixel's own dark current. The pixel mirror grew to 2/4. A matched
+       copy takes the summed residual off the level sum.
+     - ``dark_mismatch_hot`` (20 samples at ff_hot), ``mismatch_10pA``,
+       the 50-sample gap run at tt, 10 pA and 8.0 px (design notes,
+       section 4)
+   * - R2
+     - The three-winner window ran from code 2 or 3 to beyond 15 at every
+       corner, so the search ended on 15 and applied 8 whatever the
+       process.
+     - moderate
+     - The replica is eight copies of the ring's resistor in series. The
+       window's upper edge lies at code 11 to 14, code 15 gives one
+       winner, and the applied code sits at least four codes inside.
+     - codesweep bench (``code15_winners``, ``code_final_margin``,
+       ``code_window``, ``code0_winners``, ``code_monotonic``), calib bench
+       (``found_code``, ``final_code``)
+   * - R3
+     - The winning cell's sense and flow loop had no probe point.
+     - serious
+     - The flow gate is a port of the cell, joined to the sense node in the
+       core. The loop bench opens it with a series probe and double
+       injection at 10 pA and 1 nA over every code. The loop oscillated
+       once the sense device grew, and a 4 fF MOS capacitor on the sense
+       node now keeps its pole dominant.
+     - ``loop_stability`` at every corner (schematic cells with the core's
+       extracted wiring added)
+   * - R4
+     - Every bench started with the photodiode nodes settled, so the
+       logic's wait for them was never exercised.
+     - serious
+     - The calib and typ benches start with every photodiode node at 0 V.
+       The first trial then read one winner, and the wait grew from 6 to
+       10 cycles (37 of the 40 cycles).
+     - ``calibration_cycles``, ``calibration_winners`` at every corner and
+       every crossing
+
+The crossed corners (slow and cold with low R and C, fast and hot at 1.62 V,
+fast and hot with high R and C, typical at 0 and at 70 C) run each block's
+shortest bench from ``signoff/crossings.toml``. At the first run the level
+tracking missed at every 70 C crossing (0.853), which led to the residual
+copy off the sum, and the level bench's operating point at tt and 0 C
+converged to a false state with gmin at 1 fS, which led to 10 fS. Every
+crossing now meets its rows.
+
+4. Open points
 ==============
 
-The loop bench measures the level follower only. The winning cell's sense
-and flow loop lies inside ``ring_core`` with no probe point, so its phase
-margin is not measured, and the row's coverage of that loop stays pending.
+Start-up under a supply ramp from zero is not shown at ss_cold, where
+ngspice stalls near 0.53 V, and no circuit holds the dark copies off if the
+covered photodiode is discharged at full supply. Both stand in the pending
+list.

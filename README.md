@@ -15,11 +15,11 @@ FWHM of 3 px.
 ```
  photodiode k ──► cascode ──► PMOS mirror ──► sense node v_k ──► flow MF_k ──► ccomp_k ──► win_k
   (bench, 1 pF)   (vcas)        │  └──► sum             │ sense MS_k (gate c_k)
-                                │                        c_k ──[MR, gate vres]── c_k+1   (ring, 15 → 0)
-                                │                        sink MK_k (vsink)
- covered photodiode ──► bias_gen ──► vdark (dark copy on every v_k and 16× on sum)
+       ▲                        │                        c_k ──[MR, gate vres]── c_k+1   (ring, 15 → 0)
+       └── dark copy (vdark)    │                        sink MK_k (vsink)
+ covered photodiode ──► bias_gen ──► vdark (one pfet copy into every photodiode node)
  ibias (bench) ──────► bias_gen ──► vcas, vsink, vth, vdac
- sum ──► level diode ──► follower ──► replica source ◄── DAC(code) ──► vres
+ sum ──► level diode (less one dark copy) ──► follower ──► replica source ◄── DAC(code) ──► vres
  win[15:0] ──► wta_cal (SystemVerilog, 10 kHz) ──► code[3:0], done
 ```
 
@@ -27,47 +27,71 @@ The blocks are listed in the following table.
 
 | Block | File | Contents |
 |---|---|---|
-| ring_cell | design/ring_cell.spice | photodiode cascode, cascoded PMOS mirror, dark sink, sense, flow, sink and active resistor |
-| ring_core | design/ring_core.spice | 16 cells and two dummies, ring closed from cell 15 to cell 0 |
+| ring_cell | design/ring_cell.spice | dark-current copy on the photodiode node, photodiode cascode, cascoded PMOS mirror, sense, flow with its gate as a port, compensation capacitor, sink and active resistor |
+| ring_core | design/ring_core.spice, layout/ring_core.tcl | 16 cells and two dummies, ring closed from cell 15 to cell 0, drawn in Magic |
 | ccomp | design/ccomp.spice | flow mirror, threshold sink, starved first stage with hysteresis, output inverter |
-| cal_dac | design/cal_dac.spice | level diode less 16 dark copies, follower, binary DAC, replica |
-| bias_gen | design/bias_gen.spice | self-cascode mirrors from the bench current, dark-current copy |
-| speckcentroid | design/speckcentroid.spice | the channel with wire loads |
+| cal_dac | design/cal_dac.spice | level diode, dark residual copy off the sum, follower, binary DAC, replica of eight ring resistors in series |
+| bias_gen | design/bias_gen.spice | self-cascode mirrors from the bench current, dark-current reference on the covered photodiode |
+| speckcentroid | design/speckcentroid.spice | the channel with wire loads outside the core |
 | wta_cal | rtl/wta_cal.sv | synchronisers, settle timer, successive approximation, done |
+
+The drawn core is one row of 18 identical cells at a pitch of 12.4 um, 223 um
+by 28 um, with every current flowing the same way (doc/ring_core_layout.png,
+drawn by `make layout-png`).
 
 ## 2. Results
 
-The figures below come from `signoff run signoff/speckcentroid.toml` as
-`bash .ci/run` runs it on a clean clone (schematic netlists with estimated
-wire loads, because the core is not drawn yet). Corners are tt (1.8 V, 27 C),
-ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C). That run took 12.4 minutes
-of wall time on 8 cores, and its longest single simulation (the settle bench
-at 10 pA) about 2.5 minutes on one core.
+The figures below come from `bash .ci/run` on a clean clone of the design
+commit, which runs `signoff run` on signoff/ring_core.toml,
+signoff/speckcentroid.toml and signoff/crossings.toml. Every channel bench
+simulates the core as Magic extracts it on that run (capacitance only), with
+bias_gen, cal_dac and ccomp as schematics with estimated wire loads.
+signoff's value table labels such a mixed netlist "schematic". Corners are tt
+(1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C) and ff_hot (1.98 V, 70 C,
+low R and C). The whole CI run took 9.6 minutes of wall time on 8 cores, and
+its longest single simulation (the loop bench at tt) about 2.5 minutes on one
+core.
 
-The following table gives the worst figure of each row over its corners.
+The drawn core alone (signoff/ring_core.toml) passes with zero DRC errors in
+KLayout and Magic, an LVS match, 6262 um2 of area, 1301 fF of extracted
+wiring and 2 winners (core_winners, 2 to 4) at every corner at code 6.
+
+The following table gives the worst figure of each row of the channel over
+its corners.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| locate_typ: winners, 7.4 px, 100 pA | 2 to 4 | 2 | tt | met, schematic |
-| locate_corners: winners, 7.4 px, 100 pA | 2 to 4 | 2 | every corner | met, schematic (extracted pending) |
-| position_error: worst error, 100 pA | at most 0.5 px | 0.25 px | every corner | met, schematic (extracted pending) |
-| position_error_range: worst error, 10 pA to 1 nA | at most 0.5 px | 0.25 px | tt | met, schematic |
-| mismatch_10pA: share within 1 px, 20 samples | at least 0.9 | 1.00 | tt | met, schematic |
-| mismatch_100pA (stretch): share within 0.5 px | at least 0.9 | 0.95 | tt | met, schematic |
-| settling: one-pixel step, 100 pA | at most 3 ms | 0.89 ms | every corner | met, schematic (extracted pending) |
-| settling_10pA (stretch) | at most 20 ms | 7.4 ms | tt | met, schematic |
-| calibration_cycles | at most 40 | 33 | every corner | met, schematic |
-| calibration_winners | 2 to 4 | 3 | every corner | met, schematic |
-| supply_current | at most 1.5 uA | 0.63 uA | tt | met, schematic |
-| loop_stability (level follower only) | at least 45 deg | 76 deg | every corner | follower met; sense and flow loop pending |
+| locate_typ: winners, 7.4 px, 100 pA | 2 to 4 | 2 | tt | met, extracted core |
+| locate_corners: winners, 7.4 px, 100 pA | 2 to 4 | 2 | every corner | met, extracted core |
+| position_error: worst error, 100 pA | at most 0.5 px | 0.25 px | every corner | met, extracted core |
+| position_error_range: worst error, 10 pA to 1 nA | at most 0.5 px | 0.25 px | tt | met, extracted core |
+| mismatch_10pA: share within 1 px, 20 samples | at least 0.9 | 1.00 | tt | met, extracted core |
+| mismatch_100pA (stretch): share within 0.5 px | at least 0.9 | 0.95 | tt | met, extracted core |
+| settling: one-pixel step, 100 pA | at most 3 ms | 1.42 ms | ss_cold | met, extracted core |
+| settling_10pA (stretch) | at most 20 ms | 12.1 ms | tt | met, extracted core |
+| calibration_cycles, from discharged photodiodes | at most 40 | 37 | every corner | met, extracted core |
+| calibration_winners | 2 to 4 | 3 | every corner | met, extracted core |
+| supply_current | at most 1.5 uA | 0.66 uA | tt | met, extracted core |
+| loop_stability: winning cell and level follower, 10 pA and 1 nA, every code | at least 45 deg | 77.8 deg | ff_hot | met, schematic cells with the core's extracted wiring |
 | model_agreement | at most 0.15 px | | | pending, no model yet |
 | logic_bench, logic_reset, logic slack and route | | | | pending, not built yet |
-| dark_mismatch_hot (own row) | at least 0.9 | 0.40 | ff_hot | missed, pending |
-| code0_winners, code_monotonic, code_window (own rows) | 4, 1, 2 | 7, 1, 13 | every corner | met, schematic |
-| level_tracking (own row) | 0.9 to 1.1 | 0.94 | every corner | met, schematic |
+| dark_mismatch_hot (own row): share within 0.5 px, 20 samples | at least 0.9 | 0.90 | ff_hot | met, extracted core |
+| code0_winners, code_monotonic (own rows) | 4, 1 | 16, 1 | every corner | met, extracted core |
+| code_window, code15_winners, code_final_margin (own rows) | 2, 2, 2 | 10, 1, 4 | ff_hot | met, extracted core |
+| level_tracking (own row) | 0.9 to 1.1 | 1.027 | ff_hot | met, extracted core |
 
-The supply current includes the 50 nA bench bias. Logic leakage is not
-included, because the logic has not been through the flow yet.
+The three-winner window runs from code 1 to 12 at tt, 1 to 14 at ss_cold and
+2 to 11 at ff_hot. The search applies codes 6, 7 and 5. The supply current
+includes the 50 nA bench bias. Logic leakage is not included, because the
+logic has not been through the flow yet. After calibration a reading is
+valid after a recovery time of 8 ms + 1.2 nA/ipeak ms (20 ms at 100 pA,
+128 ms at 10 pA), because unlit pixels carry only their small dark residual
+and must first come down to the light.
+
+The crossed corners (signoff/crossings.toml: ss at 0 C and 1.62 V with low R
+and C, ff at 70 C and 1.62 V, ff at 70 C and 1.98 V with high R and C, tt at
+0 C and at 70 C) meet all 15 of their rows. The design notes give their
+figures.
 
 Rows that are not met or not built stand in `signoff/pending` with their
 reason, and CI prints that list.
@@ -75,38 +99,43 @@ reason, and CI prints that list.
 ## 3. Tools
 
 The project needs ngspice 45 with XSPICE and Verilator (for `ngspice
-vlnggen`), the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy and scipy,
-and the sign-off command `signoff`. The sign-off command judges every row of
-the specification. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF
+vlnggen`), Magic and netgen (the layout and its checks), KLayout (its DRC
+deck, and its Python module through `$PYTHON_EXE` for the layout picture),
+the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy and scipy, and the
+sign-off command `signoff`. The sign-off command judges every row of the
+specification. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF
 OPEN` means that everything that failed is on the pending list.
 
 ## 4. Use
 
 The main job runs the whole channel at typical, with the calibration logic
-in d_cosim, and prints the winner vector, its centroid and the position
-error:
+in d_cosim and the extracted core, and prints the winner vector, its
+centroid and the position error:
 
     make typ SPOT=7.4 IPEAK=100p
 
-The tests (pytest of the measurement code, then `signoff run` on the
+The tests (pytest of the measurement code, then `signoff run` on every
 configuration) are run by:
 
     make test
 
-Both commands build what they need, the Verilator library of the logic
-included. The other targets are `make calib` (the calibration bench at tt),
-`make corners` (every bench at ss_cold and ff_hot) and `make mc` (the seeded
-mismatch rows). The targets `make layout`, `make sweep` and `make datasheet`
-are not built yet and are listed in `signoff/pending`.
+Both commands build what they need, the layout and the Verilator library of
+the logic included. The other targets are `make calib` (the calibration
+bench at tt), `make corners` (every bench at ss_cold and ff_hot), `make mc`
+(the seeded mismatch rows), `make layout` (draws the core, checks and
+extracts it, then reruns typ on the extracted core), `make crossings` and
+`make layout-png`. The targets `make sweep` and `make datasheet` are not
+built yet and are listed in `signoff/pending`.
 
 ## 5. Folders
 
 | Folder | Contents |
 |---|---|
 | design/ | one SPICE subcircuit per block |
+| layout/ | the Magic Tcl script of the core and its picture generator |
 | bench/ | ngspice decks, the photodiode model and the bench harness |
 | rtl/ | calibration logic and its d_cosim wrapper |
 | measure/ | post scripts that read the sampled winner bits and print the figures |
 | tests/ | pytest tests of measure/, test inputs in tests/cases/, planted faults in tests/faults/ |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review and design notes |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| doc/ | design review, design notes and the layout picture |
