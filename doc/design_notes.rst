@@ -211,10 +211,11 @@ The replica of W/L = 0.42/4 lay in another model bin than the ring's 1/1
 resistors, and every trial of the search gave three winners, so the search
 ended on 15 at every corner. The replica is now eight copies of the ring's
 1/1 resistor in series. Stacks of four and six still gave three winners at
-code 15, sixteen put the window's upper edge at code 5. With eight the
-codesweep bench gives the window from code 1 to 10, 11 and 12 (ff_hot, tt,
-ss_cold) and one winner at code 15 (``signoff sim signoff/speckcentroid.toml
-codesweep --corner tt,ss_cold,ff_hot``, schematic).
+code 15, sixteen put the window's upper edge at code 5. With eight, and
+with the schematic core and level diodes of 2/4 of that step, the codesweep
+bench gave the window from code 1 to 10, 11 and 12 (ff_hot, tt, ss_cold) and
+one winner at code 15 (``signoff sim signoff/speckcentroid.toml codesweep
+--corner tt,ss_cold,ff_hot``). Section 2 gives the present window.
 
 3.15 First trial before the photodiodes had settled
 ---------------------------------------------------
@@ -247,7 +248,7 @@ in all) reached the sum at 70 C against 320 pA of light for a 100 pA spot.
 The level bench gave a tracking ratio of 0.853 at ff_hot and at the 70 C
 crossings. cal_dac now mirrors one more pixel-sized dark copy off the sum,
 and the ratio is 1.028 at ff_hot and 1.002 at tt (``signoff sim
-signoff/speckcentroid.toml level --corner ff_hot,tt``, schematic).
+signoff/speckcentroid.toml level --corner ff_hot,tt``, extracted core).
 
 3.18 Recovery after calibration at 10 pA
 ----------------------------------------
