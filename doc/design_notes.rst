@@ -261,6 +261,14 @@ such tails still moved the level sum by several percent after 60 ms at
 as unsettled. The typ bench now holds 12 ms + 1.2 nA/ipeak ms after the
 reference goes off (132 ms at 10 pA).
 
+The same cause showed in the position bench at ss_cold and 100 pA. The
+pixels near 2.0 px had sat unlit since power-up, and after the jump from
+13.0 px the winners changed 10.4 ms into the 12 ms recovery hold. The
+position and settle benches now wait 8 ms + 1.2 nA/ipeak ms (20 ms at
+100 pA), and the position bench gives 0.25 px at ss_cold from 10 pA to 1 nA
+(``signoff sim signoff/speckcentroid.toml position --corner ss_cold``,
+extracted core).
+
 3.19 Layout
 -----------
 
