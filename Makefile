@@ -17,7 +17,16 @@ include rtl/rtl.mk
 
 .PHONY: all typ corners mc crossings calib layout layout-gds layout-png test clean
 
-all: $(WTA_CAL_COSIM_LIB) build/python.stamp
+MODEL_OSDI := build/speckcentroid.osdi
+
+all: $(WTA_CAL_COSIM_LIB) $(MODEL_OSDI) build/python.stamp
+
+# ----------------------------------------------------------------------------
+# Verilog-A model of the channel
+# ----------------------------------------------------------------------------
+$(MODEL_OSDI): model/speckcentroid.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@ > build/openvaf.log 2>&1 || { cat build/openvaf.log; exit 1; }
 
 # ----------------------------------------------------------------------------
 # Python packages of the measurement code

@@ -1,0 +1,452 @@
+# ======================================================================
+#  blocks.py  -  block simulations and the fit of the model
+# ======================================================================
+
+import math
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from .spice import ROOT, SpiceError, read_table, run
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+
+# bench conditions, as in bench/harness.spice
+BIAS_CURRENT = "50n"
+WINNER_SENSE_NODE = 0.8
+SENSE_DRAINS = (0.6, 0.8, 1.0)
+WINNER_RING_NODE = 0.27
+WINNER_FLOW_GATE = 0.64
+WINNER_VRES = 0.95
+SINK_SPAN = 0.15
+FLOW_DRAIN = 1.3
+RING_STEP = 0.005
+SUM_NODE = 0.25
+REFERENCE_PEAK = 1e-9
+
+# fit windows, the currents each device carries in the ring
+SENSE_WINDOW = (5e-12, 3e-9)
+FLOW_WINDOW = (2e-9, 300e-9)
+CASCODE_WINDOW = (3e-12, 3e-9)
+FLOW_SOURCES = (0.25, 0.30, 0.35, 0.40)
+RING_SOURCES = (0.20, 0.25, 0.30, 0.35, 0.40, 0.45)
+SUM_CURRENTS = ("0.032n", "0.1n", "0.32n", "1n", "3.2n", "10n")
+PIXEL_CURRENTS = ("3p", "10p", "30p", "100p", "300p", "1n", "3n")
+CODES = range(16)
+FINAL_CODE = 6
+RING_MARGIN = 0.1
+
+
+def thermal_voltage(temp_c):
+    return BOLTZMANN * (temp_c + 273.15) / CHARGE
+
+
+def spice_number(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    if text[-1] in scale:
+        return float(text[:-1]) * scale[text[-1]]
+    return float(text)
+
+
+def echoed(log, tag, count):
+    """Rows of 'TAG v1 v2 ...' that a deck echoed, each with COUNT numbers."""
+    rows = []
+    for line in log.splitlines():
+        fields = line.split()
+        if fields and fields[0] == tag:
+            if len(fields) != count + 1:
+                raise SpiceError(f"unparsed line: {line}")
+            try:
+                rows.append([float(value) for value in fields[1:]])
+            except ValueError:
+                raise SpiceError(f"unparsed line: {line}") from None
+    if not rows:
+        raise SpiceError(f"no '{tag}' line in the log")
+    return np.array(rows)
+
+
+# ----------------------------------------------------------------------
+#  Fitted parameters
+# ----------------------------------------------------------------------
+
+@dataclass
+class Fit:
+    """Model parameters (SI units) with the bias points they came from."""
+    params: dict = field(default_factory=dict)
+    bias: dict = field(default_factory=dict)
+    checks: dict = field(default_factory=dict)
+
+    def model_card(self, name="speckcentroid_model", extra=None):
+        values = dict(self.params)
+        values.update(extra or {})
+        pairs = [f"+ {key}={value:.8g}" for key, value in values.items()]
+        return "\n".join([f".model {name} speckcentroid"] + pairs) + "\n"
+
+
+# ----------------------------------------------------------------------
+#  Decks
+# ----------------------------------------------------------------------
+
+def preamble(title, header, netlist=None, extra=()):
+    lines = [f"* {title}", f".include {Path(header).resolve()}"]
+    if netlist is not None:
+        lines.append(f".include {Path(netlist).resolve()}")
+    lines += [f".include {ROOT / path}" for path in extra]
+    lines += ["vsup vdd 0 {vdd}"]
+    return lines
+
+
+def bias_deck(header, netlist):
+    lines = preamble("bias lines and dark reference", header, netlist,
+                     ["bench/photodiode.spice"])
+    lines += [
+        f"ibench vdd ibias {BIAS_CURRENT}",
+        "rbench vdd ibias 1g",
+        "vdark_probe pdark pdark_junction 0",
+        "xpdark pdark_junction covered_photodiode",
+        "xbias ibias pdark vcas vdark vsink vth vdac vdd 0 bias_gen",
+        ".control", "set num_threads=1", "op",
+        "echo bias $&v(vcas) $&v(vdark) $&v(vsink) $&v(vth) $&v(vdac)"
+        " $&i(vdark_probe) $&v(pdark)",
+        ".endc", ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def cell_deck(header, bias):
+    """The schematic ring cell with every port driven. The pixel path is
+    cut (vcas at 0) while the ring devices are swept, and c is grounded
+    while the pixel path is measured."""
+    lines = preamble("ring cell devices", header, None, ["design/ring_cell.spice"])
+    lines += [
+        "vpd    pd     0  0.25",
+        "vc     c      0  0.35",
+        "vcn    cnext  0  0.35",
+        f"vout   out    0  {FLOW_DRAIN}",
+        f"vsum   sum    0  {SUM_NODE}",
+        f"vv     v      0  {WINNER_SENSE_NODE}",
+        "vfg    fg     0  0",
+        "vcas   vcas   0  0",
+        "vdark  vdark  0  {vdd}",
+        f"vsink  vsink  0  {bias['vsink']:.6f}",
+        "vres   vres   0  0",
+        "xcell pd c cnext out sum v fg vcas vdark vsink vres vdd 0 ring_cell",
+        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+        "dc vc 0.05 0.6 0.0025",
+        "wrdata sink.txt i(vc)",
+    ]
+    for drain in SENSE_DRAINS:
+        lines += [f"alter vv dc={drain}", "dc vc 0.05 0.6 0.0025",
+                  f"wrdata sense_{drain:.2f}.txt i(vv)"]
+    lines += [f"alter vv dc={WINNER_SENSE_NODE}"]
+    for source in FLOW_SOURCES:
+        lines += [f"alter vc dc={source}", f"alter vcn dc={source}",
+                  "dc vfg 0.4 1.3 0.0025", f"wrdata flow_{source:.2f}.txt i(vout)"]
+    lines += ["alter vfg dc=0"]
+    for source in RING_SOURCES:
+        lines += [f"alter vc dc={source}", f"alter vcn dc={source + RING_STEP}",
+                  "dc vres 0.5 1.4 0.0025", f"wrdata ring_{source:.2f}.txt i(vcn)"]
+    lines += [".endc"]
+
+    # a second cell whose photodiode node is a current sink
+    lines += [
+        "iph    pd2    0  100p",
+        "xpixel pd2 0 0 out sum2 v2 0 vcas2 vdark vsink 0 vdd 0 ring_cell",
+        f"vcas2  vcas2  0  {bias['vcas']:.6f}",
+        f"vsum2  sum2   0  {SUM_NODE}",
+        f"vv2    v2     0  {WINNER_SENSE_NODE}",
+        ".control",
+    ]
+    for current in PIXEL_CURRENTS:
+        lines += [f"alter iph dc={current}", "op",
+                  f"echo pixel {spice_number(current):.6g} $&v(pd2) $&i(vv2) $&i(vsum2)"]
+
+    # node capacitances of a winner at 100 pA, from the imaginary part of
+    # each node's admittance at 1 kHz
+    lines += [".endc",
+              "xnode pd3 c3 c3n vdd sum v3 v3 vcas3 vdark vsink vres3 vdd 0 ring_cell",
+              "vpd3   pd3    0  0.25",
+              f"vcas3  vcas3  0  {bias['vcas']:.6f}",
+              f"vc3    c3     0  {WINNER_RING_NODE} ac 0",
+              f"vcn3   c3n    0  {WINNER_RING_NODE + 0.015}",
+              f"vv3    v3     0  {WINNER_FLOW_GATE} ac 1",
+              f"vres3  vres3  0  {WINNER_VRES}",
+              ".control",
+              "ac lin 1 1k 1k", "let node = imag(i(vv3))", "echo node_v $&node",
+              "alter vv3 ac=0", "alter vc3 ac=1",
+              "ac lin 1 1k 1k", "let node = imag(i(vc3))", "echo node_c $&node"]
+
+    # dark copy into a photodiode node held at its 100 pA level, cascode off
+    lines += [f"alter vdark dc={bias['vdark']:.6f}", "alter vres dc=0",
+              "alter vpd dc=0.25", "op", "echo darkcopy $&i(vpd)",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def dac_deck(header, netlist, bias, vdd):
+    lines = preamble("level, follower, DAC and replica", header, netlist)
+    lines += [
+        f"vdac   vdac   0  {bias['vdac']:.6f}",
+        f"vdark  vdark  0  {bias['vdark']:.6f}",
+        "isum   0      sum  1n",
+        "vb0    code0  0  0",
+        "vb1    code1  0  0",
+        "vb2    code2  0  0",
+        "vb3    code3  0  0",
+        "xdac code0 code1 code2 code3 vdac vdark sum vres vdd 0 cal_dac",
+        # a second copy with vres held low, so that the replica is off and
+        # the DAC's current is read directly
+        "vsum2  sum2   0  0.3",
+        "vres2  vres2  0  0.3",
+        "xdac2 code0 code1 code2 code3 vdac vdark sum2 vres2 vdd 0 cal_dac",
+        ".control", "set num_threads=1",
+    ]
+    for current in SUM_CURRENTS:
+        for code in CODES:
+            lines.append(f"alter isum dc={current}")
+            lines += [f"alter vb{bit} dc={vdd if code >> bit & 1 else 0}"
+                      for bit in range(4)]
+            lines += ["op", f"echo level {spice_number(current):.6g} {code}"
+                      " $&v(sum) $&v(vres) $&v(xdac.srep) $&i(vres2)"]
+    # dark residual off the sum: the sum held at 0.3 V with the copies on and off
+    lines += ["alter vb0 dc=0", "alter vb1 dc=0", "alter vb2 dc=0", "alter vb3 dc=0",
+              "op", "echo residual $&i(vsum2)",
+              f"alter vdark dc={vdd}", "op", "echo residual $&i(vsum2)",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def comparator_deck(header, netlist, bias):
+    lines = preamble("comparator threshold", header, netlist)
+    lines += [
+        f"vth    vth    0  {bias['vth']:.6f}",
+        "iflow  iin    0  0",
+        "xcomp iin vth win vdd 0 ccomp",
+        "cwin   win    0  10f",
+        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+        "dc iflow 0 40n 0.01n", "wrdata rising.txt v(win)",
+        "dc iflow 40n 0 -0.01n", "wrdata falling.txt v(win)",
+        ".endc", ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------
+#  Fits
+# ----------------------------------------------------------------------
+
+def window(current, limits):
+    return (current >= limits[0]) & (current <= limits[1])
+
+
+def fit_gate(voltage, current, ut, limits):
+    """I = I0 exp(V/(n UT)) over the window: returns I0, n."""
+    keep = window(current, limits)
+    if keep.sum() < 5:
+        raise SpiceError("fewer than 5 points in the fit window")
+    slope, intercept = np.polyfit(voltage[keep], np.log(current[keep]), 1)
+    return math.exp(intercept), 1.0 / (slope * ut)
+
+
+def sense_law(params, gate, drain, ut):
+    drive = gate + params["sense_dibl"] * drain
+    return params["sense_i0"] * np.exp(drive * (1 - params["sense_k"] * drive)
+                                       / (params["sense_n"] * ut))
+
+
+def fit_sense(gate, drain, current, ut):
+    """ln I = ln I0 + x (1 - k x)/(n UT), x = Vg + dibl Vd: returns I0, n,
+    k, dibl and the largest error as gate voltage in mV."""
+    def model(x):
+        log_i0, n, k, dibl = x
+        drive = gate + dibl * drain
+        return log_i0 + drive * (1 - k * drive) / (n * ut)
+
+    result = least_squares(lambda x: model(x) - np.log(current),
+                           (-30.0, 1.3, 0.0, 0.005),
+                           bounds=([-60, 0.8, -1, 0], [0, 3.0, 2, 0.2]))
+    if not result.success:
+        raise SpiceError(f"fit did not converge: {result.message}")
+    log_i0, n, k, dibl = result.x
+    drive = gate + dibl * drain
+    slope = (1 - 2 * k * drive) / (n * ut)
+    spread = float(np.max(np.abs((model(result.x) - np.log(current)) / slope))) * 1e3
+    return math.exp(log_i0), n, k, dibl, spread
+
+
+def fit_gate_source(gate, source, current, ut, step=None):
+    """I = I0 exp(Vg/(n UT)) (exp(-Vs/(m UT)) - exp(-(Vs+step)/(m UT))):
+    returns I0, n, m by least squares in the log domain."""
+    def model(x):
+        log_i0, n, m = x
+        value = log_i0 + gate / (n * ut) - source / (m * ut)
+        if step is not None:
+            value = value + np.log1p(-np.exp(-step / (m * ut)))
+        return value
+
+    start = (math.log(np.median(current)) - np.median(gate) / (1.3 * ut)
+             + np.median(source) / ut, 1.3, 1.0)
+    result = least_squares(lambda x: model(x) - np.log(current), start,
+                           bounds=([-200, 0.8, 0.7], [200, 3.0, 1.5]))
+    if not result.success:
+        raise SpiceError(f"fit did not converge: {result.message}")
+    log_i0, n, m = result.x
+    spread = float(np.max(np.abs(model(result.x) - np.log(current))))
+    return math.exp(log_i0), n, m, spread
+
+
+def ekv(x):
+    """F(x) = ln^2(1 + exp(x/2)), the EKV interpolation."""
+    x = np.asarray(x, dtype=float)
+    return np.where(x < -40, np.exp(np.maximum(x, -700)),
+                    np.log1p(np.exp(np.minimum(x, 160) / 2)) ** 2)
+
+
+def fit_ekv(gate, source, current, ut, step):
+    """I = Is (F((Vp - Vs/m)/UT) - F((Vp - (Vs+step)/m)/UT)), Vp = (Vg - Vt0)/n:
+    returns Is, Vt0, n, m and the largest log error."""
+    def model(x):
+        log_ispec, vt0, n, m = x
+        pinch = (gate - vt0) / n
+        return log_ispec + np.log(ekv((pinch - source / m) / ut)
+                                  - ekv((pinch - (source + step) / m) / ut))
+
+    result = least_squares(lambda x: model(x) - np.log(current),
+                           (math.log(1e-7), 0.5, 1.3, 1.0),
+                           bounds=([-40, -0.5, 0.8, 0.7], [0, 1.5, 3.0, 1.5]))
+    if not result.success:
+        raise SpiceError(f"fit did not converge: {result.message}")
+    log_ispec, vt0, n, m = result.x
+    spread = float(np.max(np.abs(model(result.x) - np.log(current))))
+    return math.exp(log_ispec), vt0, n, m, spread
+
+
+def crossing(x, y, level):
+    above = y > level
+    index = np.flatnonzero(above[1:] != above[:-1])
+    if index.size == 0:
+        raise SpiceError("comparator output never crosses mid-rail")
+    k = index[0]
+    return x[k] + (level - y[k]) * (x[k + 1] - x[k]) / (y[k + 1] - y[k])
+
+
+def fit_blocks(header, netlist, folder, temp_c, vdd):
+    ut = thermal_voltage(temp_c)
+    fit = Fit()
+    params = fit.params
+
+    # bias lines
+    log = run(folder, "bias", bias_deck(header, netlist))
+    row = echoed(log, "bias", 7)[0]
+    bias = dict(zip(("vcas", "vdark", "vsink", "vth", "vdac", "idark", "pdark"), row))
+    fit.bias = bias
+
+    # level, follower and DAC
+    log = run(folder, "dac", dac_deck(header, netlist, bias, vdd))
+    level = echoed(log, "level", 6)
+    sum_current, code, vsum, vres, vsrep, idac = level.T
+    lit = code > 0
+    params["dac_unit"] = float(np.sum(idac[lit] * code[lit]) / np.sum(code[lit] ** 2))
+    params["dac_leak"] = float(max(np.median(idac[code == 0]), 1e-15))
+    at_final = code == FINAL_CODE
+    # follower offset against the level and the odd-code tail device, over
+    # the codes that the search visits
+    visited = code >= 4
+    design = np.column_stack([np.ones(visited.sum()), vsum[visited],
+                              code[visited].astype(int) & 1])
+    (params["follower_offset"], params["follower_level"], params["follower_odd"]), *_ = \
+        np.linalg.lstsq(design, (vsrep - vsum)[visited], rcond=None)
+    residual = echoed(log, "residual", 1)[:, 0]
+    params["dark_sum_ratio"] = (residual[1] - residual[0]) / bias["idark"]
+    overdrive = (vres - vsrep)[code >= 2]
+    ring_band = (overdrive.min() - RING_MARGIN, overdrive.max() + RING_MARGIN)
+
+    # ring cell devices
+    log = run(folder, "cell", cell_deck(header, bias))
+    # sense device with the drain's pull on its barrier
+    gates, drains, currents = [], [], []
+    for drain in SENSE_DRAINS:
+        table = read_table(folder / f"sense_{drain:.2f}.txt", ["i(vv)"])
+        current = -table["i(vv)"]
+        keep = window(current, SENSE_WINDOW)
+        gates.append(table["v-sweep"][keep])
+        drains.append(np.full(keep.sum(), drain))
+        currents.append(current[keep])
+    gate, drain, current = map(np.concatenate, (gates, drains, currents))
+    (params["sense_i0"], params["sense_n"], params["sense_k"], params["sense_dibl"],
+     fit.checks["sense_spread_mv"]) = fit_sense(gate, drain, current, ut)
+
+    sink = read_table(folder / "sink.txt", ["i(vc)"])
+    grid = np.linspace(0.0, 0.8, 1601)
+    winner_i = sense_law(params, grid, WINNER_SENSE_NODE, ut)
+    winner_c = float(np.interp(math.log(REFERENCE_PEAK), np.log(winner_i), grid))
+    near = np.abs(sink["v-sweep"] - winner_c) <= SINK_SPAN
+    slope, intercept = np.polyfit(sink["v-sweep"][near], -sink["i(vc)"][near], 1)
+    params["sink_i"], params["sink_g"] = float(intercept), float(slope)
+
+    gates, sources, currents = [], [], []
+    for source in FLOW_SOURCES:
+        table = read_table(folder / f"flow_{source:.2f}.txt", ["i(vout)"])
+        current = -table["i(vout)"]
+        keep = window(current, FLOW_WINDOW)
+        gates.append(table["v-sweep"][keep])
+        sources.append(np.full(keep.sum(), source))
+        currents.append(current[keep])
+    (params["flow_i0"], params["flow_n"], params["flow_m"],
+     fit.checks["flow_spread"]) = fit_gate_source(
+        np.concatenate(gates), np.concatenate(sources), np.concatenate(currents), ut)
+
+    # ring resistor, fitted over the band of vres - c that the replica gives
+    gates, sources, currents = [], [], []
+    low, high = ring_band
+    for source in RING_SOURCES:
+        table = read_table(folder / f"ring_{source:.2f}.txt", ["i(vcn)"])
+        overdrive = table["v-sweep"] - source
+        keep = (overdrive >= low) & (overdrive <= high)
+        gates.append(table["v-sweep"][keep])
+        sources.append(np.full(keep.sum(), source))
+        currents.append(-table["i(vcn)"][keep])
+    (params["ring_ispec"], params["ring_vt0"], params["ring_n"], params["ring_m"],
+     fit.checks["ring_spread"]) = fit_ekv(
+        np.concatenate(gates), np.concatenate(sources), np.concatenate(currents), ut,
+        RING_STEP)
+
+    # level diodes as sense devices in parallel, gate on drain
+    diode = sense_law(params, vsum[at_final], vsum[at_final], ut)
+    count = sum_current[at_final] / diode
+    params["level_count"] = float(np.exp(np.mean(np.log(count))))
+    fit.checks["level_spread"] = float(np.max(np.abs(np.log(count / params["level_count"]))))
+
+    # replica stack as one device of the same law, from the DAC sweep
+    pinch = (vres[lit] - params["ring_vt0"]) / params["ring_n"]
+    ring_m = params["ring_m"]
+    law = ekv((pinch - vsrep[lit] / ring_m) / ut) - ekv((pinch - vres[lit] / ring_m) / ut)
+    scatter = np.log(code[lit] * params["dac_unit"]) - np.log(law)
+    params["replica_ispec"] = math.exp(float(np.mean(scatter)))
+    fit.checks["replica_spread"] = float(np.max(np.abs(scatter - np.mean(scatter))))
+
+    pixel = echoed(log, "pixel", 4)
+    light, node, mirrored = pixel[:, 0], pixel[:, 1], pixel[:, 2]
+    keep = window(light, CASCODE_WINDOW)
+    slope, intercept = np.polyfit(node[keep], np.log(light[keep]), 1)
+    params["cas_i0"], params["cas_m"] = math.exp(intercept), -1.0 / (slope * ut)
+    params["mirror_gain"] = float(np.interp(math.log(1e-10), np.log(light),
+                                            mirrored / light))
+    omega = 2 * math.pi * 1e3
+    params["sense_cap"] = -echoed(log, "node_v", 1)[0, 0] / omega
+    params["ring_cap"] = -echoed(log, "node_c", 1)[0, 0] / omega
+    copy = echoed(log, "darkcopy", 1)[0, 0]
+    params["dark_ratio"] = copy / bias["idark"]
+
+    # comparator
+    run(folder, "comparator", comparator_deck(header, netlist, bias))
+    rising = read_table(folder / "rising.txt", ["v(win)"])
+    falling = read_table(folder / "falling.txt", ["v(win)"])
+    fit.checks["ith_rising"] = crossing(rising["i-sweep"], rising["v(win)"], vdd / 2)
+    fit.checks["ith_falling"] = crossing(falling["i-sweep"], falling["v(win)"], vdd / 2)
+    params["comp_ith"] = 0.5 * (fit.checks["ith_rising"] + fit.checks["ith_falling"])
+    return fit

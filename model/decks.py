@@ -1,0 +1,71 @@
+# ======================================================================
+#  decks.py  -  channel benches on transistors or on the model
+# ======================================================================
+
+import re
+from pathlib import Path
+
+from .spice import ROOT, SpiceError, osdi_lines
+
+CHANNEL_PORTS = (
+    [f"pd{k}" for k in range(16)] + ["pdark", "ibias"]
+    + [f"code{k}" for k in range(4)] + [f"win{k}" for k in range(16)] + ["vdd", "vss"]
+)
+
+
+def channel_level():
+    """The channel's own subcircuit, without the includes of its blocks."""
+    text = (ROOT / "design" / "speckcentroid.spice").read_text()
+    lines = [line for line in text.splitlines() if not line.lower().startswith(".include")]
+    return "\n".join(lines) + "\n"
+
+
+def model_level(card):
+    """The model standing where the channel stands."""
+    ports = " ".join(CHANNEL_PORTS)
+    return (osdi_lines() + card
+            + f".subckt speckcentroid {ports}\n"
+            + f"nmodel {ports} speckcentroid_model\n"
+            + ".ends speckcentroid\n")
+
+
+def channel_deck(bench, header, netlist=None, card=None, values=None):
+    """Bench deck BENCH (a path under bench/) with the kit's corner from
+    HEADER and either the transistor channel (NETLIST) or the model (CARD).
+    VALUES replaces the deck's own .param lines of those names."""
+    if (netlist is None) == (card is None):
+        raise ValueError("give either a netlist or a model card")
+    path = ROOT / bench
+    out = []
+    replaced = {"lib": 0, "channel": 0}
+    for line in path.read_text().splitlines():
+        lower = line.strip().lower()
+        if lower.startswith(".lib "):
+            out.append(f".include {Path(header).resolve()}")
+            replaced["lib"] += 1
+        elif lower.startswith(".include") and "speckcentroid.spice" in lower:
+            if netlist is not None:
+                out.append(f".include {Path(netlist).resolve()}")
+                out.append(channel_level())
+            else:
+                out.append(model_level(card))
+            replaced["channel"] += 1
+        elif lower.startswith(".include"):
+            # bench files are copied in, with the project's root filled in
+            name = line.split()[1]
+            text = (path.parent / name).read_text()
+            out.append(text.replace("$ROOT", str(ROOT)))
+        elif re.match(r"\.param\s+vdd\s*=", lower):
+            # the corner's supply comes with the header
+            continue
+        elif values and lower.startswith(".param"):
+            names = re.findall(r"(\w+)\s*=", line)
+            given = [name for name in names if name in values]
+            if given and len(given) != len(names):
+                raise SpiceError(f"{bench}: {line} sets more than {', '.join(given)}")
+            out.append(f".param {' '.join(f'{n}={values[n]}' for n in given)}" if given else line)
+        else:
+            out.append(line.replace("$ROOT", str(ROOT)))
+    if replaced != {"lib": 1, "channel": 1}:
+        raise SpiceError(f"{bench}: expected one .lib line and one channel include, found {replaced}")
+    return "\n".join(out) + "\n"
