@@ -23,6 +23,8 @@ WINNER_RING_NODE = 0.27
 WINNER_FLOW_GATE = 0.64
 WINNER_VRES = 0.95
 SINK_SPAN = 0.15
+TRIANGLE_TOP = 20e-3
+TRIANGLE_SLOPE = 40e-9 / 20e-3
 FLOW_DRAIN = 1.3
 RING_STEP = 0.005
 SUM_NODE = 0.25
@@ -224,12 +226,13 @@ def comparator_deck(header, netlist, bias):
     lines = preamble("comparator threshold", header, netlist)
     lines += [
         f"vth    vth    0  {bias['vth']:.6f}",
-        "iflow  iin    0  0",
+        # a slow triangle of flow current, up and down, so that the
+        # hysteresis shows; a DC sweep may settle either way
+        "iflow  iin    0  pwl(0 0 20m 40n 40m 0)",
         "xcomp iin vth win vdd 0 ccomp",
         "cwin   win    0  10f",
         ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-        "dc iflow 0 40n 0.01n", "wrdata rising.txt v(win)",
-        "dc iflow 40n 0 -0.01n", "wrdata falling.txt v(win)",
+        "tran 5u 40m 0 5u", "wrdata triangle.txt v(win)",
         ".endc", ".end",
     ]
     return "\n".join(lines) + "\n"
@@ -444,9 +447,11 @@ def fit_blocks(header, netlist, folder, temp_c, vdd):
 
     # comparator
     run(folder, "comparator", comparator_deck(header, netlist, bias))
-    rising = read_table(folder / "rising.txt", ["v(win)"])
-    falling = read_table(folder / "falling.txt", ["v(win)"])
-    fit.checks["ith_rising"] = crossing(rising["i-sweep"], rising["v(win)"], vdd / 2)
-    fit.checks["ith_falling"] = crossing(falling["i-sweep"], falling["v(win)"], vdd / 2)
+    triangle = read_table(folder / "triangle.txt", ["time", "v(win)"])
+    time, output = triangle["time"], triangle["v(win)"]
+    flow = np.where(time <= TRIANGLE_TOP, time, 2 * TRIANGLE_TOP - time) * TRIANGLE_SLOPE
+    up = time <= TRIANGLE_TOP
+    fit.checks["ith_rising"] = crossing(flow[up], output[up], vdd / 2)
+    fit.checks["ith_falling"] = crossing(flow[~up], output[~up], vdd / 2)
     params["comp_ith"] = 0.5 * (fit.checks["ith_rising"] + fit.checks["ith_falling"])
     return fit

@@ -38,8 +38,10 @@ def channel_deck(bench, header, netlist=None, card=None, values=None):
     path = ROOT / bench
     out = []
     replaced = {"lib": 0, "channel": 0}
+    in_ic = False
     for line in path.read_text().splitlines():
         lower = line.strip().lower()
+        in_ic = lower.startswith(".ic") or (in_ic and lower.startswith("+"))
         if lower.startswith(".lib "):
             out.append(f".include {Path(header).resolve()}")
             replaced["lib"] += 1
@@ -64,6 +66,9 @@ def channel_deck(bench, header, netlist=None, card=None, values=None):
             if given and len(given) != len(names):
                 raise SpiceError(f"{bench}: {line} sets more than {', '.join(given)}")
             out.append(f".param {' '.join(f'{n}={values[n]}' for n in given)}" if given else line)
+        elif card is not None and (lower.startswith(".ic") or (in_ic and lower.startswith("+"))):
+            # inner nets of the transistor channel have no place in the model
+            out.append(re.sub(r"v\(xdut\.[^)]*\)\s*=\s*\S+", "", line))
         else:
             out.append(line.replace("$ROOT", str(ROOT)))
     if replaced != {"lib": 1, "channel": 1}:
