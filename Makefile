@@ -15,7 +15,7 @@ JOBS       ?= 3
 
 include rtl/rtl.mk
 
-.PHONY: all typ corners mc crossings calib layout layout-gds layout-png test clean
+.PHONY: all typ corners mc crossings calib layout layout-gds layout-png flow test clean
 
 all: $(WTA_CAL_COSIM_LIB) build/python.stamp
 
@@ -76,6 +76,14 @@ layout: $(WTA_CAL_COSIM_LIB) build/python.stamp $(CORE_GDS)
 # doc/ring_core_layout.png, drawn by KLayout's Python module
 layout-png: $(CORE_GDS)
 	$(PYTHON_EXE) layout/ring_core_png.py $(CORE_GDS) doc/ring_core_layout.png
+
+# ----------------------------------------------------------------------------
+# Calibration logic through OpenROAD-flow-scripts
+# ----------------------------------------------------------------------------
+# The bench "flow" of the sign-off, run into build/flow: slacks, violations,
+# cells, area and leakage of the routed logic
+flow:
+	bash flow/run.sh
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
