@@ -89,7 +89,7 @@ layout-png: $(CORE_GDS)
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
-test: $(WTA_CAL_COSIM_LIB) build/python.stamp $(CORE_GDS)
+test: $(WTA_CAL_COSIM_LIB) $(MODEL_OSDI) build/python.stamp $(CORE_GDS)
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CORE)
 	signoff run $(CONFIG)

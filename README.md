@@ -99,7 +99,8 @@ reason, and CI prints that list.
 ## 3. Tools
 
 The project needs ngspice 45 with XSPICE and Verilator (for `ngspice
-vlnggen`), Magic and netgen (the layout and its checks), KLayout (its DRC
+vlnggen`), OpenVAF (the channel model), Icarus Verilog (the reset test of
+the logic), Magic and netgen (the layout and its checks), KLayout (its DRC
 deck, and its Python module through `$PYTHON_EXE` for the layout picture),
 the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy and scipy, and the
 sign-off command `signoff`. The sign-off command judges every row of the
