@@ -15,7 +15,7 @@ JOBS       ?= 3
 
 include rtl/rtl.mk
 
-.PHONY: all typ corners mc crossings calib layout layout-gds layout-png flow test clean
+.PHONY: all typ corners mc crossings calib layout layout-gds layout-png flow sweep test clean
 
 MODEL_OSDI := build/speckcentroid.osdi
 
@@ -95,9 +95,26 @@ flow:
 	bash flow/run.sh
 
 # ----------------------------------------------------------------------------
+# Model sweep
+# ----------------------------------------------------------------------------
+# The position bench on transistors at tt first, for the points that the
+# model's records are compared with; then the model's sweep into doc/sweep/.
+SWEEP_RUNS := build/sweep/signoff
+
+build/plot.stamp:
+	mkdir -p build
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || \
+	  $(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	touch $@
+
+sweep: all build/plot.stamp $(CORE_GDS)
+	signoff sim $(CONFIG) position --corner tt --samples 0 -j $(JOBS) --out $(SWEEP_RUNS)
+	$(PYTHON) -m model.sweep --transistors $(SWEEP_RUNS)/spec/position
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
-test: $(WTA_CAL_COSIM_LIB) build/python.stamp $(CORE_GDS)
+test: $(WTA_CAL_COSIM_LIB) $(MODEL_OSDI) build/python.stamp $(CORE_GDS)
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CORE)
 	signoff run $(CONFIG)

@@ -257,26 +257,27 @@ def fit_gate(voltage, current, ut, limits):
 
 def sense_law(params, gate, drain, ut):
     drive = gate + params["sense_dibl"] * drain
-    return params["sense_i0"] * np.exp(drive * (1 - params["sense_k"] * drive)
-                                       / (params["sense_n"] * ut))
+    return params["sense_i0"] * np.exp(np.log1p(params["sense_k"] * drive)
+                                       / (params["sense_k"] * params["sense_n"] * ut))
 
 
 def fit_sense(gate, drain, current, ut):
-    """ln I = ln I0 + x (1 - k x)/(n UT), x = Vg + dibl Vd: returns I0, n,
-    k, dibl and the largest error as gate voltage in mV."""
+    """ln I = ln I0 + ln(1 + k x)/(k n UT), x = Vg + dibl Vd, a slope factor
+    n (1 + k x) that grows with the gate: returns I0, n, k, dibl and the
+    largest error as gate voltage in mV."""
     def model(x):
         log_i0, n, k, dibl = x
         drive = gate + dibl * drain
-        return log_i0 + drive * (1 - k * drive) / (n * ut)
+        return log_i0 + np.log1p(k * drive) / (k * n * ut)
 
     result = least_squares(lambda x: model(x) - np.log(current),
-                           (-30.0, 1.3, 0.0, 0.005),
-                           bounds=([-60, 0.8, -1, 0], [0, 3.0, 2, 0.2]))
+                           (-30.0, 1.3, 0.2, 0.005),
+                           bounds=([-60, 0.8, 1e-3, 0], [0, 3.0, 2, 0.2]))
     if not result.success:
         raise SpiceError(f"fit did not converge: {result.message}")
     log_i0, n, k, dibl = result.x
     drive = gate + dibl * drain
-    slope = (1 - 2 * k * drive) / (n * ut)
+    slope = 1 / (n * ut * (1 + k * drive))
     spread = float(np.max(np.abs((model(result.x) - np.log(current)) / slope))) * 1e3
     return math.exp(log_i0), n, k, dibl, spread
 

@@ -9,7 +9,7 @@
 // The pixel and flow devices are taken in weak inversion with their bulk at
 // vss, I = I0 exp(Vg/(n UT) - Vs/(m UT)). The sense device and the level
 // diodes, which set every winner's c, keep the drain's pull (dibl) and a slope
-// factor that grows with the gate, n/(1 - 2 k x). The active resistors and the
+// factor that grows with the gate, n (1 + k x). The active resistors and the
 // replica reach moderate inversion and follow the EKV law
 // I = Is (F((Vp - Vs/m)/UT) - F((Vp - Vd/m)/UT)), F(x) = ln^2(1 + exp(x/2)),
 // under which eight devices in series are one device of Is/8. Every parameter
@@ -52,15 +52,15 @@ module speckcentroid(pd, pdark, ibias, code, win, vdd, vss);
   parameter real mirror_gain     = 0.996     from (0:inf);
   parameter real mirror_vsat     = 0.2       from [0:inf);
   // sense device, gate on c, drain on v
-  parameter real sense_i0        = 2.48e-14  from (0:inf);
-  parameter real sense_n         = 1.29      from (0.5:3);
-  parameter real sense_k         = 0.141     from [0:2);
+  parameter real sense_i0        = 2.43e-14  from (0:inf);
+  parameter real sense_n         = 1.28      from (0.5:3);
+  parameter real sense_k         = 0.338     from (0:2);
   parameter real sense_dibl      = 0.00707   from [0:1);
   // level diodes on the sum, sense devices in parallel, and follower offset
   parameter real level_count     = 2.99      from (0:inf);
-  parameter real follower_offset = 0.00846 ;
-  parameter real follower_level  = -0.0167 ;
-  parameter real follower_odd    = 0.00191 ;
+  parameter real follower_offset = 0.00846;
+  parameter real follower_level  = -0.0167;
+  parameter real follower_odd    = 0.00191;
   // flow device, gate on v, source on c
   parameter real flow_i0         = 1.82e-12  from (0:inf);
   parameter real flow_n          = 1.45      from (0.5:3);
@@ -71,7 +71,7 @@ module speckcentroid(pd, pdark, ibias, code, win, vdd, vss);
   // active resistor between neighbouring c nodes, and its process spread
   // against the replica (1 as drawn)
   parameter real ring_ispec      = 4.25e-07  from (0:inf);
-  parameter real ring_vt0        = 0.583   ;
+  parameter real ring_vt0        = 0.583;
   parameter real ring_n          = 1.39      from (0.5:3);
   parameter real ring_m          = 1.15      from (0.5:3);
   parameter real ring_scale      = 1.0       from (0:inf);
@@ -80,7 +80,7 @@ module speckcentroid(pd, pdark, ibias, code, win, vdd, vss);
   parameter real dac_unit        = 5.47e-09  from (0:inf);
   parameter real dac_leak        = 1e-15     from (0:inf);
   // comparator threshold and the width of its smooth step
-  parameter real comp_ith        = 9.6e-09   from (0:inf);
+  parameter real comp_ith        = 9.59e-09  from (0:inf);
   parameter real comp_width      = 0.2e-9    from (0:inf);
   // node capacitances, output and bias loads
   parameter real sense_cap       = 8.85e-15  from [0:inf);
@@ -88,6 +88,7 @@ module speckcentroid(pd, pdark, ibias, code, win, vdd, vss);
   parameter real level_cap       = 100e-15   from [0:inf);
   parameter real win_r           = 100e3     from (0:inf);
   parameter real bias_r          = 10e6      from (0:inf);
+  parameter real node_leak       = 1e-15     from [0:inf);
 
   real ut;
   real idark;
@@ -156,9 +157,13 @@ module speckcentroid(pd, pdark, ibias, code, win, vdd, vss);
     I(vdd, level) <+ 0.5 * (isum + sqrt(isum * isum + 1e-30));
     drive = V(level, vss) * (1 + sense_dibl);
     I(level, vss) <+ level_count * sense_i0
-                   * limexp(drive * (1 - sense_k * drive) / (sense_n * ut))
+                   * limexp(ln(max(1 + sense_k * drive, 1e-3)) / (sense_k * sense_n * ut))
                    * (1 - limexp(-V(level, vss) / ut));
     I(level, vss) <+ level_cap * ddt(V(level, vss));
+
+    // A leak of 1 fS on each inner node gives the first Newton step a DC
+    // path; without it ngspice reports the level node singular and steps gmin.
+    I(level, vss) <+ node_leak * V(level, vss);
 
     // -------------------------------------------------------------------------
     // Replica and DAC
@@ -187,7 +192,8 @@ module speckcentroid(pd, pdark, ibias, code, win, vdd, vss);
     // -------------------------------------------------------------------------
     for (g = 0; g < 16; g = g + 1) begin
       drive = V(c[g], vss) + sense_dibl * V(v[g], vss);
-      I(v[g], vss) <+ sense_i0 * limexp(drive * (1 - sense_k * drive) / (sense_n * ut))
+      I(v[g], vss) <+ sense_i0
+                    * limexp(ln(max(1 + sense_k * drive, 1e-3)) / (sense_k * sense_n * ut))
                     * (1 - limexp(-V(v[g], vss) / ut));
       iflow[g] = flow_i0 * limexp(V(v[g], vss) / (flow_n * ut)
                                   - V(c[g], vss) / (flow_m * ut));
@@ -195,6 +201,8 @@ module speckcentroid(pd, pdark, ibias, code, win, vdd, vss);
       I(c[g], vss) <+ (sink_i + sink_g * V(c[g], vss)) * (1 - limexp(-V(c[g], vss) / ut));
       I(v[g], vss) <+ sense_cap * ddt(V(v[g], vss));
       I(c[g], vss) <+ ring_cap * ddt(V(c[g], vss));
+      I(v[g], vss) <+ node_leak * V(v[g], vss);
+      I(c[g], vss) <+ node_leak * V(c[g], vss);
     end
 
     // ring, closed from cell 15 to cell 0
