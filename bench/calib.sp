@@ -9,6 +9,13 @@ calib: power-up calibration against the reference beam
 .include logic.spice
 
 * ---------------------------------------------------------------------------
+* Supply
+* ---------------------------------------------------------------------------
+* The run starts from the operating point at full supply (the ramp bench
+* shows the supply coming up).
+vsup   vdd   0  {vdd}
+
+* ---------------------------------------------------------------------------
 * Conditions
 * ---------------------------------------------------------------------------
 * The clock runs 10 ms past the 40-cycle limit to show that code and done

@@ -8,6 +8,13 @@ codesweep: winner count against the DAC code
 .include harness.spice
 
 * ---------------------------------------------------------------------------
+* Supply
+* ---------------------------------------------------------------------------
+* The run starts from the operating point at full supply (the ramp bench
+* shows the supply coming up).
+vsup   vdd   0  {vdd}
+
+* ---------------------------------------------------------------------------
 * Conditions
 * ---------------------------------------------------------------------------
 * The reference beam comes on at tsweep and the code steps from 0 to 15,

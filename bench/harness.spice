@@ -1,16 +1,8 @@
 * ============================================================================
-* harness.spice  Supply, bias and photodiodes around the channel
+* harness.spice  Bias and photodiodes around the channel
 * ============================================================================
-* A deck that includes this file sets vdd and drives the nodes spot, ipk
+* A deck that includes this file drives vdd (vsup) and the nodes spot, ipk
 * and code0 to code3 (from logic.spice or its own sources).
-
-* ---------------------------------------------------------------------------
-* Supply
-* ---------------------------------------------------------------------------
-* The run starts from the operating point at full supply. A ramp from zero
-* stalls ngspice near 0.53 V at ss_cold, so power-up is the reset release,
-* with the photodiode nodes discharged in the benches that calibrate.
-vsup     vdd   0      {vdd}
 
 * ---------------------------------------------------------------------------
 * Bias current, 50 nA with 1 GOhm of source resistance

@@ -8,6 +8,13 @@ level: level tracking of the replica against the winning cell
 .include harness.spice
 
 * ---------------------------------------------------------------------------
+* Supply
+* ---------------------------------------------------------------------------
+* The run starts from the operating point at full supply (the ramp bench
+* shows the supply coming up).
+vsup   vdd   0  {vdd}
+
+* ---------------------------------------------------------------------------
 * Conditions
 * ---------------------------------------------------------------------------
 * Operating points of the channel with the spot at 8.0 px at 1 nA, 100 pA

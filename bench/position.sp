@@ -9,6 +9,13 @@ position: spot positions across the array
 .include logic.spice
 
 * ---------------------------------------------------------------------------
+* Supply
+* ---------------------------------------------------------------------------
+* The run starts from the operating point at full supply (the ramp bench
+* shows the supply coming up).
+vsup   vdd   0  {vdd}
+
+* ---------------------------------------------------------------------------
 * Conditions
 * ---------------------------------------------------------------------------
 * Sub-pixel steps get a short hold. The jumps to 7.0, 13.0 and 2.0 px get

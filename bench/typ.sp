@@ -9,6 +9,13 @@ typ: one spot after power-up calibration
 .include logic.spice
 
 * ---------------------------------------------------------------------------
+* Supply
+* ---------------------------------------------------------------------------
+* The run starts from the operating point at full supply (the ramp bench
+* shows the supply coming up).
+vsup   vdd   0  {vdd}
+
+* ---------------------------------------------------------------------------
 * Conditions
 * ---------------------------------------------------------------------------
 .param vdd=1.8

@@ -86,6 +86,7 @@ def sweep_deck(header, card, code, peak, direction):
         model_level(card),
         f".include {ROOT / 'bench' / 'photodiode.spice'}",
         f".include {ROOT / 'bench' / 'harness.spice'}",
+        "vsup vdd 0 {vdd}",
         *bits,
         f"vspot spot 0 {start}",
         f"vipk ipk 0 {spice_value(peak) * 1e12:g}",

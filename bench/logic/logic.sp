@@ -11,6 +11,11 @@ logic: calibration logic around the channel model
 .include ../logic.spice
 
 * ---------------------------------------------------------------------------
+* Supply
+* ---------------------------------------------------------------------------
+vsup   vdd   0  {vdd}
+
+* ---------------------------------------------------------------------------
 * Conditions
 * ---------------------------------------------------------------------------
 .param vdd=1.8

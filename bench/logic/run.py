@@ -173,13 +173,12 @@ def search_deck(case, header, plan):
 
 
 def table_channel():
-    """The harness as one subcircuit, without its supply and comments."""
+    """The harness as one subcircuit, without comments. The deck around it
+    holds the one supply."""
     lines = HARNESS.read_text().splitlines()
-    supply = [line for line in lines if line.split()[:1] == ["vsup"]]
-    if len(supply) != 1:
-        raise SearchError(f"{HARNESS}: {len(supply)} supply lines, one expected")
-    body = [line for line in lines
-            if line.strip() and not line.startswith("*") and line not in supply]
+    if any(line.split()[:1] == ["vsup"] for line in lines):
+        raise SearchError(f"{HARNESS}: a supply inside the harness would be copied 16 times")
+    body = [line for line in lines if line.strip() and not line.startswith("*")]
     return ("\n.subckt table_channel spot ipk code0 code1 code2 code3 vdd\n"
             + "\n".join(body) + "\n.ends table_channel\n")
 

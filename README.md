@@ -100,12 +100,15 @@ reason, and CI prints that list.
 
 The project needs ngspice 45 with XSPICE and Verilator (for `ngspice
 vlnggen`), OpenVAF (the channel model), Icarus Verilog (the reset test of
-the logic), Magic and netgen (the layout and its checks), KLayout (its DRC
-deck, and its Python module through `$PYTHON_EXE` for the layout picture),
-the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy and scipy, and the
+the logic), OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and Yosys
+(the route of the logic on sky130hd), Magic and netgen (the layout and its
+checks), KLayout (its DRC deck, and its Python module through `$PYTHON_EXE`
+for the layout picture), the SKY130 kit under `$PDK_ROOT`, Python 3 with
+numpy and scipy (matplotlib for `make sweep` and `make datasheet`), and the
 sign-off command `signoff`. The sign-off command judges every row of the
-specification. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF
-OPEN` means that everything that failed is on the pending list.
+specification and is a tool that the project needs, not part of it. Only a
+last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
+everything that failed is on the pending list.
 
 ## 4. Use
 
@@ -120,13 +123,15 @@ configuration) are run by:
 
     make test
 
-Both commands build what they need, the layout and the Verilator library of
-the logic included. The other targets are `make calib` (the calibration
-bench at tt), `make corners` (every bench at ss_cold and ff_hot), `make mc`
-(the seeded mismatch rows), `make layout` (draws the core, checks and
-extracts it, then reruns typ on the extracted core), `make crossings` and
-`make layout-png`. The targets `make sweep` and `make datasheet` are not
-built yet and are listed in `signoff/pending`.
+Both commands build what they need, the layout, the Verilator library of
+the logic and the compiled model included. The other targets are `make
+calib` (the calibration bench at tt), `make corners` (every bench at
+ss_cold and ff_hot), `make mc` (the seeded mismatch rows), `make layout`
+(draws the core, checks and extracts it, then reruns typ on the extracted
+core), `make crossings`, `make layout-png`, `make flow` (the logic through
+the stock OpenROAD flow), `make sweep` (the model over sub-pixel positions
+and intensities, recorded in doc/sweep/) and `make datasheet` (doc/datasheet.md
+from a sign-off run and the sweep).
 
 ## 5. Folders
 
@@ -137,6 +142,9 @@ built yet and are listed in `signoff/pending`.
 | bench/ | ngspice decks, the photodiode model and the bench harness |
 | rtl/ | calibration logic and its d_cosim wrapper |
 | measure/ | post scripts that read the sampled winner bits and print the figures |
-| tests/ | pytest tests of measure/, test inputs in tests/cases/, planted faults in tests/faults/ |
+| bench/logic/ | the logic's self-checking bench around the model and its reset test in Icarus |
+| model/ | the Verilog-A model of the channel, its fit from the blocks, the model bench and the sweep |
+| flow/ | the OpenROAD-flow-scripts configuration, constraints and figures of the logic |
+| tests/ | pytest tests of measure/, model/ and the logic bench, test inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| doc/ | design review, design notes and the layout picture |
+| doc/ | datasheet, design review, design notes, the sweep records and the layout picture |
