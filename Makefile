@@ -15,7 +15,7 @@ JOBS       ?= 3
 
 include rtl/rtl.mk
 
-.PHONY: all typ corners mc crossings calib layout layout-gds layout-png flow sweep test clean
+.PHONY: all typ corners mc crossings calib layout layout-gds layout-png flow sweep datasheet test clean
 
 MODEL_OSDI := build/speckcentroid.osdi
 
@@ -110,6 +110,19 @@ build/plot.stamp:
 sweep: all build/plot.stamp $(CORE_GDS)
 	signoff sim $(CONFIG) position --corner tt --samples 0 -j $(JOBS) --out $(SWEEP_RUNS)
 	$(PYTHON) -m model.sweep --transistors $(SWEEP_RUNS)/spec/position
+
+# ----------------------------------------------------------------------------
+# Datasheet
+# ----------------------------------------------------------------------------
+# Both configurations are run whole into their own folders, then
+# doc/datasheet.md and its plots are written from them and from doc/sweep.
+DATASHEET_RUNS := build/datasheet
+
+datasheet: all build/plot.stamp $(CORE_GDS)
+	signoff run $(CORE) --out $(DATASHEET_RUNS)/ring_core
+	signoff run $(CONFIG) -j $(JOBS) --out $(DATASHEET_RUNS)/speckcentroid
+	$(PYTHON) doc/datasheet.py --runs $(DATASHEET_RUNS)/speckcentroid \
+	  --core $(DATASHEET_RUNS)/ring_core --sweep doc/sweep --out doc
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

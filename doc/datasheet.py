@@ -1,0 +1,1048 @@
+#!/usr/bin/env python3
+# ======================================================================
+#  datasheet.py  -  datasheet of speckcentroid from sign-off runs
+# ======================================================================
+
+import argparse
+import csv
+import json
+import math
+import os
+import re
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIGS = (
+    ROOT / "signoff" / "speckcentroid.limits.toml",
+    ROOT / "signoff" / "speckcentroid.toml",
+    ROOT / "signoff" / "ring_core.limits.toml",
+)
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FIGURE = re.compile(rf"^([A-Za-z_]\w*)\s*=\s*({NUMBER})$")
+NOTE = re.compile(r"^(flow|post \w+|model bench|logic bench): (.*)$")
+SAMPLE = re.compile(r"^(.+)_sample_(\d+)$")
+WHERE = re.compile(r"^(\w+)(?: ([^,]+))?(?:, mean of (\d+) samples)?$")
+RECOVERY = re.compile(rf"^\.param trecover=\{{({NUMBER})m \+ ({NUMBER})n/ipeak\*1m\}}$", re.MULTILINE)
+PERIOD = re.compile(rf"\bperiod=({NUMBER})us\b")
+SWEEP_MISSES = re.compile(r"^# miss = 1 where .*; (\d+) of (\d+) rows$")
+SWEEP_CALIBRATION = re.compile(r"final code (\d+), (\d+) cycles, (\d+) winners")
+SWEEP_DIFFER = re.compile(r"^# (\d+) of (\d+) points differ$")
+
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+PIXELS = 16
+VDD = 1.8
+BENCH_BIAS_NA = 50
+FLOW_CORNERS = {"slow": "ss_n40C_1v60", "fast": "ff_n40C_1v95", "typical": "tt_025C_1v80"}
+INTENSITIES = ("10p", "30p", "100p", "300p", "1n")
+RECOVERY_PEAKS = ("1n", "100p", "10p")
+
+# netlists as each row was run
+EXTRACTED = "extracted core"
+LOOP_NETLIST = "schematic cells, extracted wiring"
+MODEL_AGAINST = "model against extracted core"
+MODEL_FIT = "model, fitted from schematics"
+RTL = "RTL"
+ROUTED = "routed"
+LAYOUT = "layout"
+
+PLOT_SIZE = (7.0, 4.0)
+PLOT_DPI = 100
+
+
+class SheetError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------
+#  Readers
+# ----------------------------------------------------------------------
+
+@dataclass
+class Log:
+    path: Path
+    figures: dict = field(default_factory=dict)
+    comments: list = field(default_factory=list)
+    notes: list = field(default_factory=list)
+
+    def values(self, name):
+        if name not in self.figures:
+            raise SheetError(f"{self.path}: no figure {name}")
+        return self.figures[name]
+
+    def value(self, name):
+        values = self.values(name)
+        if len(values) != 1:
+            raise SheetError(f"{self.path}: {len(values)} values of {name}, one expected")
+        return values[0]
+
+
+def read_log(path, strict=True):
+    """Figures of one bench log. ngspice's own run.log is read with
+    strict=False, because the simulator's chatter shares it."""
+    if not path.is_file():
+        raise SheetError(f"missing {path}")
+    log = Log(path)
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        text = line.strip()
+        figure = FIGURE.match(text)
+        note = NOTE.match(text)
+        if figure:
+            value = float(figure[2])
+            if not math.isfinite(value):
+                raise SheetError(f"{path}:{number}: {figure[1]} is not finite")
+            log.figures.setdefault(figure[1], []).append(value)
+        elif not strict:
+            continue
+        elif text.startswith("* "):
+            log.comments.append(text[2:])
+        elif note and "FAIL" not in note[2]:
+            log.notes.append(text)
+        elif text:
+            raise SheetError(f"{path}:{number}: unparsed line: {text}")
+    return log
+
+
+@dataclass
+class Value:
+    corner: str
+    at: str
+    samples: int
+    value: float
+
+
+def read_values(path):
+    if not path.is_file():
+        raise SheetError(f"missing {path}")
+    values = {}
+    with path.open(newline="") as handle:
+        rows = list(csv.reader(handle))
+    if not rows or rows[0] != VALUES_HEADER:
+        raise SheetError(f"{path}: header is not {','.join(VALUES_HEADER)}")
+    for number, row in enumerate(rows[1:], 2):
+        if len(row) != len(VALUES_HEADER):
+            raise SheetError(f"{path}:{number}: {len(row)} columns, {len(VALUES_HEADER)} expected")
+        name, where, value, _, _ = row
+        place = WHERE.match(where)
+        if not place:
+            raise SheetError(f"{path}:{number}: unread place {where!r} of {name}")
+        try:
+            number_value = float(value)
+        except ValueError:
+            raise SheetError(f"{path}:{number}: value {value!r} of {name} is not a number") from None
+        if not math.isfinite(number_value):
+            raise SheetError(f"{path}:{number}: value of {name} is not finite")
+        values.setdefault(name, []).append(
+            Value(place[1], place[2] or "", int(place[3] or 0), number_value))
+    return values
+
+
+def read_report(path):
+    if not path.is_file():
+        raise SheetError(f"missing {path}")
+    try:
+        report = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise SheetError(f"{path}: {error}") from None
+    for key in ("name", "verdict", "figures", "checks"):
+        if key not in report:
+            raise SheetError(f"{path}: no {key}")
+    return report
+
+
+def read_configs():
+    limits, corners = {}, []
+    for path in CONFIGS:
+        if not path.is_file():
+            raise SheetError(f"missing {path}")
+        data = tomllib.loads(path.read_text())
+        for spec in data.get("spec", []):
+            limits[spec["name"]] = spec
+        if not corners:
+            corners = data.get("corner", [])
+    if not corners:
+        raise SheetError(f"no [[corner]] in {CONFIGS[0]}")
+    return limits, corners
+
+
+# ----------------------------------------------------------------------
+#  Run folders
+# ----------------------------------------------------------------------
+
+class Runs:
+    def __init__(self, folder):
+        self.folder = Path(folder)
+        self.spec = self.folder / "spec"
+        if not self.spec.is_dir():
+            raise SheetError(f"missing run folder {self.spec}")
+        self.report = read_report(self.folder / "report.json")
+        self.values = read_values(self.spec / "values.csv")
+        self.logs = {}
+
+    def row(self, name):
+        if name not in self.values:
+            raise SheetError(f"{self.spec / 'values.csv'}: no row {name}")
+        return self.values[name]
+
+    def run_folder(self, bench, run):
+        folder = self.spec / bench / run
+        if not folder.is_dir():
+            raise SheetError(f"missing run folder {folder}")
+        return folder
+
+    def log(self, bench, run):
+        key = (bench, run)
+        if key not in self.logs:
+            folder = self.run_folder(bench, run)
+            for name, strict in (("post.log", True), ("command.log", True), ("run.log", False)):
+                if (folder / name).is_file():
+                    self.logs[key] = read_log(folder / name, strict)
+                    break
+            else:
+                raise SheetError(f"{folder}: no post.log, command.log or run.log")
+        return self.logs[key]
+
+    def figure(self, bench, run, name):
+        return self.log(bench, run).value(name)
+
+    def only_run(self, bench):
+        folder = self.spec / bench
+        runs = sorted(path.name for path in folder.iterdir() if path.is_dir()) if folder.is_dir() else []
+        if len(runs) != 1:
+            raise SheetError(f"{folder}: {len(runs)} run folders, one expected")
+        return runs[0]
+
+    def samples(self, bench, run):
+        folder = self.spec / bench
+        numbers = []
+        if folder.is_dir():
+            for path in folder.iterdir():
+                match = SAMPLE.match(path.name)
+                if match and match[1] == run:
+                    numbers.append(int(match[2]))
+        if not numbers:
+            raise SheetError(f"{folder}: no sample folders {run}_sample_N")
+        return len(numbers)
+
+
+# ----------------------------------------------------------------------
+#  Formatting
+# ----------------------------------------------------------------------
+
+def fixed(value, decimals):
+    if value is None:
+        return ""
+    text = f"{value:.{decimals}f}"
+    return "0" + text[2:] if text.startswith("-0") and float(text) == 0 else text
+
+
+def corner_list(values):
+    return "/".join(dict.fromkeys(value.corner for value in values))
+
+
+def limit_text(spec):
+    if spec is None:
+        return ""
+    low, high = spec.get("min"), spec.get("max")
+    if low is not None and high is not None:
+        text = f"{low:g} to {high:g}"
+    elif high is not None:
+        text = f"at most {high:g}"
+    elif low is not None:
+        text = f"at least {low:g}"
+    else:
+        return ""
+    return text + " (stretch)" if spec.get("stretch") else text
+
+
+def table(header, rows, align=None):
+    align = align or ["l"] * len(header)
+    widths = [max(len(str(row[column])) for row in [header] + rows) for column in range(len(header))]
+    rules = ["-" * max(width, 3) for width in widths]
+    rules = [rule[:-1] + ":" if side == "r" else rule for rule, side in zip(rules, align)]
+    widths = [len(rule) for rule in rules]
+
+    def line(cells):
+        padded = [str(cell).rjust(width) if side == "r" else str(cell).ljust(width)
+                  for cell, width, side in zip(cells, widths, align)]
+        return "| " + " | ".join(padded) + " |"
+
+    return "\n".join([line(header), "| " + " | ".join(rules) + " |"] + [line(row) for row in rows])
+
+
+def vector_centroid(vector):
+    if len(vector) != PIXELS or set(vector) - {"0", "1"}:
+        raise SheetError(f"winner vector {vector!r} is not {PIXELS} bits")
+    winners = [pixel for pixel, bit in enumerate(vector) if bit == "1"]
+    if not winners:
+        return None
+    return sum(winners) / len(winners)
+
+
+def amps(text):
+    scale = {"p": 1e-12, "n": 1e-9, "u": 1e-6}
+    return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
+
+
+def current_label(value):
+    if value >= 1e-9:
+        return f"{value * 1e9:g} nA"
+    return f"{value * 1e12:g} pA"
+
+
+# ----------------------------------------------------------------------
+#  Key parameters
+# ----------------------------------------------------------------------
+
+@dataclass
+class Parameter:
+    name: str
+    low: str
+    typical: str
+    high: str
+    unit: str
+    limit: str
+    conditions: str
+    netlist: str
+    run: str
+
+    def cells(self):
+        return [self.name, self.low, self.typical, self.high, self.unit, self.limit,
+                self.conditions, self.netlist, self.run]
+
+
+PARAMETER_HEADER = ["Parameter", "Min", "Typ", "Max", "Unit", "Limit", "Conditions", "Netlist", "Run"]
+PARAMETER_ALIGN = ["l", "r", "r", "r", "l", "l", "l", "l", "l"]
+
+
+def worst(values, spec):
+    """The worst of several values at one corner, by the row's limit."""
+    if len(values) == 1:
+        return values[0]
+    low, high = (spec or {}).get("min"), (spec or {}).get("max")
+    if high is not None and low is None:
+        return max(values)
+    if low is not None and high is None:
+        return min(values)
+    raise SheetError(f"{len(values)} values at one corner and no one-sided limit to pick the worst")
+
+
+def tt_value(runs, limits, row):
+    values = [value.value for value in runs.row(row) if value.corner == "tt"]
+    if not values:
+        raise SheetError(f"row {row} has no value at tt")
+    return worst(values, limits.get(row))
+
+
+def row_parameter(runs, limits, label, row, unit, decimals, conditions, netlist,
+                  show=("min", "typ", "max"), run=None):
+    found = runs.row(row)
+    values = [value.value for value in found]
+    typical = tt_value(runs, limits, row) if "typ" in show else None
+    columns = {
+        "min": fixed(min(values), decimals) if "min" in show else "",
+        "typ": fixed(typical, decimals) if "typ" in show else "",
+        "max": fixed(max(values), decimals) if "max" in show else "",
+    }
+    return Parameter(label, columns["min"], columns["typ"], columns["max"], unit,
+                     limit_text(limits.get(row)), conditions, netlist,
+                     run or f"signoff run, {corner_list(found)}")
+
+
+def sampled_parameter(runs, limits, label, row, run):
+    found = runs.row(row)
+    folders = runs.samples("typ", run)
+    if len(found) != 1 or found[0].samples != folders:
+        raise SheetError(f"row {row} holds {[value.samples for value in found]} samples,"
+                         f" the run folders {folders}")
+    value = found[0]
+    return Parameter(label, "", fixed(value.value, 2), "", "", limit_text(limits.get(row)),
+                     f"{value.samples} mismatch samples at {value.corner}, spot at 7.4 px", EXTRACTED,
+                     f"signoff run, {value.corner}, {value.samples} samples")
+
+
+def key_parameters(runs, core, limits):
+    flow = runs.only_run("flow")
+    logic = runs.only_run("logic")
+    leakage_nw = runs.figure("flow", flow, "leakage_nw")
+    supply_ua = tt_value(runs, limits, "supply_current")
+    positions = int(runs.figure("position", "tt", "hold_count"))
+    cases = int(runs.figure("logic", logic, "cases"))
+    checks = int(runs.figure("logic", logic, "checks"))
+    area = core.report["figures"].get("ring_core.area_um2")
+    if area is None:
+        raise SheetError(f"{core.folder / 'report.json'}: no figure ring_core.area_um2")
+
+    rows = [
+        row_parameter(runs, limits, "Winners, spot at 7.4 px", "locate_corners", "winners", 0,
+                      "100 pA peak, FWHM 3 px, after calibration", EXTRACTED),
+        row_parameter(runs, limits, "Position error, 100 pA", "position_error", "px", 2,
+                      f"{positions} positions from 2.0 to 13.0 px", EXTRACTED, show=("typ", "max")),
+        row_parameter(runs, limits, "Position error, 10 pA to 1 nA", "position_error_range", "px", 2,
+                      f"{positions} positions at each of 10, 30, 100, 300 pA and 1 nA peak", EXTRACTED,
+                      show=("max",)),
+        sampled_parameter(runs, limits, "Share within 1 px, 10 pA", "mismatch_10pA", "tt_ipeak_10p"),
+        sampled_parameter(runs, limits, "Share within 0.5 px, 100 pA", "mismatch_100pA", "tt"),
+        sampled_parameter(runs, limits, "Share within 0.5 px, 100 pA, 70 C", "dark_mismatch_hot", "ff_hot"),
+        row_parameter(runs, limits, "Settling time, 100 pA", "settling", "ms", 2,
+                      "one-pixel step between 7.0 and 8.0 px, worse direction", EXTRACTED,
+                      show=("typ", "max")),
+        row_parameter(runs, limits, "Settling time, 10 pA", "settling_10pA", "ms", 1,
+                      "one-pixel step between 7.0 and 8.0 px, worse direction", EXTRACTED, show=("typ",)),
+        row_parameter(runs, limits, "Calibration cycles", "calibration_cycles", "cycles", 0,
+                      "reset release to done, 10 kHz clock, reference 1 nA at 8.0 px",
+                      EXTRACTED + ", logic in d_cosim"),
+        row_parameter(runs, limits, "Winners after calibration", "calibration_winners", "winners", 0,
+                      "reference beam, 1 nA at 8.0 px", EXTRACTED + ", logic in d_cosim"),
+        row_parameter(runs, limits, "Level tracking, 1 nA to 100 pA", "level_tracking", "", 3,
+                      "level shift over the winning cell's shift", EXTRACTED),
+        row_parameter(runs, limits, "Supply current", "supply_current", "uA", 3,
+                      f"27 C, 1.8 V, {BENCH_BIAS_NA} nA bias included, largest window average", EXTRACTED,
+                      show=("typ",)),
+        Parameter("Supply current including logic leakage", "",
+                  fixed(supply_ua + leakage_nw / VDD / 1000, 3), "", "uA", "",
+                  f"as above, plus wta_cal leakage of {leakage_nw:.3g} nW at "
+                  f"{FLOW_CORNERS['typical']} ({leakage_nw / VDD:.3g} nA)",
+                  EXTRACTED + ", routed logic", "signoff run, tt, and flow bench"),
+        row_parameter(runs, limits, "Loop phase margin", "loop_stability", "deg", 1,
+                      "winning cell and level follower, 10 pA and 1 nA, every code", LOOP_NETLIST,
+                      show=("min", "typ")),
+        row_parameter(runs, limits, "Model agreement", "model_agreement", "px", 2,
+                      f"largest difference of signed position errors, {positions} positions, 100 pA",
+                      MODEL_AGAINST, show=("max",), run="signoff run, model bench, tt"),
+        row_parameter(runs, limits, "Ring over replica specific current", "replica_ratio", "", 2,
+                      "fitted, eight ring resistors drawn in the replica", MODEL_FIT, show=("typ",),
+                      run="signoff run, model bench, tt"),
+        row_parameter(runs, limits, "Logic bench failures", "logic_bench", "checks", 0,
+                      f"{cases} cases, {checks} checks, around the channel model", RTL + " in d_cosim",
+                      show=("typ",), run="signoff run, logic bench"),
+        row_parameter(runs, limits, "Unknown outputs after reset", "logic_reset", "outputs", 0,
+                      "reset test in Icarus", RTL, show=("typ",), run="signoff run, logic bench"),
+        row_parameter(runs, limits, "Setup slack", "logic_setup_slack", "ns", 1,
+                      f"{FLOW_CORNERS['slow']}, 5% derate", ROUTED, show=("typ",),
+                      run="signoff run, flow bench"),
+        row_parameter(runs, limits, "Hold slack", "logic_hold_slack", "ns", 3,
+                      f"{FLOW_CORNERS['fast']}, 5% derate", ROUTED, show=("typ",),
+                      run="signoff run, flow bench"),
+        row_parameter(runs, limits, "Route and DRC violations", "logic_route", "", 0,
+                      "router, its final check, KLayout and antenna", ROUTED, show=("typ",),
+                      run="signoff run, flow bench"),
+        Parameter("Logic cells", "", fixed(runs.figure("flow", flow, "cells"), 0), "", "cells", "",
+                  f"{FLOW_CORNERS['typical']}", ROUTED, "signoff run, flow bench"),
+        Parameter("Logic area", "", fixed(runs.figure("flow", flow, "area_um2"), 0), "", "um2", "",
+                  "standard cells", ROUTED, "signoff run, flow bench"),
+        Parameter("Core area", "", fixed(area, 0), "", "um2", "",
+                  "ring_core, 16 cells and two dummies", LAYOUT, "signoff run (ring_core)"),
+        row_parameter(core, limits, "Core winners, spot at 7.4 px", "core_winners", "winners", 0,
+                      "ring core alone, 100 pA peak, code 6", LAYOUT + ", extracted",
+                      run=f"signoff run (ring_core), {corner_list(core.row('core_winners'))}"),
+    ]
+    return rows
+
+
+# ----------------------------------------------------------------------
+#  Figures by corner
+# ----------------------------------------------------------------------
+
+def corner_names(corners):
+    return [corner["name"] for corner in corners]
+
+
+def codesweep_counts(runs, corner):
+    log = runs.log("codesweep", corner)
+    return [int(log.value(f"winners_code{code}")) for code in range(PIXELS)]
+
+
+def calibration_rows(runs, corners):
+    rows = []
+    for corner in corner_names(corners):
+        calib = runs.log("calib", corner)
+        sweep = runs.log("codesweep", corner)
+        periods = [float(match[1]) for comment in calib.comments if (match := PERIOD.search(comment))]
+        if len(periods) != 1:
+            raise SheetError(f"{calib.path}: {len(periods)} clock periods in its comments, one expected")
+        cycles = calib.value("cycles")
+        rows.append([
+            corner, fixed(cycles, 0), fixed(cycles * periods[0] / 1000, 1),
+            fixed(calib.value("winners"), 0), fixed(calib.value("found_code"), 0),
+            fixed(calib.value("final_code"), 0),
+            f"{sweep.value('window_low'):.0f} to {sweep.value('window_high'):.0f}",
+            fixed(sweep.value("window_margin"), 0),
+        ])
+    return rows
+
+
+def recovery(runs):
+    deck = runs.run_folder("position", "tt") / "run.sp"
+    if not deck.is_file():
+        raise SheetError(f"missing {deck}")
+    found = RECOVERY.findall(deck.read_text())
+    if len(found) != 1:
+        raise SheetError(f"{deck}: {len(found)} trecover lines of the form 8m + 1.2n/ipeak*1m")
+    base_ms, charge_nc = (float(value) for value in found[0])
+    return base_ms, charge_nc
+
+
+def settle_rows(runs, corners):
+    rows = []
+    for corner in corner_names(corners):
+        log = runs.log("settle", corner)
+        rows.append([corner, "100 pA", fixed(log.value("settle_up_ms"), 2),
+                     fixed(log.value("settle_down_ms"), 2)])
+    log = runs.log("settle", "tt_ipeak_10p")
+    rows.append(["tt", "10 pA", fixed(log.value("settle_up_ms"), 1), fixed(log.value("settle_down_ms"), 1)])
+    return rows
+
+
+def judged(runs, row, corner, log, name):
+    """ngspice's run.log is read leniently, so its figures must equal the
+    values that signoff judged, which catches a print lost in the chatter."""
+    values = log.values(name)
+    found = sorted(value.value for value in runs.row(row) if value.corner == corner)
+    if len(found) != len(values) or not all(
+            math.isclose(a, b, rel_tol=1e-4, abs_tol=1e-9) for a, b in zip(found, sorted(values))):
+        raise SheetError(f"{log.path}: {name} ({len(values)} values) disagrees with row {row}"
+                         f" at {corner} ({len(found)} values)")
+    return values
+
+
+def corner_rows(runs, corners):
+    rows = []
+    for corner in corner_names(corners):
+        loop = runs.log("loop", corner)
+        level = runs.log("level", corner)
+        margin = min(judged(runs, "loop_stability", corner, loop, "phase_margin_deg"))
+        tracking = level.value("tracking_100p")
+        judged(runs, "level_tracking", corner, level, "tracking_100p")
+        rows.append([
+            corner,
+            fixed(runs.figure("typ", corner, "winners"), 0),
+            fixed(runs.figure("typ", corner, "error_px"), 2),
+            fixed(runs.figure("position", corner, "error_px"), 2),
+            fixed(runs.figure("typ", corner, "supply_ua"), 3),
+            fixed(margin, 1),
+            fixed(tracking, 3),
+            fixed(level.value("tracking_10p"), 3),
+        ])
+    return rows
+
+
+def intensity_rows(runs):
+    rows = []
+    for peak in INTENSITIES:
+        log = runs.log("position", f"tt_ipeak_{peak}")
+        rows.append([current_label(amps(peak)), fixed(log.value("error_px"), 2),
+                     f"{log.value('winners_min'):.0f} to {log.value('winners_max'):.0f}",
+                     fixed(log.value("supply_ua"), 3)])
+    return rows
+
+
+def supply_by_corner(runs, corners):
+    return {corner: runs.figure("typ", corner, "supply_ua") for corner in corner_names(corners)}
+
+
+def settle_by_corner(runs, corners):
+    return {corner: (runs.figure("settle", corner, "settle_up_ms"),
+                     runs.figure("settle", corner, "settle_down_ms"))
+            for corner in corner_names(corners)}
+
+
+# ----------------------------------------------------------------------
+#  Model sweep records
+# ----------------------------------------------------------------------
+
+def read_records(path):
+    if not path.is_file():
+        raise SheetError(f"missing {path}")
+    comments, rows = [], []
+    with path.open(newline="") as handle:
+        for line in handle:
+            if line.startswith("#"):
+                comments.append(line.rstrip("\n"))
+            elif line.strip():
+                rows.append(line.rstrip("\n"))
+    if not rows:
+        raise SheetError(f"{path}: no rows")
+    table_rows = list(csv.DictReader(rows))
+    if not table_rows:
+        raise SheetError(f"{path}: header but no rows")
+    return comments, table_rows
+
+
+def sweep_summary(sweep):
+    comments, rows = read_records(sweep / "position_sweep.csv")
+    misses = [SWEEP_MISSES.match(comment) for comment in comments]
+    misses = [match for match in misses if match]
+    if len(misses) != 1:
+        raise SheetError(f"{sweep / 'position_sweep.csv'}: no miss count in its header")
+    stated, total = int(misses[0][1]), int(misses[0][2])
+    try:
+        counted = sum(int(row["miss"]) for row in rows)
+        by_peak = {}
+        for row in rows:
+            peak = float(row["ipeak_a"])
+            entry = by_peak.setdefault(peak, {"error": 0.0, "low": PIXELS, "high": 0, "rows": 0, "misses": 0})
+            entry["error"] = max(entry["error"], abs(float(row["error_px"])))
+            entry["low"] = min(entry["low"], int(row["winners"]))
+            entry["high"] = max(entry["high"], int(row["winners"]))
+            entry["rows"] += 1
+            entry["misses"] += int(row["miss"])
+    except (KeyError, ValueError, TypeError) as error:
+        raise SheetError(f"{sweep / 'position_sweep.csv'}: unreadable row ({error})") from None
+    if counted != stated or len(rows) != total:
+        raise SheetError(f"{sweep / 'position_sweep.csv'}: header says {stated} misses in {total} rows,"
+                         f" the rows hold {counted} in {len(rows)}")
+    calibration = [match for comment in comments if (match := SWEEP_CALIBRATION.search(comment))]
+    if len(calibration) != 1:
+        raise SheetError(f"{sweep / 'position_sweep.csv'}: no calibration line in its header")
+    return {"misses": counted, "rows": len(rows), "by_peak": by_peak,
+            "code": int(calibration[0][1]), "cycles": int(calibration[0][2]),
+            "winners": int(calibration[0][3])}
+
+
+def sweep_disagreements(sweep):
+    path = sweep / "model_against_transistors.csv"
+    comments, rows = read_records(path)
+    counts = [match for comment in comments if (match := SWEEP_DIFFER.match(comment))]
+    if len(counts) != 1:
+        raise SheetError(f"{path}: no count of differing points in its header")
+    differ = []
+    try:
+        for row in rows:
+            same = int(row["same"])
+            if same not in (0, 1) or same != (row["transistors"] == row["model"]):
+                raise SheetError(f"{path}: same = {row['same']} disagrees with the vectors at"
+                                 f" {row['ipeak_a']} A, {row['spot_px']} px")
+            if not same:
+                differ.append(row)
+        points = [(float(row["ipeak_a"]), float(row["spot_px"])) for row in rows]
+    except (KeyError, ValueError) as error:
+        raise SheetError(f"{path}: unreadable row ({error})") from None
+    if int(counts[0][1]) != len(differ) or int(counts[0][2]) != len(rows):
+        raise SheetError(f"{path}: header says {counts[0][1]} of {counts[0][2]} differ,"
+                         f" the rows hold {len(differ)} of {len(rows)}")
+
+    details = []
+    for row in differ:
+        spot = float(row["spot_px"])
+        transistors, model = vector_centroid(row["transistors"]), vector_centroid(row["model"])
+        if transistors is None or model is None:
+            raise SheetError(f"{path}: no winner at {row['ipeak_a']} A, {spot} px")
+        details.append([current_label(float(row["ipeak_a"])), f"{spot:.2f}", row["transistors"],
+                        f"{transistors - spot:+.2f}", row["model"], f"{model - spot:+.2f}",
+                        f"{abs(transistors - model):.2f}"])
+    return {"points": len(points), "peaks": sorted({peak for peak, _ in points}), "details": details}
+
+
+# ----------------------------------------------------------------------
+#  Plots
+# ----------------------------------------------------------------------
+
+def new_plot():
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, axes = pyplot.subplots(figsize=PLOT_SIZE, dpi=PLOT_DPI)
+    axes.grid(True, alpha=0.3)
+    return pyplot, figure, axes
+
+
+def save_plot(pyplot, figure, path):
+    figure.tight_layout()
+    figure.savefig(path, dpi=PLOT_DPI, metadata={"Software": None})
+    pyplot.close(figure)
+
+
+def plot_codesweep(path, counts):
+    pyplot, figure, axes = new_plot()
+    codes = list(range(PIXELS))
+
+    # Equal counts would hide one another, so each corner's markers stand
+    # a little to one side of the code.
+    markers = "os^Dv"
+    spread = 0.15
+    for index, (corner, winners) in enumerate(counts.items()):
+        shift = (index - (len(counts) - 1) / 2) * spread
+        axes.plot([code + shift for code in codes], winners, marker=markers[index % len(markers)],
+                  linewidth=1, label=corner)
+    axes.axhline(3, color="grey", linestyle=":", linewidth=1)
+    axes.set_xlabel("DAC code")
+    axes.set_ylabel("winners")
+    axes.set_xticks(codes)
+    axes.set_ylim(0, PIXELS + 1)
+    axes.legend()
+    save_plot(pyplot, figure, path)
+
+
+def plot_settle(path, data):
+    settle, limit = data
+    pyplot, figure, axes = new_plot()
+    names = list(settle)
+    places = range(len(names))
+    width = 0.35
+    axes.bar([place - width / 2 for place in places], [settle[name][0] for name in names], width,
+             label="7.0 to 8.0 px")
+    axes.bar([place + width / 2 for place in places], [settle[name][1] for name in names], width,
+             label="8.0 to 7.0 px")
+    axes.axhline(limit, color="red", linestyle="--", linewidth=1, label=f"limit {limit:g} ms")
+    axes.set_xticks(list(places), names)
+    axes.set_ylabel("settling time (ms)")
+    axes.legend()
+    save_plot(pyplot, figure, path)
+
+
+def plot_supply(path, data):
+    supply, limit = data
+    pyplot, figure, axes = new_plot()
+    names = list(supply)
+    axes.bar(names, [supply[name] for name in names], 0.5)
+    axes.axhline(limit, color="red", linestyle="--", linewidth=1, label=f"limit {limit:g} uA at tt")
+    axes.set_ylabel("supply current (uA)")
+    axes.set_ylim(0, limit * 1.15)
+    axes.legend()
+    save_plot(pyplot, figure, path)
+
+
+# ----------------------------------------------------------------------
+#  Document
+# ----------------------------------------------------------------------
+
+BLOCK_DIAGRAM = """\
+ photodiode k ──► cascode ──► PMOS mirror ──► sense node v_k ──► flow MF_k ──► ccomp_k ──► win_k
+  (bench, 1 pF)   (vcas)        │  └──► sum             │ sense MS_k (gate c_k)
+       ▲                        │                        c_k ──[MR, gate vres]── c_k+1   (ring, 15 → 0)
+       └── dark copy (vdark)    │                        sink MK_k (vsink)
+ covered photodiode ──► bias_gen ──► vdark (one pfet copy into every photodiode node)
+ ibias (bench) ──────► bias_gen ──► vcas, vsink, vth, vdac
+ sum ──► level diode (less one dark copy) ──► follower ──► replica source ◄── DAC(code) ──► vres
+ win[15:0] ──► wta_cal (SystemVerilog, 10 kHz) ──► code[3:0], done"""
+
+CHANNEL_PINS = [
+    ["pd0..pd15", "in", "analog", "Photodiode node of pixel k (cathode, 1 pF), held by the pixel's cascode"],
+    ["pdark", "in", "analog", "Covered reference photodiode, source of the dark-current copies"],
+    ["ibias", "in", "analog", f"Bias current input, {BENCH_BIAS_NA} nA into the pin from vdd"],
+    ["code0..code3", "in", "digital", "DAC code from wta_cal, code0 is the least significant bit"],
+    ["win0..win15", "out", "digital", "Winner bit of cell k, high when the cell wins"],
+    ["vdd", "supply", "", "Supply, 1.8 V"],
+    ["vss", "supply", "", "Ground"],
+]
+
+LOGIC_PINS = [
+    ["clk", "in", "digital", "Calibration clock, 10 kHz"],
+    ["rst_n", "in", "digital",
+     "Reset, active low, asserted asynchronously and released through two flip-flops"],
+    ["win[15:0]", "in", "digital", "Winner bits from win0..win15, each through two flip-flops"],
+    ["code[3:0]", "out", "digital", "DAC code to code0..code3"],
+    ["done", "out", "digital", "Asserted once the final code is applied, held until reset"],
+]
+
+
+def relative(path):
+    path = Path(path)
+    try:
+        return os.path.relpath(path.resolve(), Path.cwd().resolve()) if path.is_absolute() else str(path)
+    except ValueError:
+        return str(path)
+
+
+def corner_table(corners):
+    rows = []
+    for corner in corners:
+        rc = corner.get("res", "typical")
+        rows.append([corner["name"], corner["process"], f"{corner['vdd']:.2f}", f"{corner['temp']:g}",
+                     rc if corner.get("cap", rc) == rc else f"R {rc}, C {corner.get('cap')}"])
+    return table(["Corner", "Process", "vdd (V)", "Temperature (C)", "Wiring R and C"], rows,
+                 ["l", "l", "r", "r", "l"])
+
+
+def build_document(runs, core, sweep, figures_folder, out, limits, corners, args):
+    channel = relative(args.runs)
+    core_folder = relative(args.core)
+    sweep_folder = relative(args.sweep)
+    names = corner_names(corners)
+    every = "/".join(names)
+    figure_link = os.path.relpath(figures_folder, out)
+    sweep_link = os.path.relpath(sweep, out)
+
+    parameters = key_parameters(runs, core, limits)
+    calibration = calibration_rows(runs, corners)
+    base_ms, charge_nc = recovery(runs)
+    summary = sweep_summary(sweep)
+    disagreement = sweep_disagreements(sweep)
+    flow = runs.only_run("flow")
+    leakage_nw = runs.figure("flow", flow, "leakage_nw")
+    supply_ua = tt_value(runs, limits, "supply_current")
+    cycles_tt = runs.figure("calib", "tt", "cycles")
+    calib_ms_tt = float(calibration[names.index("tt")][2])
+    drc = core.report["checks"].get("drc", {})
+    lvs = core.report["checks"].get("lvs", {})
+    wiring = core.report["figures"].get("ring_core.wiring_fF")
+    for check, entry in (("drc", drc), ("lvs", lvs)):
+        if entry.get("status") not in ("pass", "fail") or not entry.get("items"):
+            raise SheetError(f"{core.folder / 'report.json'}: no {check} result")
+    if wiring is None:
+        raise SheetError(f"{core.folder / 'report.json'}: no figure ring_core.wiring_fF")
+
+    lines = []
+    add = lines.append
+
+    add(f"<!-- Generated by make datasheet (python3 doc/datasheet.py) from the sign-off runs in"
+        f" {channel} and {core_folder} and the records in {sweep_folder}. Do not edit by hand. -->")
+    add("")
+    add("# speckcentroid datasheet")
+    add("")
+    add("## 1. Description")
+    add("")
+    add("speckcentroid locates the lenslet spot of a Hartmann-Shack wavefront sensor on a line of "
+        "16 pixels. It is a resistive winner-take-all ring drawn at transistor level in the SKY130 "
+        "PDK. The photocurrents of the 16 pixels go in and a vector of winner bits comes out, whose "
+        "centroid places the spot within half a pixel from 100 pA of peak photocurrent. At power-up "
+        "the calibration logic wta_cal searches a 4-bit DAC against the instrument's 1 nA reference "
+        "beam until the ring gives three winners, so that the winners span the spot's FWHM of 3 px. "
+        f"The channel draws {supply_ua:.2f} uA at 1.8 V and 27 C, against the specification's "
+        "1.5 uA.")
+    add("")
+    add("## 2. Block diagram")
+    add("")
+    add("The channel and its calibration logic are drawn below for one of the 16 pixel paths. "
+        "The drawn core (ring_core) holds the ring cells with their cascodes, mirrors, sinks and "
+        "active resistors. bias_gen, cal_dac and the 16 comparators (ccomp) stand beside it.")
+    add("")
+    add("```")
+    add(BLOCK_DIAGRAM)
+    add("```")
+    add("")
+    add("## 3. Pins")
+    add("")
+    add("### 3.1 Channel speckcentroid")
+    add("")
+    add("The channel's pins are listed in the following table. Every signal is referred to the "
+        "1.8 V supply vdd and to vss.")
+    add("")
+    add(table(["Pin", "Direction", "Domain", "Description"], CHANNEL_PINS))
+    add("")
+    add("### 3.2 Calibration logic wta_cal")
+    add("")
+    add("The logic's pins are listed in the following table. The logic runs from the same vdd.")
+    add("")
+    add(table(["Pin", "Direction", "Domain", "Description"], LOGIC_PINS))
+    add("")
+    add("## 4. Operating conditions")
+    add("")
+    add("Every figure is given at the corners of the following table. The process corner sets the "
+        "transistor models and the wiring corner the kit's resistors and capacitors.")
+    add("")
+    add(corner_table(corners))
+    add("")
+    add("## 5. Key parameters")
+    add("")
+    add(f"The following table gives the key figures. Min and max are the extremes over the corners "
+        f"or intensities named in the Run and Conditions columns, and typ is the tt value. Limits are "
+        f"the specification's. The channel figures come from `signoff run "
+        f"signoff/speckcentroid.toml` ({channel}, verdict {runs.report['verdict']}), the core's from "
+        f"`signoff run signoff/ring_core.toml` ({core_folder}, verdict {core.report['verdict']}).")
+    add("")
+    add(table(PARAMETER_HEADER, [parameter.cells() for parameter in parameters], PARAMETER_ALIGN))
+    add("")
+    add("The netlists are named as follows. \"Extracted core\" is the ring core as Magic extracts it "
+        "(capacitance only) with bias_gen, cal_dac and the comparators as schematics with estimated "
+        "wire loads. Note that signoff's value table labels these rows \"schematic\". The loop bench "
+        "builds the ring from the schematic cell, so that it can open the loop inside cell 8, and "
+        "adds the wiring capacitance read from the core's extraction. The model rows come from the "
+        "Verilog-A model fitted from block simulations of the schematics. The logic rows come from "
+        "the RTL and from the netlist routed by the kit's stock OpenROAD flow.")
+    add("")
+    add(f"The supply current includes the {BENCH_BIAS_NA} nA bench bias, which a chip draws from the "
+        f"same supply. The second supply line adds the leakage power of the routed logic "
+        f"({leakage_nw:.3g} nW at {FLOW_CORNERS['typical']}) divided by 1.8 V.")
+    add("")
+    add("## 6. Calibration and recovery")
+    add("")
+    add(f"The calibration starts at reset release with every photodiode node discharged, as after the "
+        f"supply comes up, and the reference beam (1 nA peak at 8.0 px) on. The logic waits for the "
+        f"photodiode nodes to settle, searches the code from the most significant bit down, and "
+        f"applies a code near the middle of the three-winner window before it asserts done. At tt "
+        f"this takes {cycles_tt:.0f} cycles of the 10 kHz clock, that is {calib_ms_tt:.1f} ms from "
+        f"reset release. The following table gives the calibration at every corner, with the "
+        f"three-winner window of the codesweep bench (winner count at each code with the reference "
+        f"beam).")
+    add("")
+    add(table(["Corner", "Cycles", "Time (ms)", "Winners", "Found code", "Applied code", "Window",
+               "Margin (codes)"], calibration, ["l", "r", "r", "r", "r", "r", "l", "r"]))
+    add("")
+    recovery_rows = [[current_label(amps(peak)), f"{base_ms + charge_nc * 1e-9 / amps(peak):.4g}"]
+                     for peak in RECOVERY_PEAKS]
+    add(f"After done the reference beam is switched off. Pixels that held it decay as C·nUT/t, and "
+        f"dark pixels that the spot now reaches must charge up, so the first valid reading comes a "
+        f"recovery time of {base_ms:g} ms + {charge_nc:g} nA/ipeak ms after done. The benches wait "
+        f"this long before their first hold. The following table gives the recovery time at three "
+        f"peak currents.")
+    add("")
+    add(table(["Peak current", "Recovery (ms)"], recovery_rows, ["l", "r"]))
+    add("")
+    add("## 7. Characteristics")
+    add("")
+    add(f"The following table gives the main figures at every corner, for a spot at 7.4 px and "
+        f"100 pA unless stated (signoff run, benches typ, position, loop and level, {EXTRACTED}, "
+        f"with the loop bench as in section 5).")
+    add("")
+    add(table(["Corner", "Winners", "Error (px)", "Sweep error (px)", "Supply (uA)",
+               "Phase margin (deg)", "Tracking 100 pA", "Tracking 10 pA"],
+              corner_rows(runs, corners), ["l", "r", "r", "r", "r", "r", "r", "r"]))
+    add("")
+    add(f"The following table gives the settling time after a one-pixel step in each direction "
+        f"(signoff run, bench settle, {EXTRACTED}).")
+    add("")
+    add(table(["Corner", "Peak", "7.0 to 8.0 px (ms)", "8.0 to 7.0 px (ms)"], settle_rows(runs, corners),
+              ["l", "l", "r", "r"]))
+    add("")
+    add(f"The following table gives the position sweep at tt from 10 pA to 1 nA (signoff run, bench "
+        f"position, {EXTRACTED}).")
+    add("")
+    add(table(["Peak", "Worst error (px)", "Winners", "Supply (uA)"], intensity_rows(runs),
+              ["l", "r", "l", "r"]))
+    add("")
+
+    settle_limit = limits["settling"]["max"]
+    supply_limit = limits["supply_current"]["max"]
+    add(f"![Winner count against DAC code]({figure_link}/codesweep.png)")
+    add("")
+    add(f"Figure 1. Winner count against the DAC code with the reference beam, 1 nA at 8.0 px "
+        f"(`signoff run signoff/speckcentroid.toml`, bench codesweep, {every}, {EXTRACTED}). "
+        f"The dotted line marks three winners, and the corners' markers are set slightly apart.")
+    add("")
+    add(f"![Settling time per corner]({figure_link}/settle.png)")
+    add("")
+    add(f"Figure 2. Settling time after a one-pixel step at 100 pA, each direction "
+        f"(`signoff run signoff/speckcentroid.toml`, bench settle, {every}, {EXTRACTED}).")
+    add("")
+    add(f"![Supply current per corner]({figure_link}/supply.png)")
+    add("")
+    add(f"Figure 3. Supply current with the {BENCH_BIAS_NA} nA bias, largest window average over "
+        f"calibration and a 100 pA spot at 7.4 px (`signoff run signoff/speckcentroid.toml`, bench "
+        f"typ, {every}, {EXTRACTED}). The limit holds at tt.")
+    add("")
+    add("## 8. Calibration logic")
+    add("")
+    add(f"wta_cal is routed by the kit's stock OpenROAD flow in the sky130_fd_sc_hd library (signoff "
+        f"run, bench flow) and checked by its own bench in d_cosim around the channel model and by a "
+        f"reset test in Icarus (bench logic). Section 5 gives the figures. Its leakage power is "
+        f"{leakage_nw:.3g} nW at {FLOW_CORNERS['typical']}. After done the logic is idle and holds "
+        f"code and done, so the clock can be stopped.")
+    add("")
+    add("## 9. Layout")
+    add("")
+    add(f"The drawn core is one row of 18 identical cells (16 ring cells and a dummy at each end), "
+        f"with every current flowing the same way and the return wire from cell 15 to cell 0 along "
+        f"the row. The following table gives its checks (`signoff run signoff/ring_core.toml`, "
+        f"{core_folder}).")
+    add("")
+    core_rows = [
+        ["DRC, KLayout and Magic", drc["status"], drc["items"][0]["text"]],
+        ["LVS, netgen", lvs["status"], lvs["items"][0]["text"]],
+        ["Area", "", f"{core.report['figures']['ring_core.area_um2']:.0f} um2"],
+        ["Extracted wiring", "", f"{wiring:.0f} fF, capacitance only"],
+        ["Core winners, 100 pA at 7.4 px, code 6", "",
+         ", ".join(f"{value.value:.0f} at {value.corner}" for value in core.row("core_winners"))],
+    ]
+    add(table(["Check", "Status", "Result"], core_rows))
+    add("")
+    add("![Layout of ring_core](ring_core_layout.png)")
+    add("")
+    add("Figure 4. Layout of ring_core (`make layout-png`, drawn by KLayout from the GDS that "
+        "layout/ring_core.tcl writes in Magic).")
+    add("")
+    add("## 10. Model sweep")
+    add("")
+    peaks = sorted(summary["by_peak"])
+    add(f"`make sweep` runs the Verilog-A model at tt, fitted from the blocks' schematics and "
+        f"calibrated by the calib bench on the model (applied code {summary['code']}, "
+        f"{summary['cycles']} cycles, {summary['winners']} winners). Each record is a DC operating "
+        f"point with the code held, swept up from 2.0 px and down from 13.0 px in 0.05 px steps at "
+        f"{len(peaks)} peak currents from {current_label(peaks[0])} to {current_label(peaks[-1])}. "
+        f"A miss is a point with no winner, an error over 0.5 px or a winner count outside 2 to 4. "
+        f"The records in {sweep_folder} hold {summary['misses']} misses in {summary['rows']} "
+        f"points. The following table gives the worst error at each peak current over both "
+        f"directions.")
+    add("")
+    sweep_rows = [[current_label(peak), fixed(entry["error"], 2), f"{entry['low']} to {entry['high']}",
+                   str(entry["misses"])] for peak, entry in sorted(summary["by_peak"].items())]
+    add(table(["Peak", "Worst error (px)", "Winners", "Misses"], sweep_rows, ["l", "r", "l", "r"]))
+    add("")
+    details = disagreement["details"]
+    add(f"The same records compare the model with the position bench on transistors at tt "
+        f"({EXTRACTED}) at {disagreement['points']} points, "
+        f"{disagreement['points'] // len(disagreement['peaks'])} positions at each of "
+        f"{len(disagreement['peaks'])} peak currents. The winner sets differ at {len(details)} of "
+        f"them" + (", listed in the following table with the signed error of each." if details else "."))
+    add("")
+    if details:
+        add(table(["Peak", "Spot (px)", "Transistors", "Error (px)", "Model", "Error (px)",
+                   "Difference (px)"], details, ["l", "r", "l", "r", "l", "r", "r"]))
+        add("")
+        largest = max(float(row[-1]) for row in details)
+        add(f"The model bench's agreement row (section 5) is taken at 100 pA alone. At the points "
+            f"above the signed errors of model and transistors differ by up to {largest:.2f} px, "
+            f"although each lies within 0.5 px.")
+        add("")
+    add(f"![Position error against position]({sweep_link}/position_error.png)")
+    add("")
+    add(f"Figure 5. Position error against spot position at each peak current (`make sweep`, "
+        f"python3 -m model.sweep, tt, model).")
+    add("")
+
+    plots = {
+        "codesweep.png": (plot_codesweep, {corner: codesweep_counts(runs, corner) for corner in names}),
+        "settle.png": (plot_settle, (settle_by_corner(runs, corners), settle_limit)),
+        "supply.png": (plot_supply, (supply_by_corner(runs, corners), supply_limit)),
+    }
+    return "\n".join(lines), plots
+
+
+# ----------------------------------------------------------------------
+#  Main
+# ----------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write doc/datasheet.md from sign-off runs")
+    parser.add_argument("--runs", required=True, help="signoff run folder of signoff/speckcentroid.toml")
+    parser.add_argument("--core", required=True, help="signoff run folder of signoff/ring_core.toml")
+    parser.add_argument("--sweep", required=True, help="records of make sweep")
+    parser.add_argument("--out", required=True, help="folder of datasheet.md")
+    args = parser.parse_args(argv)
+
+    try:
+        limits, corners = read_configs()
+        runs = Runs(args.runs)
+        core = Runs(args.core)
+        sweep = Path(args.sweep)
+        for name in ("position_error.png",):
+            if not (sweep / name).is_file():
+                raise SheetError(f"missing {sweep / name}")
+        out = Path(args.out)
+        if not (out / "ring_core_layout.png").is_file():
+            raise SheetError(f"missing {out / 'ring_core_layout.png'}")
+        figures_folder = out / "datasheet"
+
+        # Every figure is read before anything is written, so a failing run
+        # never leaves a part of the datasheet behind.
+        document, plots = build_document(runs, core, sweep, figures_folder, out, limits, corners, args)
+    except SheetError as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+
+    figures_folder.mkdir(parents=True, exist_ok=True)
+    for name, (plot, data) in plots.items():
+        plot(figures_folder / name, data)
+    (out / "datasheet.md").write_text(document + "\n")
+    print(f"datasheet: wrote {out / 'datasheet.md'} and {len(list(figures_folder.glob('*.png')))} plots"
+          f" in {figures_folder}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
