@@ -109,7 +109,7 @@ def sweep_rows(folder, peak, direction, code, header, card):
         vector = np.array([table[f"v(win{pixel})"][index] > VDD / 2 for pixel in range(PIXELS)])
         position = position_error(vector, spot)
         rows.append({
-            "ipeak_a": spice_value(peak),
+            "ipeak_a": float(f"{spice_value(peak):.3g}"),
             "direction": direction,
             "spot_px": round(float(spot), 4),
             "winners": int(vector.sum()),
@@ -137,14 +137,14 @@ def transistor_points(runs):
             found = HOLD.match(line)
             if found:
                 spot, peak_pa, _, vector = found.groups()
-                points[(round(float(peak_pa) * 1e-12, 15), round(float(spot), 4))] = vector
+                points[(float(f"{float(peak_pa) * 1e-12:.3g}"), round(float(spot), 4))] = vector
     if not points:
         raise SpiceError(f"no position holds under {runs}")
     return points
 
 
 def compare(rows, points):
-    upward = {(round(row["ipeak_a"], 15), row["spot_px"]): row for row in rows
+    upward = {(float(f"{row['ipeak_a']:.3g}"), row["spot_px"]): row for row in rows
               if row["direction"] == "up"}
     compared = []
     for key, vector in sorted(points.items()):
