@@ -15,7 +15,7 @@ JOBS       ?= 3
 
 include rtl/rtl.mk
 
-.PHONY: all typ corners mc crossings calib layout layout-gds layout-png flow sweep datasheet test clean
+.PHONY: all typ corners mc crossings calib layout layout-gds layout-png flow sweep datasheet datasheet-doc test clean
 
 MODEL_OSDI := build/speckcentroid.osdi
 
@@ -33,8 +33,8 @@ $(MODEL_OSDI): model/speckcentroid.va
 # ----------------------------------------------------------------------------
 build/python.stamp:
 	mkdir -p build
-	$(PYTHON) -c "import numpy, scipy, pytest" 2>/dev/null || \
-	  $(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
+	$(PYTHON) -c "import numpy, scipy, pytest, matplotlib" 2>/dev/null || \
+	  $(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest matplotlib
 	touch $@
 
 # ----------------------------------------------------------------------------
@@ -101,13 +101,7 @@ flow:
 # model's records are compared with; then the model's sweep into doc/sweep/.
 SWEEP_RUNS := build/sweep/signoff
 
-build/plot.stamp:
-	mkdir -p build
-	$(PYTHON) -c "import matplotlib" 2>/dev/null || \
-	  $(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
-	touch $@
-
-sweep: all build/plot.stamp $(CORE_GDS)
+sweep: all $(CORE_GDS)
 	signoff sim $(CONFIG) position --corner tt --samples 0 -j $(JOBS) --out $(SWEEP_RUNS)
 	$(PYTHON) -m model.sweep --transistors $(SWEEP_RUNS)/spec/position
 
@@ -116,11 +110,16 @@ sweep: all build/plot.stamp $(CORE_GDS)
 # ----------------------------------------------------------------------------
 # Both configurations are run whole into their own folders, then
 # doc/datasheet.md and its plots are written from them and from doc/sweep.
-DATASHEET_RUNS := build/datasheet
+# After make test, `make datasheet-doc DATASHEET_RUNS=build/signoff` writes
+# the datasheet from the test's own runs.
+DATASHEET_RUNS ?= build/datasheet
 
-datasheet: all build/plot.stamp $(CORE_GDS)
+datasheet: all $(CORE_GDS)
 	signoff run $(CORE) --out $(DATASHEET_RUNS)/ring_core
 	signoff run $(CONFIG) -j $(JOBS) --out $(DATASHEET_RUNS)/speckcentroid
+	$(MAKE) datasheet-doc DATASHEET_RUNS=$(DATASHEET_RUNS)
+
+datasheet-doc: build/python.stamp
 	$(PYTHON) doc/datasheet.py --runs $(DATASHEET_RUNS)/speckcentroid \
 	  --core $(DATASHEET_RUNS)/ring_core --sweep doc/sweep --out doc
 

@@ -246,13 +246,21 @@ def window(current, limits):
     return (current >= limits[0]) & (current <= limits[1])
 
 
-def fit_gate(voltage, current, ut, limits):
-    """I = I0 exp(V/(n UT)) over the window: returns I0, n."""
-    keep = window(current, limits)
-    if keep.sum() < 5:
-        raise SpiceError("fewer than 5 points in the fit window")
-    slope, intercept = np.polyfit(voltage[keep], np.log(current[keep]), 1)
-    return math.exp(intercept), 1.0 / (slope * ut)
+def sweep_tables(folder, stem, biases, column, keep):
+    """The DC sweeps FOLDER/STEM_<bias>.txt, one for each bias, joined: the
+    swept voltage, the bias and the current out of the probe COLUMN, where
+    keep(sweep, bias, current) holds."""
+    sweeps, held, currents = [], [], []
+    for bias in biases:
+        table = read_table(folder / f"{stem}_{bias:.2f}.txt", [column])
+        sweep, current = table["v-sweep"], -table[column]
+        chosen = keep(sweep, bias, current)
+        if chosen.sum() < 5:
+            raise SpiceError(f"{stem}_{bias:.2f}.txt: fewer than 5 points to fit")
+        sweeps.append(sweep[chosen])
+        held.append(np.full(chosen.sum(), bias))
+        currents.append(current[chosen])
+    return tuple(map(np.concatenate, (sweeps, held, currents)))
 
 
 def sense_law(params, gate, drain, ut):
@@ -372,15 +380,9 @@ def fit_blocks(header, netlist, folder, temp_c, vdd):
     # ring cell devices
     log = run(folder, "cell", cell_deck(header, bias))
     # sense device with the drain's pull on its barrier
-    gates, drains, currents = [], [], []
-    for drain in SENSE_DRAINS:
-        table = read_table(folder / f"sense_{drain:.2f}.txt", ["i(vv)"])
-        current = -table["i(vv)"]
-        keep = window(current, SENSE_WINDOW)
-        gates.append(table["v-sweep"][keep])
-        drains.append(np.full(keep.sum(), drain))
-        currents.append(current[keep])
-    gate, drain, current = map(np.concatenate, (gates, drains, currents))
+    gate, drain, current = sweep_tables(
+        folder, "sense", SENSE_DRAINS, "i(vv)",
+        lambda sweep, bias, current: window(current, SENSE_WINDOW))
     (params["sense_i0"], params["sense_n"], params["sense_k"], params["sense_dibl"],
      fit.checks["sense_spread_mv"]) = fit_sense(gate, drain, current, ut)
 
@@ -392,32 +394,18 @@ def fit_blocks(header, netlist, folder, temp_c, vdd):
     slope, intercept = np.polyfit(sink["v-sweep"][near], -sink["i(vc)"][near], 1)
     params["sink_i"], params["sink_g"] = float(intercept), float(slope)
 
-    gates, sources, currents = [], [], []
-    for source in FLOW_SOURCES:
-        table = read_table(folder / f"flow_{source:.2f}.txt", ["i(vout)"])
-        current = -table["i(vout)"]
-        keep = window(current, FLOW_WINDOW)
-        gates.append(table["v-sweep"][keep])
-        sources.append(np.full(keep.sum(), source))
-        currents.append(current[keep])
     (params["flow_i0"], params["flow_n"], params["flow_m"],
-     fit.checks["flow_spread"]) = fit_gate_source(
-        np.concatenate(gates), np.concatenate(sources), np.concatenate(currents), ut)
+     fit.checks["flow_spread"]) = fit_gate_source(*sweep_tables(
+        folder, "flow", FLOW_SOURCES, "i(vout)",
+        lambda sweep, bias, current: window(current, FLOW_WINDOW)), ut)
 
     # ring resistor, fitted over the band of vres - c that the replica gives
-    gates, sources, currents = [], [], []
     low, high = ring_band
-    for source in RING_SOURCES:
-        table = read_table(folder / f"ring_{source:.2f}.txt", ["i(vcn)"])
-        overdrive = table["v-sweep"] - source
-        keep = (overdrive >= low) & (overdrive <= high)
-        gates.append(table["v-sweep"][keep])
-        sources.append(np.full(keep.sum(), source))
-        currents.append(-table["i(vcn)"][keep])
     (params["ring_ispec"], params["ring_vt0"], params["ring_n"], params["ring_m"],
-     fit.checks["ring_spread"]) = fit_ekv(
-        np.concatenate(gates), np.concatenate(sources), np.concatenate(currents), ut,
-        RING_STEP)
+     fit.checks["ring_spread"]) = fit_ekv(*sweep_tables(
+        folder, "ring", RING_SOURCES, "i(vcn)",
+        lambda sweep, bias, current: (sweep - bias >= low) & (sweep - bias <= high)),
+        ut, RING_STEP)
 
     # level diodes as sense devices in parallel, gate on drain
     diode = sense_law(params, vsum[at_final], vsum[at_final], ut)

@@ -176,22 +176,27 @@ def plot(path, rows, title):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axis = plt.subplots(figsize=(7.5, 4.2), dpi=100)
+    figure, (error_axis, count_axis) = plt.subplots(
+        2, 1, figsize=(7.5, 5.0), dpi=100, sharex=True, gridspec_kw={"height_ratios": [2, 1]})
     for peak in PEAKS:
         chosen = [row for row in rows if row["direction"] == "up"
                   and abs(row["ipeak_a"] - spice_value(peak)) < 1e-18]
         spots = np.array([row["spot_px"] for row in chosen])
         errors = np.array([float(row["error_px"]) if row["error_px"] else np.nan
                            for row in chosen])
-        axis.plot(spots, errors, linewidth=1, label=f"{peak}A")
-    axis.axhline(HALF_PIXEL, color="black", linestyle="--", linewidth=0.8)
-    axis.axhline(-HALF_PIXEL, color="black", linestyle="--", linewidth=0.8)
-    axis.set_xlabel("spot position (px)")
-    axis.set_ylabel("position error (px)")
-    axis.set_title(title, fontsize=9)
-    axis.set_xlim(FIRST, LAST)
-    axis.legend(fontsize=7, ncol=4, loc="lower right")
-    axis.grid(alpha=0.3)
+        error_axis.plot(spots, errors, linewidth=1, label=f"{peak}A")
+        count_axis.plot(spots, [row["winners"] for row in chosen], linewidth=1)
+    for level in (HALF_PIXEL, -HALF_PIXEL):
+        error_axis.axhline(level, color="black", linestyle="--", linewidth=0.8)
+    error_axis.set_ylabel("position error (px)")
+    error_axis.set_title(title, fontsize=9)
+    error_axis.legend(fontsize=7, ncol=4, loc="lower right")
+    error_axis.grid(alpha=0.3)
+    count_axis.set_ylabel("winners")
+    count_axis.set_xlabel("spot position (px)")
+    count_axis.set_xlim(FIRST, LAST)
+    count_axis.set_ylim(0, 5)
+    count_axis.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)

@@ -48,16 +48,16 @@ simulates the core as Magic extracts it on that run (capacitance only), with
 bias_gen, cal_dac and ccomp as schematics with estimated wire loads.
 signoff's value table labels such a mixed netlist "schematic". Corners are tt
 (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C) and ff_hot (1.98 V, 70 C,
-low R and C). The whole CI run took 9.6 minutes of wall time on 8 cores, and
-its longest single simulation (the loop bench at tt) about 2.5 minutes on one
-core.
+low R and C). CI_TIME_SENTENCE
 
 The drawn core alone (signoff/ring_core.toml) passes with zero DRC errors in
 KLayout and Magic, an LVS match, 6262 um2 of area, 1301 fF of extracted
 wiring and 2 winners (core_winners, 2 to 4) at every corner at code 6.
 
 The following table gives the worst figure of each row of the channel over
-its corners.
+its corners. The status names the netlist: "extracted core" for the
+channel, "model" for the Verilog-A model fitted from the blocks, "RTL" and
+"routed" for the logic.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -69,32 +69,57 @@ its corners.
 | mismatch_100pA (stretch): share within 0.5 px | at least 0.9 | 0.95 | tt | met, extracted core |
 | settling: one-pixel step, 100 pA | at most 3 ms | 1.42 ms | ss_cold | met, extracted core |
 | settling_10pA (stretch) | at most 20 ms | 12.1 ms | tt | met, extracted core |
-| calibration_cycles, from discharged photodiodes | at most 40 | 37 | every corner | met, extracted core |
-| calibration_winners | 2 to 4 | 3 | every corner | met, extracted core |
+| calibration_cycles, from discharged photodiodes | at most 40 | 37 | every corner | met, extracted core with the logic in d_cosim |
+| calibration_winners | 2 to 4 | 3 | every corner | met, extracted core with the logic in d_cosim |
 | supply_current | at most 1.5 uA | 0.66 uA | tt | met, extracted core |
 | loop_stability: winning cell and level follower, 10 pA and 1 nA, every code | at least 45 deg | 77.8 deg | ff_hot | met, schematic cells with the core's extracted wiring |
-| model_agreement | at most 0.15 px | | | pending, no model yet |
-| logic_bench, logic_reset, logic slack and route | | | | pending, not built yet |
+| model_agreement: signed errors, 7 positions, 100 pA | at most 0.15 px | 0.00 px | tt | met, model against extracted core |
+| logic_bench: failed checks, 13 cases around the model | 0 | 0 | no corner | met, RTL in d_cosim with the model |
+| logic_reset: outputs unknown after reset | 0 | 0 | Icarus | met, RTL |
+| logic_setup_slack, slow corner, 5% derate | at least 0 ns | 9.26 ns | ss_n40C_1v60 | met, routed |
+| logic_hold_slack, fast corner, 5% derate | at least 0 ns | 0.10 ns | ff_n40C_1v95 | met, routed |
+| logic_route: routing, DRC and antenna violations | 0 | 0 | flow | met, routed |
 | dark_mismatch_hot (own row): share within 0.5 px, 20 samples | at least 0.9 | 0.90 | ff_hot | met, extracted core |
 | code0_winners, code_monotonic (own rows) | 4, 1 | 16, 1 | every corner | met, extracted core |
 | code_window, code15_winners, code_final_margin (own rows) | 2, 2, 2 | 10, 1, 4 | ff_hot | met, extracted core |
 | level_tracking (own row) | 0.9 to 1.1 | 1.027 | ff_hot | met, extracted core |
+| replica_ratio (own row): fitted ring over replica specific current | 6 to 10 | 7.89 | tt | met, model fitted from the schematic blocks |
+| ramp_cycles, ramp_winners (own rows): calibration after a 100 us supply ramp from 0 V | 40, 2 to 4 | 37, 3 | every corner | met, extracted core with the logic in d_cosim |
+| ramp_lit_winners (own row): the same with the reference beam on during the ramp | 2 to 4 | 3 | tt, ff_hot | met, extracted core with the logic in d_cosim |
 
 The three-winner window runs from code 1 to 12 at tt, 1 to 14 at ss_cold and
 2 to 11 at ff_hot. The search applies codes 6, 7 and 5. The supply current
-includes the 50 nA bench bias. Logic leakage is not included, because the
-logic has not been through the flow yet. After calibration a reading is
-valid after a recovery time of 8 ms + 1.2 nA/ipeak ms (20 ms at 100 pA,
-128 ms at 10 pA), because unlit pixels carry only their small dark residual
-and must first come down to the light.
+includes the 50 nA bench bias. With the routed logic's leakage of 1.16 nW
+at tt_025C_1v80 (flow bench, 0.65 nA from 1.8 V) added, it is 0.662 uA.
+After calibration a reading is valid after a recovery time of 8 ms + 1.2
+nA/ipeak ms (20 ms at 100 pA, 128 ms at 10 pA), because unlit pixels carry
+only their small dark residual and must first come down to the light.
+
+The logic (rtl/wta_cal.sv) routes through the stock OpenROAD flow on
+sky130hd at 10 kHz into 193 cells and 2457 um2 of cell area. Its bench runs
+13 cases in d_cosim around the channel model (reference at 3.0, 7.25, 8.0
+and 12.0 px, at 0.3 and 3 nA, the ring's conductance scaled by 0.5 to 2, a
+window of two codes, no three-winner window, a reset in mid-search), each
+checking the final code against the model's own count table, done within
+40 cycles and code and done held afterwards.
+
+The model (model/speckcentroid.va) is fitted afresh at each run from block
+simulations of the ring cell, bias_gen, cal_dac and ccomp. At 100 pA its
+winner sets equal the transistors' at all seven positions. `make sweep`
+records it every 0.05 px from 2.0 to 13.0 px at eight intensities from 1 pA
+to 3 nA (doc/sweep/). At 10 pA and 30 pA it keeps a third winner at 7.25
+and 7.75 px where the transistors' position bench has two, and the design
+notes (section 3.26) give what is known of that difference.
 
 The crossed corners (signoff/crossings.toml: ss at 0 C and 1.62 V with low R
 and C, ff at 70 C and 1.62 V, ff at 70 C and 1.98 V with high R and C, tt at
 0 C and at 70 C) meet all 15 of their rows. The design notes give their
-figures.
+figures. The datasheet (doc/datasheet.md, `make datasheet`) gives every
+figure with its conditions and run.
 
-Rows that are not met or not built stand in `signoff/pending` with their
-reason, and CI prints that list.
+The one open item stands in `signoff/pending`, and CI prints it: with the
+reference beam on while the supply ramps from zero, ngspice stops advancing
+at ss_cold, so that case runs at tt and ff_hot only.
 
 ## 3. Tools
 
@@ -104,11 +129,11 @@ the logic), OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and Yosys
 (the route of the logic on sky130hd), Magic and netgen (the layout and its
 checks), KLayout (its DRC deck, and its Python module through `$PYTHON_EXE`
 for the layout picture), the SKY130 kit under `$PDK_ROOT`, Python 3 with
-numpy and scipy (matplotlib for `make sweep` and `make datasheet`), and the
-sign-off command `signoff`. The sign-off command judges every row of the
-specification and is a tool that the project needs, not part of it. Only a
-last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
-everything that failed is on the pending list.
+numpy, scipy, pytest and matplotlib (the plots of the sweep and the
+datasheet), and the sign-off command `signoff`. The sign-off command judges
+every row of the specification and is a tool that the project needs, not
+part of it. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF
+OPEN` means that everything that failed is on the pending list.
 
 ## 4. Use
 
