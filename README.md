@@ -48,7 +48,11 @@ simulates the core as Magic extracts it on that run (capacitance only), with
 bias_gen, cal_dac and ccomp as schematics with estimated wire loads.
 signoff's value table labels such a mixed netlist "schematic". Corners are tt
 (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C) and ff_hot (1.98 V, 70 C,
-low R and C). CI_TIME_SENTENCE
+low R and C). The whole CI run (commit e734fd7) took
+29.7 minutes of wall time on 8 cores (`make test` 1771 s), and its longest
+single simulation, the loop bench at ss_cold, 467 s on one core while the
+other seven ran. The datasheet was written from that run's own sign-off
+folders by `make datasheet-doc DATASHEET_RUNS=build/signoff`.
 
 The drawn core alone (signoff/ring_core.toml) passes with zero DRC errors in
 KLayout and Magic, an LVS match, 6262 um2 of area, 1301 fF of extracted
@@ -155,8 +159,9 @@ ss_cold and ff_hot), `make mc` (the seeded mismatch rows), `make layout`
 (draws the core, checks and extracts it, then reruns typ on the extracted
 core), `make crossings`, `make layout-png`, `make flow` (the logic through
 the stock OpenROAD flow), `make sweep` (the model over sub-pixel positions
-and intensities, recorded in doc/sweep/) and `make datasheet` (doc/datasheet.md
-from a sign-off run and the sweep).
+and intensities, recorded in doc/sweep/) and `make datasheet`
+(doc/datasheet.md from a fresh sign-off run and the sweep; `make
+datasheet-doc` writes it from runs that already exist).
 
 ## 5. Folders
 
