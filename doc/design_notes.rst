@@ -127,9 +127,13 @@ ramp through in 2 s. With the ring core and its lit photodiodes added the
 run stops, and it runs through again (12 s for 300 us) when the reference
 beam is off until the supply is up. The lit photodiodes pull their nodes
 below ground into forward bias while no cascode can yet supply the light.
-None of these changes let the lit ramp pass 15 us: gear integration, rshunt
-of 1e15 Ohm, a ramp of 1 ms, gmin of 1e-12, abstol of 1e-16, reltol of
-1e-4, itl4 of 100, and the logic left out of the deck. The ramp bench
+The same lit span at tt runs in 17 s. None of the following changes made
+the lit run at ss_cold finish: gear integration, rshunt of 1e15 Ohm and a
+ramp of 1 ms (each run to 0.5 ms, or 1.5 ms for the slow ramp, and stopped
+by hand after 6.5 minutes), gmin of 1e-12, abstol of 1e-16, reltol of 1e-4
+and itl4 of 100 (each run to 15 us and stopped after one minute), and the
+logic left out of the deck (run to 25 us and stopped after one minute, while
+8 us finished in 17 s). The ramp bench
 (bench/ramp.sp) therefore switches the reference beam on 0.2 ms after the
 supply is up at every corner, and runs the beam on throughout at tt and
 ff_hot. The lit ramp at ss_cold stays open in the pending list with a
@@ -324,7 +328,12 @@ on transistors, so its search applied code 5 in place of 6. The resistors
 and the replica now follow the EKV law with a source coefficient, fitted
 over the band of vres - c that the replica spans in the DAC sweep (0.8%
 r.m.s. error), and eight devices in series are one device of an eighth of
-the specific current. The window is now 2 to 12 and the applied code 6.
+the specific current. The window is now 2 to 12 and the applied code 6,
+against 1 to 12 and 6 on transistors. The model's vres for the reference
+at code 6 is 1.047 V, the transistor channel's 1.046 V (operating points at
+tt). At code 0 the model gives 5 winners against 16, because the DAC's
+leakage at code 0 reads below zero in the block run and the model takes
+1 fA. The search never applies codes 0 and 1 with the reference beam.
 
 3.23 Side winners decided by one percent of the lateral current
 ---------------------------------------------------------------
@@ -389,7 +398,15 @@ applies 2. The table now comes from 16 copies of the bench, each following
 the search's own path to its code and read just before the logic latches
 that trial.
 
-3.28 Slang front end for the flow
+3.28 Shared probe node in the fit deck
+-------------------------------------
+
+The AC run that gives the cell's node capacitances first used a second ring
+cell whose flow drain shared the node out with the probe of the flow sweep.
+Its flow current entered that probe, and the flow fit went to the edge of
+its bounds (n of 3.0). The second cell's flow drain now goes to vdd.
+
+3.29 Slang front end for the flow
 ---------------------------------
 
 Yosys's own SystemVerilog reader stops at the size casts (5'(x)) of

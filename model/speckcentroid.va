@@ -98,7 +98,8 @@ module speckcentroid(pd, pdark, ibias, code, win, vdd, vss);
   real drive;
   real idac;
   real vp;
-  real vres;
+  // operating-point output, for comparison with the channel's vres
+  (* desc = "gate voltage of the active resistors", units = "V" *) real vres;
   real ispec;
   real bit;
   real odd;
