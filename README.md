@@ -48,9 +48,9 @@ simulates the core as Magic extracts it on that run (capacitance only), with
 bias_gen, cal_dac and ccomp as schematics with estimated wire loads.
 signoff's value table labels such a mixed netlist "schematic". Corners are tt
 (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C) and ff_hot (1.98 V, 70 C,
-low R and C). The whole CI run (commit e734fd7) took
-29.7 minutes of wall time on 8 cores (`make test` 1771 s), and its longest
-single simulation, the loop bench at ss_cold, 467 s on one core while the
+low R and C). The whole CI run (commit 2c14f86) took
+27.4 minutes of wall time on 8 cores (`make test` 1634 s), and its longest
+single simulation, the loop bench at ss_cold, 445 s on one core while the
 other seven ran. The datasheet was written from that run's own sign-off
 folders by `make datasheet-doc DATASHEET_RUNS=build/signoff`.
 
