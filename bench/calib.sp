@@ -26,9 +26,10 @@ vsup   vdd   0  {vdd}
 .csparam tstop={tstop}
 
 * ---------------------------------------------------------------------------
-* Reference beam at 8.0 px and 1 nA
+* Reference beam at 1 nA
 * ---------------------------------------------------------------------------
-vspot  spot  0  8.0
+.param reference=8.0
+vspot  spot  0  {reference}
 vipk   ipk   0  1000
 vtend  tend  0  {tstop*1e3}
 

@@ -21,6 +21,7 @@ vsup   vdd   0  {vdd}
 * thold each. The logic is left out, so rst_n and done are bench markers
 * that open the sweep, and the code comes from the bench through 1 kOhm.
 .param vdd=1.8
+.param reference=8.0
 .param tsweep=0.6m thold=2m
 .param tstop={tsweep + 16*thold}
 .csparam tstop={tstop}
@@ -28,7 +29,7 @@ vsup   vdd   0  {vdd}
 * ---------------------------------------------------------------------------
 * Reference beam and markers
 * ---------------------------------------------------------------------------
-vspot  spot   0  8.0
+vspot  spot   0  {reference}
 vipk   ipk    0  pwl(0 0 {tsweep-10u} 0 {tsweep} 1000)
 vtend  tend   0  {tstop*1e3}
 vrst   rst_n  0  pwl(0 0 0.5m 0 {0.5m+1u} {vdd})

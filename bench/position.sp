@@ -25,6 +25,7 @@ vsup   vdd   0  {vdd}
 * 100 pA).
 .param vdd=1.8
 .param ipeak=100p
+.param reference=8.0
 .param treset=0.5m clock_pulses=46
 .param tmeas=5m
 .param trecover={8m + 1.2n/ipeak*1m}
@@ -39,9 +40,9 @@ vsup   vdd   0  {vdd}
 .csparam tstop={tstop}
 
 * ---------------------------------------------------------------------------
-* Spot: 7.0, 7.25, 7.4, 7.5, 7.75, 13.0 and 2.0 px
+* Spot: reference beam, then 7.0, 7.25, 7.4, 7.5, 7.75, 13.0 and 2.0 px
 * ---------------------------------------------------------------------------
-vspot  spot  0  pwl(0 8.0 {tmeas} 8.0 {tmeas+10u} 7.0 {t1} 7.0 {t1+10u} 7.25
+vspot  spot  0  pwl(0 {reference} {tmeas} {reference} {tmeas+10u} 7.0 {t1} 7.0 {t1+10u} 7.25
 + {t2} 7.25 {t2+10u} 7.4 {t3} 7.4 {t3+10u} 7.5 {t4} 7.5 {t4+10u} 7.75
 + {t5} 7.75 {t5+10u} 13.0 {t6} 13.0 {t6+10u} 2.0)
 vipk   ipk   0  pwl(0 1000 {tmeas} 1000 {tmeas+10u} {ipeak*1e12})

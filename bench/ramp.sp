@@ -28,12 +28,13 @@ vsup   vdd   0  pwl(0 0 {tramp} {vdd})
 .csparam tstop={tstop}
 
 * ---------------------------------------------------------------------------
-* Reference beam at 8.0 px and 1 nA, on from tlight
+* Reference beam at 1 nA, on from tlight
 * ---------------------------------------------------------------------------
 * With the beam on while the supply is below about 0.25 V, the lit
 * photodiodes go into forward bias and ngspice stops advancing at ss_cold,
 * so the beam comes on once the supply is up unless tlight is 0.
-vspot  spot  0  8.0
+.param reference=8.0
+vspot  spot  0  {reference}
 .param ion={tlight > 0 ? 0 : 1000} ton={max(tlight, 1u)}
 vipk   ipk   0  pwl(0 {ion} {ton} {ion} {ton+10u} 1000)
 vtend  tend  0  {tstop*1e3}

@@ -23,6 +23,7 @@ vsup   vdd   0  {vdd}
 * last quarter.
 .param vdd=1.8
 .param ipeak=100p
+.param reference=8.0
 .param treset=0.5m clock_pulses=46
 .param tmeas=5m
 .param trecover={8m + 1.2n/ipeak*1m}
@@ -35,7 +36,7 @@ vsup   vdd   0  {vdd}
 * ---------------------------------------------------------------------------
 * Spot: reference beam, 7.0 px, 8.0 px, 7.0 px
 * ---------------------------------------------------------------------------
-vspot  spot  0  pwl(0 8.0 {tmeas} 8.0 {tmeas+10u} 7.0 {tup} 7.0 {tup+10u} 8.0
+vspot  spot  0  pwl(0 {reference} {tmeas} {reference} {tmeas+10u} 7.0 {tup} 7.0 {tup+10u} 8.0
 + {tdown} 8.0 {tdown+10u} 7.0)
 vipk   ipk   0  pwl(0 1000 {tmeas} 1000 {tmeas+10u} {ipeak*1e12})
 vtend  tend  0  {tstop*1e3}

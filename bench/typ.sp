@@ -32,9 +32,12 @@ vsup   vdd   0  {vdd}
 .csparam tstop={tstop}
 
 * ---------------------------------------------------------------------------
-* Spot: reference beam at 8.0 px and 1 nA, then the spot under test
+* Spot: reference beam at 1 nA, then the spot under test
 * ---------------------------------------------------------------------------
-vspot  spot  0  pwl(0 8.0 {tmeas} 8.0 {tmeas+10u} {spot})
+* The reference lands between two pixels by default, the harder case for the
+* search, so every mismatch row judges it.
+.param reference=7.5
+vspot  spot  0  pwl(0 {reference} {tmeas} {reference} {tmeas+10u} {spot})
 vipk   ipk   0  pwl(0 1000 {tmeas} 1000 {tmeas+10u} {ipeak*1e12})
 vtend  tend  0  {tstop*1e3}
 
@@ -53,12 +56,14 @@ vtend  tend  0  {tstop*1e3}
 .control
 save v(vdd) v(tend) v(rst_n) v(clk) v(done) v(spot) v(ipk) v(win0) v(win1)
 + v(win2) v(win3) v(win4) v(win5) v(win6) v(win7) v(win8) v(win9) v(win10)
-+ v(win11) v(win12) v(win13) v(win14) v(win15) i(vsup)
++ v(win11) v(win12) v(win13) v(win14) v(win15) i(vsup) v(code0) v(code1)
++ v(code2) v(code3)
 tran 10u $&tstop 0 100u
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt v(vdd) v(tend) v(rst_n) v(clk) v(done) v(spot) v(ipk)
 + v(win0) v(win1) v(win2) v(win3) v(win4) v(win5) v(win6) v(win7) v(win8)
 + v(win9) v(win10) v(win11) v(win12) v(win13) v(win14) v(win15) i(vsup)
++ v(code0) v(code1) v(code2) v(code3)
 .endc
 .end
