@@ -10,6 +10,7 @@ PDK_ROOT   ?= /opt/pdk
 MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SPOT       ?= 7.4
 IPEAK      ?= 100p
+REFERENCE  ?= 7.5
 PYTHON     ?= python3
 JOBS       ?= 3
 
@@ -18,6 +19,10 @@ include rtl/rtl.mk
 .PHONY: all typ corners mc crossings calib layout layout-gds layout-png flow sweep datasheet datasheet-doc test clean
 
 MODEL_OSDI := build/speckcentroid.osdi
+
+# Every sign-off configuration loads the model, and every channel bench
+# runs the logic and the extracted core.
+SIM_DEPS   := $(WTA_CAL_COSIM_LIB) $(MODEL_OSDI) build/python.stamp $(CORE_GDS)
 
 all: $(WTA_CAL_COSIM_LIB) $(MODEL_OSDI) build/python.stamp
 
@@ -41,26 +46,36 @@ build/python.stamp:
 # Main job
 # ----------------------------------------------------------------------------
 # The post log holds the winner vector, its centroid and the error.
-typ: $(WTA_CAL_COSIM_LIB) build/python.stamp $(CORE_GDS)
-	signoff sim $(CONFIG) typ --corner tt --samples 0 --at spot=$(SPOT) --at ipeak=$(IPEAK)
+typ: $(SIM_DEPS)
+	signoff sim $(CONFIG) typ --corner tt --samples 0 --at spot=$(SPOT) --at ipeak=$(IPEAK) \
+	  --at reference=$(REFERENCE)
 	cat build/signoff/speckcentroid.sim.typ/spec/typ/*/post.log
 
-calib: $(WTA_CAL_COSIM_LIB) build/python.stamp $(CORE_GDS)
-	signoff sim $(CONFIG) calib --corner tt --samples 0
+# The reference on a pixel and between pixels
+calib: $(SIM_DEPS)
+	signoff sim $(CONFIG) calib --corner tt --samples 0 --at reference=7.25,7.5,7.75,8.0 -j 4
 	cat build/signoff/speckcentroid.sim.calib/spec/calib/*/post.log
 
 # ----------------------------------------------------------------------------
 # Corners and mismatch
 # ----------------------------------------------------------------------------
-corners: $(WTA_CAL_COSIM_LIB) build/python.stamp $(CORE_GDS)
+corners: $(SIM_DEPS)
 	signoff sim $(CONFIG) typ position settle calib loop codesweep level \
 	  --corner ss_cold,ff_hot --samples 0
 
-mc: $(WTA_CAL_COSIM_LIB) build/python.stamp $(CORE_GDS)
+# The mismatch rows of typ, then the search and the code sweep of every
+# sample at five reference positions, tabled in doc/mc/calibration.csv
+MC_RUNS    := build/mc
+REFERENCES := 7.0,7.25,7.5,7.75,8.0
+
+mc: $(SIM_DEPS)
 	signoff sim $(CONFIG) typ --corner tt --samples 20
+	signoff sim $(CONFIG) calib codesweep --corner tt,ff_hot --samples 20 \
+	  --at reference=$(REFERENCES) -j $(JOBS) --out $(MC_RUNS)
+	$(PYTHON) -m measure.mc_table $(MC_RUNS)/spec doc/mc/calibration.csv
 
 # Each block's shortest bench at the crossed corners
-crossings: $(WTA_CAL_COSIM_LIB) build/python.stamp $(CORE_GDS)
+crossings: $(SIM_DEPS)
 	signoff run signoff/crossings.toml -j $(JOBS) --out build/crossings
 
 # ----------------------------------------------------------------------------
@@ -77,7 +92,7 @@ $(CORE_GDS): layout/ring_core.tcl
 layout-gds: $(CORE_GDS)
 
 # DRC, LVS, extraction and the core bench, then the channel on the extracted core
-layout: $(WTA_CAL_COSIM_LIB) build/python.stamp $(CORE_GDS)
+layout: $(SIM_DEPS)
 	signoff run $(CORE)
 	signoff sim $(CONFIG) typ --corner tt --samples 0
 	cat build/signoff/speckcentroid.sim.typ/spec/typ/*/post.log
@@ -101,7 +116,7 @@ flow:
 # model's records are compared with; then the model's sweep into doc/sweep/.
 SWEEP_RUNS := build/sweep/signoff
 
-sweep: all $(CORE_GDS)
+sweep: $(SIM_DEPS)
 	signoff sim $(CONFIG) position --corner tt --samples 0 -j $(JOBS) --out $(SWEEP_RUNS)
 	$(PYTHON) -m model.sweep --transistors $(SWEEP_RUNS)/spec/position
 
@@ -114,7 +129,7 @@ sweep: all $(CORE_GDS)
 # the datasheet from the test's own runs.
 DATASHEET_RUNS ?= build/datasheet
 
-datasheet: all $(CORE_GDS)
+datasheet: $(SIM_DEPS)
 	signoff run $(CORE) --out $(DATASHEET_RUNS)/ring_core
 	signoff run $(CONFIG) -j $(JOBS) --out $(DATASHEET_RUNS)/speckcentroid
 	$(MAKE) datasheet-doc DATASHEET_RUNS=$(DATASHEET_RUNS)
@@ -126,7 +141,7 @@ datasheet-doc: build/python.stamp
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
-test: $(WTA_CAL_COSIM_LIB) $(MODEL_OSDI) build/python.stamp $(CORE_GDS)
+test: $(SIM_DEPS)
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CORE)
 	signoff run $(CONFIG)

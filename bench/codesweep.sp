@@ -17,12 +17,15 @@ vsup   vdd   0  {vdd}
 * ---------------------------------------------------------------------------
 * Conditions
 * ---------------------------------------------------------------------------
-* The reference beam comes on at tsweep and the code steps from 0 to 15,
-* thold each. The logic is left out, so rst_n and done are bench markers
-* that open the sweep, and the code comes from the bench through 1 kOhm.
+* The reference beam comes on at tlight and the code steps from 0 to 15,
+* thold each, from tsweep. The logic is left out, so rst_n and done are
+* bench markers that open the sweep, and the code comes from the bench
+* through 1 kOhm. Code 0 is held 2 ms longer for the photodiodes to charge.
+* Under mismatch the winners at codes 0 and 1 still moved 1.7 ms after
+* the step, so each code is held 3 ms.
 .param vdd=1.8
 .param reference=8.0
-.param tsweep=0.6m thold=2m
+.param tlight=0.6m tsweep=2.6m thold=3m
 .param tstop={tsweep + 16*thold}
 .csparam tstop={tstop}
 
@@ -30,10 +33,10 @@ vsup   vdd   0  {vdd}
 * Reference beam and markers
 * ---------------------------------------------------------------------------
 vspot  spot   0  {reference}
-vipk   ipk    0  pwl(0 0 {tsweep-10u} 0 {tsweep} 1000)
+vipk   ipk    0  pwl(0 0 {tlight-10u} 0 {tlight} 1000)
 vtend  tend   0  {tstop*1e3}
 vrst   rst_n  0  pwl(0 0 0.5m 0 {0.5m+1u} {vdd})
-vdone  done   0  pwl(0 0 {tsweep-60u} 0 {tsweep-50u} {vdd})
+vdone  done   0  pwl(0 0 {tlight-60u} 0 {tlight-50u} {vdd})
 vclk   clk    0  0
 
 * ---------------------------------------------------------------------------

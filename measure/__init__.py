@@ -26,6 +26,11 @@ from .figures import (
     three_winner_window,
     window_margin,
     search_result,
+    search_from_counts,
+    winner_range,
+    range_margin,
+    recovery_time,
+    settled_supply,
 )
 from .benches import BENCHES, Report, measure_bench
 
@@ -56,6 +61,11 @@ __all__ = [
     "three_winner_window",
     "window_margin",
     "search_result",
+    "search_from_counts",
+    "winner_range",
+    "range_margin",
+    "recovery_time",
+    "settled_supply",
     "BENCHES",
     "Report",
     "measure_bench",

@@ -8,15 +8,20 @@ import numpy as np
 
 from .errors import MeasureError
 from .figures import (
+    RANGE_WINNERS,
     WINDOW_WINNERS,
-    applied_code,
     calibration_cycles,
     clock_period,
     position_error,
+    range_margin,
+    recovery_time,
+    search_from_counts,
     search_result,
     settle_time,
+    settled_supply,
     supply_peak,
     three_winner_window,
+    winner_range,
     window_margin,
 )
 from .holds import check_settled, find_holds, split_holds
@@ -96,6 +101,13 @@ class Run:
         current = -self.waves["i(vsup)"]
         return supply_peak(self.waves.time, current, self.release) * 1e6
 
+    def settled_supply_ua(self, hold):
+        return settled_supply(self.waves.time, -self.waves["i(vsup)"], hold) * 1e6
+
+    def levels_at(self, time):
+        index = min(int(np.searchsorted(self.waves.time, time)), len(self.waves) - 1)
+        return self.levels[index]
+
 
 def describe_position(hold, position):
     center = "none" if position.centroid is None else f"{position.centroid:.3f}"
@@ -130,8 +142,22 @@ def bench_typ(run):
     report.add("within_1px", position.within_1px)
     report.add("within_half_px", position.within_half_px)
     report.add("supply_ua", run.supply_ua())
+    report.add("supply_meas_ua", run.settled_supply_ua(hold))
     report.add("hold_count", len(run.measurement))
+
+    # calibration and the first reading after it
+    reference = run.levels_at(run.done)
+    count = int(np.count_nonzero(reference))
+    low_count, high_count = RANGE_WINNERS
+    report.add("reference_winners", count)
+    report.add("reference_in_range", int(low_count <= count <= high_count))
+    if all(name in run.waves for name in CODE_NODES):
+        report.add("applied_code", int(code_at(run.waves, run.done)[0]))
+    else:
+        report.notes.append("no code columns, applied_code not printed")
+    report.add("recovery_ms", recovery_time(run.done, run.measurement[0], run.changes) * 1e3)
     report.comments.append(describe_position(hold, position))
+    report.comments.append(f"done={run.done * 1e3:.6g}ms reference vector={vector_string(reference)}")
     return report
 
 
@@ -152,6 +178,8 @@ def bench_position(run):
     report.add("winners_min", min(counts))
     report.add("winners_max", max(counts))
     report.add("supply_ua", run.supply_ua())
+    report.add("supply_meas_ua", max(run.settled_supply_ua(hold) for hold in run.measurement))
+    report.add("recovery_ms", recovery_time(run.done, run.measurement[0], run.changes) * 1e3)
     report.add("hold_count", len(run.measurement))
     return report
 
@@ -238,6 +266,11 @@ def bench_codesweep(run):
     report.add("monotonic", int(all(b <= a for a, b in zip(counts[:-1], counts[1:]))))
     report.add("window_codes", sum(count == WINDOW_WINNERS for count in counts))
 
+    # the search replayed on this sweep's counts
+    found, final = search_from_counts(winners)
+    report.add("search_found", found)
+    report.add("search_final", final)
+
     window = three_winner_window(winners)
     if window is None:
         report.notes.append(f"no code gives {WINDOW_WINNERS} winners, window edges not printed")
@@ -245,8 +278,19 @@ def bench_codesweep(run):
         low, high = window
         report.add("window_low", low)
         report.add("window_high", high)
-        report.add("window_final", applied_code(high))
-        report.add("window_margin", window_margin(low, high))
+        report.add("window_final", final)
+        report.add("window_margin", window_margin(low, high, final))
+
+    low_count, high_count = RANGE_WINNERS
+    edges = winner_range(winners, final)
+    if edges is None:
+        report.notes.append(
+            f"code {final} gives {winners[final]} winners, outside {low_count} to {high_count}"
+        )
+    else:
+        report.add("range_low", edges[0])
+        report.add("range_high", edges[1])
+    report.add("range_margin", range_margin(winners, final))
     report.add("hold_count", len(run.measurement))
     report.comments.extend(lines)
     return report

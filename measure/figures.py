@@ -5,7 +5,7 @@
 from dataclasses import dataclass
 
 import numpy as np
-from scipy.integrate import cumulative_trapezoid
+from scipy.integrate import cumulative_trapezoid, trapezoid
 
 from .errors import MeasureError
 from .waves import PIXELS
@@ -97,12 +97,58 @@ def calibration_cycles(clock_rises, release, done, changes, period, end):
 # ----------------------------------------------------------------------
 
 CODE_BITS = 4
+CODES = 1 << CODE_BITS
 WINDOW_WINNERS = 3
+KEEP_WINNERS = 2
+RANGE_WINNERS = (2, 4)
 
 
 def applied_code(found):
     """Code that the logic applies after a search that ended on found."""
     return (found + 1) >> 1
+
+
+def search_from_counts(winners, keep=KEEP_WINNERS):
+    """Found and applied code of the search, replayed on a count table.
+
+    The table comes from a sweep, so a count that depends on the path to
+    its code may differ from what the search sees on its own path.
+    """
+    code = 0
+    for index in range(CODE_BITS):
+        trial = code | (1 << (CODE_BITS - 1 - index))
+        if trial not in winners:
+            raise MeasureError(f"no winner count at code {trial} for the search")
+        if winners[trial] >= keep:
+            code = trial
+    return code, applied_code(code)
+
+
+def winner_range(winners, code, bounds=RANGE_WINNERS):
+    """Run of consecutive codes around code whose counts lie within bounds,
+    as (low, high), or None when code itself lies outside."""
+    low_count, high_count = bounds
+
+    def inside(trial):
+        return trial in winners and low_count <= winners[trial] <= high_count
+
+    if not inside(code):
+        return None
+    low = high = code
+    while inside(low - 1):
+        low -= 1
+    while inside(high + 1):
+        high += 1
+    return low, high
+
+
+def range_margin(winners, code, bounds=RANGE_WINNERS):
+    """Codes between code and the nearer edge of its run, -1 outside."""
+    edges = winner_range(winners, code, bounds)
+    if edges is None:
+        return -1
+    low, high = edges
+    return min(code - low, high - code)
 
 
 def three_winner_window(winners):
@@ -113,9 +159,9 @@ def three_winner_window(winners):
     return min(inside), max(inside)
 
 
-def window_margin(low, high):
+def window_margin(low, high, final=None):
     """Codes between the applied code and the nearer edge of the window."""
-    final = applied_code(high)
+    final = applied_code(high) if final is None else final
     return min(final - low, high - final)
 
 
@@ -156,8 +202,32 @@ def search_result(codes, final):
 
 
 # ----------------------------------------------------------------------
+#  Recovery after calibration
+# ----------------------------------------------------------------------
+
+def recovery_time(done, hold, changes):
+    """Time from done until the winners of hold last changed, or until the
+    hold began where they had already reached their final vector."""
+    window = changes[(changes > hold.start) & (changes <= hold.end)]
+    first_valid = float(window[-1]) if window.size else hold.start
+    if first_valid < done:
+        raise MeasureError(f"{hold.describe()} starts before done at {done * 1e3:.6g} ms")
+    return first_valid - done
+
+
+# ----------------------------------------------------------------------
 #  Supply current window
 # ----------------------------------------------------------------------
+
+def settled_supply(time, current, hold):
+    """Mean current over the settled last quarter of a hold."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    start = hold.end - 0.25 * hold.duration
+    inside = (time >= start) & (time <= hold.end)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"fewer than two samples in the last quarter of {hold.describe()}")
+    return float(trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
 
 def _charge(time, current, cumulative, at):
     index = np.clip(np.searchsorted(time, at, side="right") - 1, 0, len(time) - 2)

@@ -22,15 +22,21 @@ module wta_cal (
   localparam int SETTLE_CYCLES = 10;
   localparam int TRIAL_CYCLES  = 5;
   localparam int FINAL_CYCLES  = 5;
-  localparam int MIN_WINNERS   = 3;
   localparam int WAIT_BITS     = 4;
+
+  // A trial keeps its bit while at least two cells win. A reference spot
+  // between two pixels gives 4 or 2 winners and never 3, and under mismatch
+  // one side cell of a centred spot can drop out early, so a rule of three
+  // ended one code from the window's lower edge or below it.
+  localparam int MIN_WINNERS   = 2;
 
   // ---------------------------------------------------------------------------
   // Final code placement
   // ---------------------------------------------------------------------------
 
-  // The search ends one step below the code where the winner count drops.
-  // The applied code is moved back towards the middle of the three-winner window.
+  // The search ends one step below the code where the count falls under two.
+  // The applied code is moved back towards the middle of the 2-to-4 range,
+  // whose lower edge lies at code 1 or 2.
   localparam int FINAL_OFFSET  = 1;
   localparam int FINAL_SHIFT   = 1;
 

@@ -16,6 +16,7 @@ import pytest
 import make_waves
 from make_waves import EDGE, Table, standard
 from measure import (
+    Hold,
     MeasureError,
     calibration_cycles,
     centroid,
@@ -23,14 +24,19 @@ from measure import (
     level,
     parse_table,
     position_error,
+    range_margin,
     read_waves,
+    recovery_time,
+    search_from_counts,
     search_result,
+    settled_supply,
     split_holds,
     supply_peak,
     three_winner_window,
     vector_string,
     window_margin,
     winner_levels,
+    winner_range,
 )
 from measure.post import main
 
@@ -212,10 +218,75 @@ def test_typ_figures(post):
             "within_1px": 1,
             "within_half_px": 0,
             "supply_ua": 50.0,
+            "supply_meas_ua": 50.0,
             "hold_count": 1,
+            "reference_winners": 3,
+            "reference_in_range": 1,
+            "recovery_ms": (crossing(make_waves.SETTLED) - crossing(make_waves.DONE)) * 1e3,
         }
     )
     assert "vector=0000000111000000" in result.out
+    assert "reference vector=0000001110000000" in result.out
+    assert "no code columns" in result.err
+
+
+@pytest.mark.parametrize("vector, inside", [("0000001000000000", 0), ("0000001100000000", 1),
+                                             ("0000011110000000", 1), ("0000111110000000", 0)])
+def test_reference_in_range(post, tmp_path, vector, inside):
+    table = standard()
+    table.winners([(0.352e-3, "0000001111110000"), (0.752e-3, vector), (make_waves.SETTLED, make_waves.VECTOR)])
+    table.write(tmp_path)
+    result = post("typ", tmp_path)
+    assert result.code == 0, result.err
+    assert result.figures["reference_winners"] == vector.count("1")
+    assert result.figures["reference_in_range"] == inside
+
+
+def test_typ_applied_code(post, tmp_path):
+    table = standard()
+    for bit in range(4):
+        table.logic(f"v(code{bit})", [(0.9e-3, (6 >> bit) & 1)])
+    table.write(tmp_path)
+    result = post("typ", tmp_path)
+    assert result.code == 0, result.err
+    assert result.figures["applied_code"] == 6
+
+
+def test_recovery_from_hold_start_without_change(post, tmp_path):
+    # the spot's vector is already there when its hold begins
+    table = standard()
+    table.winners([(0.352e-3, "0000001111110000"), (0.752e-3, make_waves.VECTOR)])
+    table.write(tmp_path)
+    result = post("typ", tmp_path)
+    assert result.code == 0, result.err
+    start = make_waves.STEP + 10e-6
+    assert result.figures["recovery_ms"] == pytest.approx((start - crossing(make_waves.DONE)) * 1e3)
+
+
+def test_recovery_takes_last_change():
+    hold = Hold(0, 1, 1.0e-3, 3.0e-3, 7.4, 100.0, None, np.zeros(16))
+    changes = np.array([0.5e-3, 1.2e-3, 1.9e-3, 1.4e-3, 3.5e-3])
+    assert recovery_time(0.8e-3, hold, np.sort(changes)) == pytest.approx(1.1e-3)
+
+
+def test_recovery_hold_before_done_fails():
+    hold = Hold(0, 1, 1.0e-3, 3.0e-3, 7.4, 100.0, None, np.zeros(16))
+    with pytest.raises(MeasureError, match="before done"):
+        recovery_time(1.5e-3, hold, np.array([]))
+
+
+def test_settled_supply_takes_last_quarter():
+    # 80 uA for the first three quarters, 20 uA in the last one
+    hold = Hold(0, 1, 1.0e-3, 5.0e-3, 7.4, 100.0, None, np.zeros(16))
+    time = np.linspace(0.0, 5e-3, 501)
+    current = np.where(time < 4.0e-3, 80e-6, 20e-6)
+    assert settled_supply(time, current, hold) == pytest.approx(20e-6, rel=1e-3)
+
+
+def test_settled_supply_too_few_samples():
+    hold = Hold(0, 1, 1.0e-3, 5.0e-3, 7.4, 100.0, None, np.zeros(16))
+    with pytest.raises(MeasureError, match="fewer than two"):
+        settled_supply(np.array([0.0, 1e-3, 6e-3]), np.array([1.0, 1.0, 1.0]), hold)
 
 
 def test_zero_winners(post, tmp_path):
@@ -317,7 +388,15 @@ def test_position_takes_worst_absolute_error(post, tmp_path):
     result = post("position", tmp_path)
     assert result.code == 0, result.err
     assert result.figures == pytest.approx(
-        {"error_px": 1.3, "winners_min": 2, "winners_max": 3, "supply_ua": 50.0, "hold_count": 3}
+        {
+            "error_px": 1.3,
+            "winners_min": 2,
+            "winners_max": 3,
+            "supply_ua": 50.0,
+            "supply_meas_ua": 50.0,
+            "recovery_ms": (crossing(1.252e-3) - crossing(make_waves.DONE)) * 1e3,
+            "hold_count": 3,
+        }
     )
     holds = [line for line in result.out.splitlines() if line.startswith("* hold")]
     assert len(holds) == 3
@@ -538,34 +617,91 @@ def sweep_table(counts):
     return table
 
 
+def padded(counts, fill=1):
+    return list(counts) + [fill] * (16 - len(counts))
+
+
 def test_codesweep_monotonic(post, tmp_path):
-    sweep_table([5, 4, 3, 3, 2, 1]).write(tmp_path)
+    sweep_table(padded([5, 4, 3, 3, 2, 1])).write(tmp_path)
     result = post("codesweep", tmp_path)
     assert result.code == 0, result.err
-    assert result.figures == {
-        "winners_code0": 5,
-        "winners_code1": 4,
-        "winners_code2": 3,
-        "winners_code3": 3,
-        "winners_code4": 2,
-        "winners_code5": 1,
-        "code0_winners": 5,
-        "monotonic": 1,
-        "window_codes": 2,
-        "window_low": 2,
-        "window_high": 3,
-        "window_final": 2,
-        "window_margin": 0,
-        "hold_count": 6,
-    }
+    expected = {f"winners_code{code}": count for code, count in enumerate(padded([5, 4, 3, 3, 2, 1]))}
+    expected.update(
+        {
+            "code0_winners": 5,
+            "monotonic": 1,
+            "window_codes": 2,
+            "search_found": 4,
+            "search_final": 2,
+            "window_low": 2,
+            "window_high": 3,
+            "window_final": 2,
+            "window_margin": 0,
+            "range_low": 1,
+            "range_high": 4,
+            "range_margin": 1,
+            "hold_count": 16,
+        }
+    )
+    assert result.figures == expected
 
 
 def test_codesweep_window_edges(post, tmp_path):
-    sweep_table([16, 5, 3, 3, 3, 3, 3, 1, 1]).write(tmp_path)
+    sweep_table(padded([16, 5, 3, 3, 3, 3, 3, 1, 1])).write(tmp_path)
     result = post("codesweep", tmp_path)
     assert result.code == 0, result.err
-    figures = {name: result.figures[name] for name in ("window_low", "window_high", "window_final", "window_margin")}
-    assert figures == {"window_low": 2, "window_high": 6, "window_final": 3, "window_margin": 1}
+    names = ("window_low", "window_high", "window_final", "window_margin", "range_low", "range_high")
+    figures = {name: result.figures[name] for name in names}
+    assert figures == {"window_low": 2, "window_high": 6, "window_final": 3, "window_margin": 1,
+                       "range_low": 2, "range_high": 6}
+
+
+def test_codesweep_reference_between_pixels(post, tmp_path):
+    # four winners, then two, never three
+    sweep_table(padded([16, 4, 4, 4], fill=2)).write(tmp_path)
+    result = post("codesweep", tmp_path)
+    assert result.code == 0, result.err
+    assert result.figures["window_codes"] == 0
+    assert (result.figures["search_found"], result.figures["search_final"]) == (15, 8)
+    assert (result.figures["range_low"], result.figures["range_high"]) == (1, 15)
+    assert result.figures["range_margin"] == 7
+    assert "no code gives 3 winners" in result.err
+
+
+@pytest.mark.parametrize(
+    "counts, keep, found",
+    [
+        (padded([16, 4, 3, 2, 1]), 2, 3),
+        (padded([16, 4, 3, 2, 1]), 3, 2),
+        (padded([16, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3], fill=2), 2, 15),
+        (padded([16, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3], fill=2), 3, 12),
+        (padded([1]), 2, 0),
+    ],
+)
+def test_search_from_counts(counts, keep, found):
+    winners = dict(enumerate(counts))
+    assert search_from_counts(winners, keep) == (found, (found + 1) >> 1)
+
+
+def test_search_from_counts_needs_every_trial():
+    with pytest.raises(MeasureError, match="code 8"):
+        search_from_counts(dict(enumerate([16, 4, 3, 2, 1])))
+
+
+@pytest.mark.parametrize(
+    "counts, code, edges, margin",
+    [
+        ([16, 5, 3, 3, 3, 2, 1, 1], 3, (2, 5), 1),
+        ([16, 5, 3, 3, 3, 2, 1, 1], 5, (2, 5), 0),
+        ([16, 5, 3, 3, 3, 2, 1, 1], 1, None, -1),
+        ([16, 4, 4, 2, 2, 2, 2, 2], 4, (1, 7), 3),
+        ([16, 4, 4, 2, 2, 2, 2, 2], 6, (1, 7), 1),
+    ],
+)
+def test_winner_range_and_margin(counts, code, edges, margin):
+    winners = dict(enumerate(counts))
+    assert winner_range(winners, code) == edges
+    assert range_margin(winners, code) == margin
 
 
 @pytest.mark.parametrize("winners", [{1: 3, 2: 4, 3: 3, 4: 1}, {4: 1, 3: 3, 2: 4, 1: 3}])
@@ -583,16 +719,20 @@ def test_window_margin_takes_nearer_edge(low, high, margin):
 
 
 def test_codesweep_without_window(post, tmp_path):
-    sweep_table([5, 5, 1, 1]).write(tmp_path)
+    sweep_table(padded([5, 5, 1, 1])).write(tmp_path)
     result = post("codesweep", tmp_path)
     assert result.code == 0, result.err
     assert "window_high" not in result.figures
     assert "window_low" not in result.figures
+    assert "range_low" not in result.figures
+    assert result.figures["search_final"] == 1
+    assert result.figures["range_margin"] == -1
     assert "no code gives 3 winners" in result.err
+    assert "code 1 gives 5 winners, outside 2 to 4" in result.err
 
 
 def test_codesweep_not_monotonic(post, tmp_path):
-    sweep_table([5, 4, 3, 4, 2, 1]).write(tmp_path)
+    sweep_table(padded([5, 4, 3, 4, 2, 1])).write(tmp_path)
     result = post("codesweep", tmp_path)
     assert result.code == 0, result.err
     assert result.figures["monotonic"] == 0

@@ -10,6 +10,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from measure.figures import range_margin
 from model.decks import channel_deck
 from model.spice import ROOT, SpiceError, environment, read_table, run
 
@@ -121,6 +122,9 @@ CASES = [
     Case("ring_2p0",     ring_scale=2.0),
     Case("window_two",   spot=7.4, window=2),
     Case("window_none",  spot=7.5, window=0),
+    Case("spot_7p75",    spot=7.75),
+    Case("edge_7p25",    spot=7.25, ring_scale=2.5),
+    Case("edge_7p75",    spot=7.75, ring_scale=4.0),
     Case("reset_midway", reset=True),
 ]
 
@@ -348,6 +352,8 @@ def judge(case, search, table):
         cycles, final, held_cycles, steady = None, int(codes[-1]), 0, False
     winners = int(search.winners[cycles - 1 if cycles else -1])
     checks.append((f"final code {final}", final == expected))
+    margin = range_margin(dict(enumerate(table)), final)
+    checks.append((f"final code {margin} codes inside the 2-to-4 range", margin >= 1))
     checks.append((f"done after {cycles} cycles", cycles is not None and cycles <= DONE_LIMIT))
     checks.append((f"held {held_cycles} cycles", steady and held_cycles >= HOLD_CYCLES))
 

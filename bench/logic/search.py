@@ -7,7 +7,7 @@ import numpy as np
 CODES = 16
 CODE_BITS = 4
 PIXELS = 16
-MIN_WINNERS = 3
+MIN_WINNERS = 2
 WINDOW_WINNERS = 3
 
 # logic levels, as a share of the supply
@@ -66,7 +66,7 @@ def applied_code(found):
 
 def expected_search(table):
     """Found and applied code of a search over TABLE, most significant bit
-    first, a bit kept when at least three cells win."""
+    first, a bit kept when at least two cells win."""
     table = winner_table(table)
     found = 0
     for index in range(CODE_BITS):
