@@ -4,6 +4,8 @@
 
 import os
 import sys
+import time
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from measure.benches import Run
@@ -16,7 +18,9 @@ from .decks import channel_deck
 from .spice import SpiceError, environment, run
 
 SWEEP_BENCH = "bench/position.sp"
-SWEEP_PEAK = "100p"
+PEAKS = ("10p", "30p", "100p", "300p", "1n")
+VIEWS = ("transistors", "model")
+WORKERS = 5
 SIGNALS = ("v(spot)", "v(ipk)")
 
 # printed figures: parameter, figure name, scale to the printed unit
@@ -51,12 +55,39 @@ PRINTED = (
 )
 
 
-def sweep(name, folder, deck):
-    """Runs the position sweep deck and returns its measurement holds."""
-    run(folder, name, deck)
-    waves = read_waves(Path(folder) / "waves.txt")
-    return Run(waves, SIGNALS).measurement
+# ----------------------------------------------------------------------
+#  Position sweeps
+# ----------------------------------------------------------------------
 
+def sweep(name, folder, deck):
+    """Runs one position deck in its own folder. Returns the measurement
+    holds and the run's wall time in seconds."""
+    start = time.monotonic()
+    run(folder, name, deck)
+    seconds = time.monotonic() - start
+    waves = read_waves(Path(folder) / "waves.txt")
+    return Run(waves, SIGNALS).measurement, seconds
+
+
+def sweeps(decks, folder, workers=WORKERS):
+    """Runs DECKS ({(view, peak): text}) through a pool of WORKERS, each
+    deck in FOLDER/<view>_<peak>. Returns {key: (holds, seconds)} and
+    {key: error} for the runs that failed."""
+    results, failures = {}, {}
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        futures = {key: pool.submit(sweep, key[0], folder / f"{key[0]}_{key[1]}", deck)
+                   for key, deck in decks.items()}
+        for key, future in futures.items():
+            try:
+                results[key] = future.result()
+            except (SpiceError, MeasureError) as error:
+                failures[key] = error
+    return results, failures
+
+
+# ----------------------------------------------------------------------
+#  Comparison
+# ----------------------------------------------------------------------
 
 def compare(transistor_holds, model_holds):
     """Pairs the holds by spot position. Returns the largest difference of
@@ -86,34 +117,80 @@ def compare(transistor_holds, model_holds):
     return worst, same, lines
 
 
+def compare_peaks(holds, peaks=PEAKS):
+    """Compares the two views at every peak of PEAKS. HOLDS maps (view,
+    peak) to that run's holds. Returns {peak: (worst, same, lines)}; a
+    missing run fails the comparison."""
+    missing = [f"{view} at {peak}" for peak in peaks for view in VIEWS
+               if (view, peak) not in holds]
+    if missing:
+        raise MeasureError(f"no holds for {', '.join(missing)}")
+    return {peak: compare(holds[("transistors", peak)], holds[("model", peak)])
+            for peak in peaks}
+
+
+def agreement_lines(compared):
+    """Figures and comment lines of the comparison at every peak."""
+    if not compared:
+        raise MeasureError("no intensity compared")
+    worst = max(result[0] for result in compared.values())
+    same = sum(result[1] for result in compared.values())
+    positions = sum(len(result[2]) for result in compared.values())
+    figures = [("agreement_px", worst), ("same_winner_sets", same), ("positions", positions)]
+    for peak, (peak_worst, _, _) in compared.items():
+        figures.append((f"agreement_{peak}_px", peak_worst))
+    for peak, (_, peak_same, _) in compared.items():
+        figures.append((f"same_winner_sets_{peak}", peak_same))
+    comments = [f"ipeak={peak} {line}" for peak, (_, _, lines) in compared.items()
+                for line in lines]
+    return figures, comments
+
+
+# ----------------------------------------------------------------------
+#  Bench
+# ----------------------------------------------------------------------
+
 def main():
+    started = time.monotonic()
     try:
         header, netlist, folder = environment()
         temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
         vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
 
         fit = fit_blocks(header, netlist, folder / "fit", temp, vdd)
-        values = {"ipeak": SWEEP_PEAK}
-        transistor = sweep("transistors", folder / "transistors",
-                           channel_deck(SWEEP_BENCH, header, netlist=netlist, values=values))
-        model = sweep("model", folder / "model",
-                      channel_deck(SWEEP_BENCH, header, card=fit.model_card(), values=values))
-        worst, same, lines = compare(transistor, model)
+        card = fit.model_card()
+
+        # transistor runs first, the longest (lowest light) at the head
+        views = {"transistors": {"netlist": netlist}, "model": {"card": card}}
+        decks = {(view, peak): channel_deck(SWEEP_BENCH, header, values={"ipeak": peak},
+                                            **source)
+                 for view, source in views.items() for peak in PEAKS}
+        results, failures = sweeps(decks, folder)
+        for (view, peak), error in failures.items():
+            print(f"model bench: {view} at {peak}: {error}", file=sys.stderr)
+        if failures:
+            for (view, peak), (_, seconds) in results.items():
+                print(f"model bench: {view} at {peak} ran in {seconds:.1f} s", file=sys.stderr)
+            raise SpiceError(f"{len(failures)} of {len(decks)} position runs failed")
+        holds = {key: result[0] for key, result in results.items()}
+        figures, comments = agreement_lines(compare_peaks(holds))
     except (SpiceError, MeasureError) as error:
         print(f"model bench: FAIL: {error}", file=sys.stderr)
         return 1
 
     params = fit.params
-    print(f"agreement_px = {worst:.6g}")
-    print(f"same_winner_sets = {same}")
-    print(f"positions = {len(lines)}")
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
     print(f"ring_replica_ratio = {params['ring_ispec'] / params['replica_ispec']:.6g}")
     for key, name, scale in PRINTED:
         print(f"{name} = {params[key] * scale:.6g}")
     for key, value in fit.checks.items():
         print(f"* fit {key} = {value:.4g}")
-    for line in lines:
-        print(f"* {line}")
+    for comment in comments:
+        print(f"* {comment}")
+    for (view, peak), (_, seconds) in sorted(results.items(), key=lambda item: -item[1][1]):
+        print(f"* run {view} ipeak={peak} {seconds:.1f} s")
+    print(f"* wall {time.monotonic() - started:.1f} s with {WORKERS} workers")
     return 0
 
 

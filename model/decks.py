@@ -69,6 +69,9 @@ def channel_deck(bench, header, netlist=None, card=None, values=None):
         elif card is not None and (lower.startswith(".ic") or (in_ic and lower.startswith("+"))):
             # inner nets of the transistor channel have no place in the model
             out.append(re.sub(r"v\(xdut\.[^)]*\)\s*=\s*\S+", "", line))
+        elif lower == ".control":
+            # several runs share the machine, so each keeps to one thread
+            out += [line, "set num_threads=1"]
         else:
             out.append(line.replace("$ROOT", str(ROOT)))
     if replaced != {"lib": 1, "channel": 1}:
