@@ -37,7 +37,9 @@ CASCODE_WINDOW = (3e-12, 3e-9)
 FLOW_SOURCES = (0.25, 0.30, 0.35, 0.40)
 RING_SOURCES = (0.20, 0.25, 0.30, 0.35, 0.40, 0.45)
 SUM_CURRENTS = ("0.032n", "0.1n", "0.32n", "1n", "3.2n", "10n")
-PIXEL_CURRENTS = ("3p", "10p", "30p", "100p", "300p", "1n", "3n")
+LOW_SUM_CURRENTS = ("3.2p", "10p")
+LEVEL_WINDOW = (3e-12, 3.3e-9)
+PIXEL_CURRENTS = ("0", "3p", "10p", "30p", "100p", "300p", "1n", "3n")
 CODES = range(16)
 FINAL_CODE = 6
 RING_MARGIN = 0.1
@@ -214,11 +216,14 @@ def dac_deck(header, netlist, bias, vdd):
                       for bit in range(4)]
             lines += ["op", f"echo level {spice_number(current):.6g} {code}"
                       " $&v(sum) $&v(vres) $&v(xdac.srep) $&i(vres2)"]
-    # dark residual off the sum: the sum held at 0.3 V with the copies on and off
-    lines += ["alter vb0 dc=0", "alter vb1 dc=0", "alter vb2 dc=0", "alter vb3 dc=0",
-              "op", "echo residual $&i(vsum2)",
-              f"alter vdark dc={vdd}", "op", "echo residual $&i(vsum2)",
-              ".endc", ".end"]
+    # The level at the final code down to a few pA, where the currents that
+    # the block itself adds to or takes from the sum (dark residual copy,
+    # junctions) are a visible part of the diodes' current.
+    lines += [f"alter vb{bit} dc={vdd if FINAL_CODE >> bit & 1 else 0}" for bit in range(4)]
+    for current in LOW_SUM_CURRENTS:
+        lines += [f"alter isum dc={current}", "op",
+                  f"echo lowsum {spice_number(current):.6g} $&v(sum)"]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -337,6 +342,25 @@ def fit_ekv(gate, source, current, ut, step):
     return math.exp(log_ispec), vt0, n, m, spread
 
 
+def fit_level(params, current, voltage, ut):
+    """COUNT sense devices, gate on drain, carry CURRENT - RESIDUAL at
+    VOLTAGE: returns COUNT, RESIDUAL and the largest log error."""
+    law = sense_law(params, voltage, voltage, ut)
+
+    def error(x):
+        log_count, residual = x
+        return np.log(np.maximum(current - residual, 1e-18)) - log_count - np.log(law)
+
+    start = float(np.log(np.median(current / law)))
+    result = least_squares(error, (start, 0.0),
+                           bounds=([start - 2, -0.5 * current.min()],
+                                   [start + 2, 0.5 * current.min()]))
+    if not result.success:
+        raise SpiceError(f"fit did not converge: {result.message}")
+    log_count, residual = result.x
+    return math.exp(log_count), float(residual), float(np.max(np.abs(error(result.x))))
+
+
 def crossing(x, y, level):
     above = y > level
     index = np.flatnonzero(above[1:] != above[:-1])
@@ -372,8 +396,7 @@ def fit_blocks(header, netlist, folder, temp_c, vdd):
                               code[visited].astype(int) & 1])
     (params["follower_offset"], params["follower_level"], params["follower_odd"]), *_ = \
         np.linalg.lstsq(design, (vsrep - vsum)[visited], rcond=None)
-    residual = echoed(log, "residual", 1)[:, 0]
-    params["dark_sum_ratio"] = (residual[1] - residual[0]) / bias["idark"]
+    low_sums = echoed(log, "lowsum", 2)
     overdrive = (vres - vsrep)[code >= 2]
     ring_band = (overdrive.min() - RING_MARGIN, overdrive.max() + RING_MARGIN)
 
@@ -407,11 +430,15 @@ def fit_blocks(header, netlist, folder, temp_c, vdd):
         lambda sweep, bias, current: (sweep - bias >= low) & (sweep - bias <= high)),
         ut, RING_STEP)
 
-    # level diodes as sense devices in parallel, gate on drain
-    diode = sense_law(params, vsum[at_final], vsum[at_final], ut)
-    count = sum_current[at_final] / diode
-    params["level_count"] = float(np.exp(np.mean(np.log(count))))
-    fit.checks["level_spread"] = float(np.max(np.abs(np.log(count / params["level_count"]))))
+    # level diodes as sense devices in parallel, gate on drain, carrying the
+    # injected current less the block's own residual
+    level_i = np.concatenate([sum_current[at_final], low_sums[:, 0]])
+    level_v = np.concatenate([vsum[at_final], low_sums[:, 1]])
+    keep = window(level_i, LEVEL_WINDOW)
+    count, residual, fit.checks["level_spread"] = fit_level(
+        params, level_i[keep], level_v[keep], ut)
+    params["level_count"] = count
+    params["dark_sum_ratio"] = residual / bias["idark"]
 
     # replica stack as one device of the same law, from the DAC sweep
     pinch = (vres[lit] - params["ring_vt0"]) / params["ring_n"]
@@ -422,6 +449,9 @@ def fit_blocks(header, netlist, folder, temp_c, vdd):
     fit.checks["replica_spread"] = float(np.max(np.abs(scatter - np.mean(scatter))))
 
     pixel = echoed(log, "pixel", 4)
+    dark = pixel[:, 0] == 0
+    params["sum_offset"] = float(pixel[dark, 3][0])
+    pixel = pixel[~dark]
     light, node, mirrored = pixel[:, 0], pixel[:, 1], pixel[:, 2]
     keep = window(light, CASCODE_WINDOW)
     slope, intercept = np.polyfit(node[keep], np.log(light[keep]), 1)

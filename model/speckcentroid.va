@@ -45,12 +45,15 @@ module speckcentroid(pd, pdark, ibias, code, win, vdd, vss);
   // pixel cascode at its gate voltage: current with its source at 0 V
   parameter real cas_i0          = 2.27e-07  from (0:inf);
   parameter real cas_m           = 1.07      from (0.5:3);
-  // dark copies on each photodiode node and off the level sum
+  // dark copies on each photodiode node, and the residual that cal_dac
+  // takes off the level sum (its dark copy less its junctions' leakage)
   parameter real dark_ratio      = 0.972     from [0:2];
-  parameter real dark_sum_ratio  = 0.615     from [0:2];
-  // pixel mirror, to the sense node and to the level sum
+  parameter real dark_sum_ratio  = 1.17;
+  // pixel mirror, to the sense node and to the level sum, and the sum
+  // output's own leakage at zero light
   parameter real mirror_gain     = 0.996     from (0:inf);
   parameter real mirror_vsat     = 0.2       from [0:inf);
+  parameter real sum_offset      = 4.6e-14;
   // sense device, gate on c, drain on v
   parameter real sense_i0        = 2.43e-14  from (0:inf);
   parameter real sense_n         = 1.28      from (0.5:3);
@@ -147,7 +150,7 @@ module speckcentroid(pd, pdark, ibias, code, win, vdd, vss);
                      + dark_ratio * idark * (1 - limexp(-V(vdd, pd[g]) / ut));
       I(vdd, v[g]) <+ mirror_gain * icas[g]
                     * (1 - limexp(-(V(vdd, v[g]) - mirror_vsat) / ut));
-      isum = isum + mirror_gain * icas[g];
+      isum = isum + mirror_gain * icas[g] + sum_offset;
     end
 
     // -------------------------------------------------------------------------

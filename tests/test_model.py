@@ -9,12 +9,13 @@ import pytest
 
 from measure.errors import MeasureError
 from measure.holds import Hold
-from model.bench import compare
+from model.bench import agreement_lines, compare, compare_peaks
 from model.blocks import (
     crossing,
     echoed,
     ekv,
     fit_ekv,
+    fit_level,
     fit_sense,
     sense_law,
     thermal_voltage,
@@ -104,6 +105,16 @@ def test_ring_fit_recovers_known_law():
     assert fitted[3] == pytest.approx(m, rel=1e-3)
 
 
+def test_level_fit_recovers_count_and_residual():
+    params = {"sense_i0": 2.4e-14, "sense_n": 1.28, "sense_k": 0.34, "sense_dibl": 0.007}
+    voltage = np.linspace(0.12, 0.37, 8)
+    current = 2.98 * sense_law(params, voltage, voltage, UT) + 0.7e-12
+    count, residual, spread = fit_level(params, current, voltage, UT)
+    assert count == pytest.approx(2.98, rel=1e-4)
+    assert residual == pytest.approx(0.7e-12, rel=1e-3)
+    assert spread < 1e-4
+
+
 def test_crossing_both_directions():
     x = np.array([0.0, 1.0, 2.0, 3.0])
     assert crossing(x, np.array([0.0, 0.0, 1.8, 1.8]), 0.9) == pytest.approx(1.5)
@@ -159,6 +170,52 @@ def test_compare_no_winner_fails():
 
 
 # ----------------------------------------------------------------------
+#  Intensities
+# ----------------------------------------------------------------------
+
+SPOTS = (7.25, 7.75)
+TWO = {7.25: "0000000110000000", 7.75: "0000000110000000"}
+THREE = {7.25: "0000001110000000", 7.75: "0000000111000000"}
+
+
+def holds_at(sets):
+    return [hold(spot, sets[spot]) for spot in SPOTS]
+
+
+def test_peaks_known_answer():
+    holds = {("transistors", "10p"): holds_at(TWO), ("model", "10p"): holds_at(THREE),
+             ("transistors", "1n"): holds_at(THREE), ("model", "1n"): holds_at(THREE)}
+    figures, comments = agreement_lines(compare_peaks(holds, ("10p", "1n")))
+    values = dict(figures)
+    assert values["agreement_px"] == pytest.approx(0.5)
+    assert values["agreement_10p_px"] == pytest.approx(0.5)
+    assert values["agreement_1n_px"] == 0.0
+    assert values["same_winner_sets"] == 2
+    assert values["same_winner_sets_10p"] == 0
+    assert values["same_winner_sets_1n"] == 2
+    assert values["positions"] == 4
+    assert len(comments) == 4
+    assert comments[0].startswith("ipeak=10p spot=7.25")
+
+
+def test_peaks_worst_in_both_orders():
+    holds = {("transistors", "10p"): holds_at(TWO), ("model", "10p"): holds_at(THREE),
+             ("transistors", "1n"): holds_at(THREE), ("model", "1n"): holds_at(THREE)}
+    for order in (("10p", "1n"), ("1n", "10p")):
+        values = dict(agreement_lines(compare_peaks(holds, order))[0])
+        assert values["agreement_px"] == pytest.approx(0.5)
+
+
+def test_peaks_missing_run_fails():
+    holds = {("transistors", "10p"): holds_at(TWO), ("model", "10p"): holds_at(TWO),
+             ("transistors", "1n"): holds_at(THREE)}
+    with pytest.raises(MeasureError):
+        compare_peaks(holds, ("10p", "1n"))
+    with pytest.raises(MeasureError):
+        agreement_lines({})
+
+
+# ----------------------------------------------------------------------
 #  Decks
 # ----------------------------------------------------------------------
 
@@ -178,6 +235,12 @@ def test_deck_values_replace_params(tmp_path):
                         netlist=tmp_path / "cells.spice", values={"ipeak": "30p"})
     assert ".param ipeak=30p" in deck
     assert ".param ipeak=100p" not in deck
+
+
+def test_deck_runs_on_one_thread(tmp_path):
+    deck = channel_deck("bench/position.sp", tmp_path / "header.spice",
+                        netlist=tmp_path / "cells.spice")
+    assert ".control\nset num_threads=1\n" in deck
 
 
 def test_deck_needs_one_view(tmp_path):
