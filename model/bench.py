@@ -50,6 +50,8 @@ PRINTED = (
     ("replica_ispec", "replica_ispec_na", 1e9),
     ("dac_unit", "dac_unit_na", 1e9),
     ("comp_ith", "comp_ith_na", 1e9),
+    ("comp_hyst", "comp_hyst_na", 1e9),
+    ("sum_offset", "sum_offset_fa", 1e15),
     ("sense_cap", "sense_cap_ff", 1e15),
     ("ring_cap", "ring_cap_ff", 1e15),
 )

@@ -473,4 +473,5 @@ def fit_blocks(header, netlist, folder, temp_c, vdd):
     fit.checks["ith_rising"] = crossing(flow[up], output[up], vdd / 2)
     fit.checks["ith_falling"] = crossing(flow[~up], output[~up], vdd / 2)
     params["comp_ith"] = 0.5 * (fit.checks["ith_rising"] + fit.checks["ith_falling"])
+    params["comp_hyst"] = fit.checks["ith_rising"] - fit.checks["ith_falling"]
     return fit

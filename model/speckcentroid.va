@@ -82,14 +82,16 @@ module speckcentroid(pd, pdark, ibias, code, win, vdd, vss);
   parameter real replica_ispec   = 5.38e-08  from (0:inf);
   parameter real dac_unit        = 5.47e-09  from (0:inf);
   parameter real dac_leak        = 1e-15     from (0:inf);
-  // comparator threshold and the width of its smooth step
+  // comparator threshold (mean of rising and falling), its hysteresis and
+  // the width of its smooth step
   parameter real comp_ith        = 9.59e-09  from (0:inf);
-  parameter real comp_width      = 0.2e-9    from (0:inf);
+  parameter real comp_hyst       = 0.45e-9   from [0:inf);
+  parameter real comp_width      = 0.05e-9   from (0:inf);
   // node capacitances, output and bias loads
   parameter real sense_cap       = 8.85e-15  from [0:inf);
   parameter real ring_cap        = 1.28e-14  from [0:inf);
   parameter real level_cap       = 100e-15   from [0:inf);
-  parameter real win_r           = 100e3     from (0:inf);
+  parameter real win_r           = 100e6     from (0:inf);
   parameter real bias_r          = 10e6      from (0:inf);
   parameter real node_leak       = 1e-15     from [0:inf);
 
@@ -219,9 +221,17 @@ module speckcentroid(pd, pdark, ibias, code, win, vdd, vss);
     // -------------------------------------------------------------------------
     // Comparators
     // -------------------------------------------------------------------------
+    // The output feeds back on the threshold, as the transistor comparator's
+    // hysteresis device does: a winner falls out at comp_ith - comp_hyst/2
+    // and a loser comes in at comp_ith + comp_hyst/2. The step is narrow
+    // against the hysteresis, so that the loop latches. The output's 100 MOhm
+    // into its 10 fF load slows the latch to about 1 us, because at 1 ns its
+    // time steps fell to 1 ps and the printed times of the waveform repeated.
     for (g = 0; g < 16; g = g + 1)
       I(win[g], vss) <+ (V(win[g], vss) - V(vdd, vss) * 0.5
-                         * (1 + tanh((iflow[g] - comp_ith) / comp_width))) / win_r;
+                         * (1 + tanh((iflow[g] - comp_ith
+                                      + comp_hyst * (V(win[g], vss) / max(V(vdd, vss), 0.1) - 0.5))
+                                     / comp_width))) / win_r;
 
     // bias input, a plain load: every bias is a fitted parameter
     I(ibias, vss) <+ V(ibias, vss) / bias_r;
