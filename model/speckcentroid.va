@@ -45,12 +45,15 @@ module speckcentroid(pd, pdark, ibias, code, win, vdd, vss);
   // pixel cascode at its gate voltage: current with its source at 0 V
   parameter real cas_i0          = 2.27e-07  from (0:inf);
   parameter real cas_m           = 1.07      from (0.5:3);
-  // dark copies on each photodiode node and off the level sum
+  // dark copies on each photodiode node, and the residual that cal_dac
+  // takes off the level sum (its dark copy less its junctions' leakage)
   parameter real dark_ratio      = 0.972     from [0:2];
-  parameter real dark_sum_ratio  = 0.615     from [0:2];
-  // pixel mirror, to the sense node and to the level sum
+  parameter real dark_sum_ratio  = 1.17;
+  // pixel mirror, to the sense node and to the level sum, and the sum
+  // output's own leakage at zero light
   parameter real mirror_gain     = 0.996     from (0:inf);
   parameter real mirror_vsat     = 0.2       from [0:inf);
+  parameter real sum_offset      = 4.6e-14;
   // sense device, gate on c, drain on v
   parameter real sense_i0        = 2.43e-14  from (0:inf);
   parameter real sense_n         = 1.28      from (0.5:3);
@@ -79,14 +82,16 @@ module speckcentroid(pd, pdark, ibias, code, win, vdd, vss);
   parameter real replica_ispec   = 5.38e-08  from (0:inf);
   parameter real dac_unit        = 5.47e-09  from (0:inf);
   parameter real dac_leak        = 1e-15     from (0:inf);
-  // comparator threshold and the width of its smooth step
+  // comparator threshold (mean of rising and falling), its hysteresis and
+  // the width of its smooth step
   parameter real comp_ith        = 9.59e-09  from (0:inf);
-  parameter real comp_width      = 0.2e-9    from (0:inf);
+  parameter real comp_hyst       = 0.45e-9   from [0:inf);
+  parameter real comp_width      = 0.05e-9   from (0:inf);
   // node capacitances, output and bias loads
   parameter real sense_cap       = 8.85e-15  from [0:inf);
   parameter real ring_cap        = 1.28e-14  from [0:inf);
   parameter real level_cap       = 100e-15   from [0:inf);
-  parameter real win_r           = 100e3     from (0:inf);
+  parameter real win_r           = 100e6     from (0:inf);
   parameter real bias_r          = 10e6      from (0:inf);
   parameter real node_leak       = 1e-15     from [0:inf);
 
@@ -147,7 +152,7 @@ module speckcentroid(pd, pdark, ibias, code, win, vdd, vss);
                      + dark_ratio * idark * (1 - limexp(-V(vdd, pd[g]) / ut));
       I(vdd, v[g]) <+ mirror_gain * icas[g]
                     * (1 - limexp(-(V(vdd, v[g]) - mirror_vsat) / ut));
-      isum = isum + mirror_gain * icas[g];
+      isum = isum + mirror_gain * icas[g] + sum_offset;
     end
 
     // -------------------------------------------------------------------------
@@ -216,9 +221,17 @@ module speckcentroid(pd, pdark, ibias, code, win, vdd, vss);
     // -------------------------------------------------------------------------
     // Comparators
     // -------------------------------------------------------------------------
+    // The output feeds back on the threshold, as the transistor comparator's
+    // hysteresis device does: a winner falls out at comp_ith - comp_hyst/2
+    // and a loser comes in at comp_ith + comp_hyst/2. The step is narrow
+    // against the hysteresis, so that the loop latches. The output's 100 MOhm
+    // into its 10 fF load slows the latch to about 1 us, because at 1 ns its
+    // time steps fell to 1 ps and the printed times of the waveform repeated.
     for (g = 0; g < 16; g = g + 1)
       I(win[g], vss) <+ (V(win[g], vss) - V(vdd, vss) * 0.5
-                         * (1 + tanh((iflow[g] - comp_ith) / comp_width))) / win_r;
+                         * (1 + tanh((iflow[g] - comp_ith
+                                      + comp_hyst * (V(win[g], vss) / max(V(vdd, vss), 0.1) - 0.5))
+                                     / comp_width))) / win_r;
 
     // bias input, a plain load: every bias is a fitted parameter
     I(ibias, vss) <+ V(ibias, vss) / bias_r;
