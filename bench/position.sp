@@ -22,14 +22,16 @@ vsup   vdd   0  {vdd}
 * the recovery time, because pixels that held the light decay as C*n*UT/t,
 * and unlit pixels, which carry only their dark residual, must first come
 * down by n*UT*ln(I/residual) (10.4 ms for the jump to 2.0 px at ss_cold and
-* 100 pA).
+* 100 pA). At 30 pA a side cell of the 7.25 px hold settled 8.7 ms after its
+* step, 15 us before the last quarter of an 11.7 ms hold, so the sub-pixel
+* holds last 6 ms + 0.3 nA/ipeak ms.
 .param vdd=1.8
 .param ipeak=100p
 .param reference=8.0
 .param treset=0.5m clock_pulses=46
 .param tmeas=5m
 .param trecover={8m + 1.2n/ipeak*1m}
-.param thold={4m + 0.23n/ipeak*1m}
+.param thold={6m + 0.3n/ipeak*1m}
 .param t1={tmeas + trecover}
 .param t2={t1 + thold}
 .param t3={t2 + thold}
