@@ -9,6 +9,7 @@ import json
 import math
 import os
 import re
+import statistics
 import sys
 import tomllib
 from dataclasses import dataclass, field
@@ -27,6 +28,7 @@ NOTE = re.compile(r"^(flow|post \w+|model bench|logic bench): (.*)$")
 SAMPLE = re.compile(r"^(.+)_sample_(\d+)$")
 WHERE = re.compile(r"^(\w+)(?: ([^,]+))?(?:, mean of (\d+) samples)?$")
 RECOVERY = re.compile(rf"^\.param trecover=\{{({NUMBER})m \+ ({NUMBER})n/ipeak\*1m\}}$", re.MULTILINE)
+DONE = re.compile(rf"\bdone=({NUMBER})ms\b")
 PERIOD = re.compile(rf"\bperiod=({NUMBER})us\b")
 SWEEP_MISSES = re.compile(r"^# miss = 1 where .*; (\d+) of (\d+) rows$")
 SWEEP_CALIBRATION = re.compile(r"final code (\d+), (\d+) cycles, (\d+) winners")
@@ -38,10 +40,12 @@ VDD = 1.8
 BENCH_BIAS_NA = 50
 FLOW_CORNERS = {"slow": "ss_n40C_1v60", "fast": "ff_n40C_1v95", "typical": "tt_025C_1v80"}
 INTENSITIES = ("10p", "30p", "100p", "300p", "1n")
-RECOVERY_PEAKS = ("1n", "100p", "10p")
+RANGE_WINNERS = (2, 4)
 
 # netlists as each row was run
 EXTRACTED = "extracted core"
+CHANNEL_ROWS = ("locate_corners", "calibration_winners", "calib_reference", "code_margin_reference",
+                "calib_mismatch", "mismatch_10pA", "position_error_range", "supply_current")
 LOOP_NETLIST = "schematic cells, extracted wiring"
 MODEL_AGAINST = "model against extracted core"
 MODEL_FIT = "model, fitted from schematics"
@@ -112,6 +116,7 @@ class Value:
     at: str
     samples: int
     value: float
+    netlist: str
 
 
 def read_values(path):
@@ -125,7 +130,7 @@ def read_values(path):
     for number, row in enumerate(rows[1:], 2):
         if len(row) != len(VALUES_HEADER):
             raise SheetError(f"{path}:{number}: {len(row)} columns, {len(VALUES_HEADER)} expected")
-        name, where, value, _, _ = row
+        name, where, value, _, netlist = row
         place = WHERE.match(where)
         if not place:
             raise SheetError(f"{path}:{number}: unread place {where!r} of {name}")
@@ -136,7 +141,7 @@ def read_values(path):
         if not math.isfinite(number_value):
             raise SheetError(f"{path}:{number}: value of {name} is not finite")
         values.setdefault(name, []).append(
-            Value(place[1], place[2] or "", int(place[3] or 0), number_value))
+            Value(place[1], place[2] or "", int(place[3] or 0), number_value, netlist))
     return values
 
 
@@ -215,17 +220,60 @@ class Runs:
             raise SheetError(f"{folder}: {len(runs)} run folders, one expected")
         return runs[0]
 
-    def samples(self, bench, run):
+    def sample_runs(self, bench, run):
+        """Sample folders of one run, as {number: folder name}."""
         folder = self.spec / bench
-        numbers = []
+        found = {}
         if folder.is_dir():
             for path in folder.iterdir():
                 match = SAMPLE.match(path.name)
-                if match and match[1] == run:
-                    numbers.append(int(match[2]))
-        if not numbers:
+                if match and match[1] == run and path.is_dir():
+                    found[int(match[2])] = path.name
+        if not found:
             raise SheetError(f"{folder}: no sample folders {run}_sample_N")
-        return len(numbers)
+        return dict(sorted(found.items()))
+
+    def samples(self, bench, run):
+        return len(self.sample_runs(bench, run))
+
+    def sampled_row(self, row, corner, bench, run):
+        """The one value of a sampled row at a corner, checked against the
+        sample folders that it was taken over."""
+        found = [value for value in self.row(row) if value.corner == corner]
+        folders = self.sample_runs(bench, run)
+        if len(found) != 1 or found[0].samples != len(folders):
+            raise SheetError(f"row {row} at {corner} holds {[value.samples for value in found]} samples,"
+                             f" {self.spec / bench} has {len(folders)} folders {run}_sample_N")
+        return found[0], folders
+
+    def netlist(self, row):
+        labels = sorted({value.netlist for value in self.row(row)})
+        if len(labels) != 1 or not labels[0]:
+            raise SheetError(f"{self.spec / 'values.csv'}: row {row} has netlist labels {labels}, one expected")
+        return labels[0]
+
+    def deck_value(self, bench, run, name, scale=""):
+        """A .param of a run's own deck. signoff writes its --at values as
+        .param lines after the deck's own, so the last line counts."""
+        deck = self.run_folder(bench, run) / "run.sp"
+        if not deck.is_file():
+            raise SheetError(f"missing {deck}")
+        pattern = re.compile(rf"^\.param {name}=({NUMBER}){scale}\s*$", re.MULTILINE)
+        found = pattern.findall(deck.read_text())
+        if not found:
+            raise SheetError(f"{deck}: no .param {name}=N{scale} line")
+        return float(found[-1]) * {"": 1, "m": 1e-3}[scale]
+
+    def deck_reference(self, bench, run):
+        return self.deck_value(bench, run, "reference")
+
+
+def signoff_label(runs, rows):
+    """signoff's one netlist label for the given rows."""
+    labels = {runs.netlist(row) for row in rows}
+    if len(labels) != 1:
+        raise SheetError(f"rows {', '.join(rows)} carry netlist labels {sorted(labels)}, one expected")
+    return labels.pop()
 
 
 # ----------------------------------------------------------------------
@@ -352,15 +400,10 @@ def row_parameter(runs, limits, label, row, unit, decimals, conditions, netlist,
                      run or f"signoff run, {corner_list(found)}")
 
 
-def sampled_parameter(runs, limits, label, row, run):
-    found = runs.row(row)
-    folders = runs.samples("typ", run)
-    if len(found) != 1 or found[0].samples != folders:
-        raise SheetError(f"row {row} holds {[value.samples for value in found]} samples,"
-                         f" the run folders {folders}")
-    value = found[0]
+def sampled_parameter(runs, limits, label, row, corner, run, conditions="spot at 7.4 px"):
+    value, _ = runs.sampled_row(row, corner, "typ", run)
     return Parameter(label, "", fixed(value.value, 2), "", "", limit_text(limits.get(row)),
-                     f"{value.samples} mismatch samples at {value.corner}, spot at 7.4 px", EXTRACTED,
+                     f"{value.samples} mismatch samples at {value.corner}, {conditions}", EXTRACTED,
                      f"signoff run, {value.corner}, {value.samples} samples")
 
 
@@ -375,28 +418,60 @@ def key_parameters(runs, core, limits):
     area = core.report["figures"].get("ring_core.area_um2")
     if area is None:
         raise SheetError(f"{core.folder / 'report.json'}: no figure ring_core.area_um2")
+    supply_meas_ua = runs.figure("typ", "tt", "supply_meas_ua")
+    references = between_references(limits)
+    low_count, high_count = RANGE_WINNERS
+    typ_reference = runs.deck_reference("typ", "tt")
+    default_reference = runs.deck_reference("calib", "tt")
+    recovery_100p = {corner: runs.figure("typ", corner, "recovery_ms")
+                     for corner in dict.fromkeys(value.corner for value in runs.row("locate_corners"))}
+    if "tt" not in recovery_100p:
+        raise SheetError("row locate_corners has no value at tt")
+    recovery_10p = sampled_recovery(runs, "mismatch_10pA", "tt", "tt_ipeak_10p")
 
     rows = [
         row_parameter(runs, limits, "Winners, spot at 7.4 px", "locate_corners", "winners", 0,
-                      "100 pA peak, FWHM 3 px, after calibration", EXTRACTED),
+                      f"100 pA peak, FWHM 3 px, after calibration at {typ_reference:.2f} px", EXTRACTED),
         row_parameter(runs, limits, "Position error, 100 pA", "position_error", "px", 2,
                       f"{positions} positions from 2.0 to 13.0 px", EXTRACTED, show=("typ", "max")),
         row_parameter(runs, limits, "Position error, 10 pA to 1 nA", "position_error_range", "px", 2,
                       f"{positions} positions at each of 10, 30, 100, 300 pA and 1 nA peak", EXTRACTED,
                       show=("max",)),
-        sampled_parameter(runs, limits, "Share within 1 px, 10 pA", "mismatch_10pA", "tt_ipeak_10p"),
-        sampled_parameter(runs, limits, "Share within 0.5 px, 100 pA", "mismatch_100pA", "tt"),
-        sampled_parameter(runs, limits, "Share within 0.5 px, 100 pA, 70 C", "dark_mismatch_hot", "ff_hot"),
+        sampled_parameter(runs, limits, "Share within 1 px, 10 pA", "mismatch_10pA", "tt", "tt_ipeak_10p"),
+        sampled_parameter(runs, limits, "Share within 0.5 px, 100 pA", "mismatch_100pA", "tt", "tt"),
+        sampled_parameter(runs, limits, "Share within 0.5 px, 100 pA, 70 C", "dark_mismatch_hot",
+                          "ff_hot", "ff_hot"),
         row_parameter(runs, limits, "Settling time, 100 pA", "settling", "ms", 2,
                       "one-pixel step between 7.0 and 8.0 px, worse direction", EXTRACTED,
                       show=("typ", "max")),
         row_parameter(runs, limits, "Settling time, 10 pA", "settling_10pA", "ms", 1,
                       "one-pixel step between 7.0 and 8.0 px, worse direction", EXTRACTED, show=("typ",)),
         row_parameter(runs, limits, "Calibration cycles", "calibration_cycles", "cycles", 0,
-                      "reset release to done, 10 kHz clock, reference 1 nA at 8.0 px",
+                      f"reset release to done, 10 kHz clock, reference 1 nA at {default_reference:.2f} px",
                       EXTRACTED + ", logic in d_cosim"),
         row_parameter(runs, limits, "Winners after calibration", "calibration_winners", "winners", 0,
-                      "reference beam, 1 nA at 8.0 px", EXTRACTED + ", logic in d_cosim"),
+                      f"reference beam, 1 nA at {default_reference:.2f} px", EXTRACTED + ", logic in d_cosim"),
+        row_parameter(runs, limits, "Winners after calibration, reference between pixels",
+                      "calib_reference", "winners", 0,
+                      f"reference beam, 1 nA at {in_words(references)} px", EXTRACTED + ", logic in d_cosim",
+                      show=("min", "max")),
+        row_parameter(runs, limits, "Code margin, reference between pixels", "code_margin_reference",
+                      "codes", 0, f"to the nearer edge of the {low_count}-to-{high_count}-winner run, "
+                      f"search replayed on the codesweep counts, 1 nA at {in_words(references)} px",
+                      EXTRACTED, show=("min",)),
+        sampled_parameter(runs, limits, "Share calibrated under mismatch", "calib_mismatch", "tt", "tt",
+                          f"{low_count} to {high_count} winners at done, reference at {typ_reference:.2f} px"),
+        sampled_parameter(runs, limits, "Share calibrated under mismatch, 70 C", "calib_mismatch",
+                          "ff_hot", "ff_hot",
+                          f"{low_count} to {high_count} winners at done, reference at {typ_reference:.2f} px"),
+        Parameter("Recovery after calibration, 100 pA", milliseconds(min(recovery_100p.values())),
+                  milliseconds(recovery_100p["tt"]), milliseconds(max(recovery_100p.values())), "ms", "",
+                  "done to the first winner vector that stays, spot at 7.4 px (section 6.4)", EXTRACTED,
+                  f"signoff run, bench typ, {'/'.join(recovery_100p)}"),
+        Parameter("Recovery after calibration, 10 pA", "", milliseconds(recovery_10p.median),
+                  milliseconds(recovery_10p.worst), "ms", "",
+                  f"as above, median and worst of {recovery_10p.count} mismatch samples", EXTRACTED,
+                  f"signoff run, bench typ, tt, {recovery_10p.count} samples"),
         row_parameter(runs, limits, "Calibration cycles after a supply ramp", "ramp_cycles", "cycles", 0,
                       "100 us ramp from 0 V, reference beam on once the supply is up",
                       EXTRACTED + ", logic in d_cosim"),
@@ -415,6 +490,9 @@ def key_parameters(runs, core, limits):
                   f"as above, plus wta_cal leakage of {leakage_nw:.3g} nW at "
                   f"{FLOW_CORNERS['typical']} ({leakage_nw / VDD:.3g} nA)",
                   EXTRACTED + ", routed logic", "signoff run, tt, and flow bench"),
+        Parameter("Supply current while measuring", "", fixed(supply_meas_ua, 3), "", "uA", "",
+                  f"27 C, 1.8 V, {BENCH_BIAS_NA} nA bias included, mean over the settled last quarter "
+                  f"of the 100 pA hold at 7.4 px", EXTRACTED, "signoff run, bench typ, tt"),
         row_parameter(runs, limits, "Loop phase margin", "loop_stability", "deg", 1,
                       "winning cell and level follower, 10 pA and 1 nA, every code", LOOP_NETLIST,
                       show=("min", "typ")),
@@ -483,8 +561,119 @@ def calibration_rows(runs, corners):
     return rows
 
 
-def recovery(runs):
-    deck = runs.run_folder("position", "tt") / "run.sp"
+def range_text(log):
+    """Run of codes with 2 to 4 winners around the replayed applied code."""
+    if log.value("range_margin") < 0:
+        code = int(log.value("search_final"))
+        return f"none, {log.value(f'winners_code{code}'):.0f} winners at code {code}"
+    return f"{log.value('range_low'):.0f} to {log.value('range_high'):.0f}"
+
+
+def in_words(items):
+    items = list(items)
+    return items[0] if len(items) == 1 else f"{', '.join(items[:-1])} and {items[-1]}"
+
+
+def done_at(log):
+    times = [float(match[1]) for comment in log.comments if (match := DONE.search(comment))]
+    if len(times) != 1:
+        raise SheetError(f"{log.path}: {len(times)} done times in its comments, one expected")
+    return times[0]
+
+
+def between_references(limits):
+    lists = []
+    for row in ("calib_reference", "code_margin_reference"):
+        found = (limits.get(row) or {}).get("at", {}).get("reference")
+        if not found:
+            raise SheetError(f"row {row} has no reference list")
+        lists.append([str(reference) for reference in found])
+    if lists[0] != lists[1]:
+        raise SheetError(f"rows calib_reference and code_margin_reference name different references,"
+                         f" {lists[0]} and {lists[1]}")
+    return lists[0]
+
+
+def place_value(runs, row, corner, at, log, name):
+    """The row's value at one place, which must equal the figure in the
+    log, so that the table and the verdict come from the same run."""
+    found = [value for value in runs.row(row) if value.corner == corner and value.at == at]
+    if len(found) != 1:
+        raise SheetError(f"row {row} has {len(found)} values at {corner} {at}".rstrip() + ", one expected")
+    figure = log.value(name)
+    if not math.isclose(found[0].value, figure, rel_tol=1e-4, abs_tol=1e-9):
+        raise SheetError(f"{log.path}: {name} = {figure:g} disagrees with row {row} at {corner} {at}".rstrip())
+    return figure
+
+
+def reference_rows(runs, corners, limits):
+    references = between_references(limits)
+    rows = []
+    for corner in corner_names(corners):
+        default = runs.deck_reference("calib", corner)
+        if runs.deck_reference("codesweep", corner) != default:
+            raise SheetError(f"calib and codesweep at {corner} run at different default references")
+        places = [(float(reference), f"{corner}_reference_{reference}", f"reference={reference}")
+                  for reference in references]
+        places.append((default, corner, ""))
+        for reference, run, at in sorted(places):
+            calib = runs.log("calib", run)
+            sweep = runs.log("codesweep", run)
+            if at:
+                winners = place_value(runs, "calib_reference", corner, at, calib, "winners")
+                place_value(runs, "code_margin_reference", corner, at, sweep, "range_margin")
+            else:
+                winners = place_value(runs, "calibration_winners", corner, at, calib, "winners")
+            rows.append([
+                corner, fixed(reference, 2), fixed(winners, 0), fixed(calib.value("found_code"), 0),
+                fixed(calib.value("final_code"), 0), fixed(sweep.value("search_final"), 0),
+                range_text(sweep), fixed(sweep.value("range_margin"), 0),
+            ])
+    return rows
+
+
+def mismatch_calibration(runs, corners):
+    """Applied code and reference winners of every sample of calib_mismatch."""
+    places = {value.corner for value in runs.row("calib_mismatch")}
+    columns = {}
+    for corner in [name for name in corner_names(corners) if name in places]:
+        value, folders = runs.sampled_row("calib_mismatch", corner, "typ", corner)
+        entries = {}
+        for number, folder in folders.items():
+            log = runs.log("typ", folder)
+            entries[number] = (log.value("applied_code"), log.value("reference_winners"),
+                               log.value("reference_in_range"))
+        share = sum(entry[2] for entry in entries.values()) / len(entries)
+        if not math.isclose(share, value.value, abs_tol=1e-6):
+            raise SheetError(f"row calib_mismatch at {corner} is {value.value:g}, its samples'"
+                             f" reference_in_range average {share:g}")
+        columns[corner] = (value, entries)
+
+    numbers = [sorted(entries) for _, entries in columns.values()]
+    if any(found != numbers[0] for found in numbers):
+        raise SheetError("calib_mismatch corners hold different sample numbers")
+    rows = [[str(number)] + [cell for _, entries in columns.values()
+                             for cell in (fixed(entries[number][0], 0), fixed(entries[number][1], 0))]
+            for number in numbers[0]]
+    return columns, rows
+
+
+# ----------------------------------------------------------------------
+#  Recovery after calibration
+# ----------------------------------------------------------------------
+
+@dataclass
+class SampledRecovery:
+    worst: float
+    median: float
+    count: int
+    at: str
+
+
+def bench_wait(runs):
+    """The position bench's wait after the reference beam goes off, as
+    base_ms + charge_nc/ipeak ms, read from its 10 pA run's deck."""
+    deck = runs.run_folder("position", "tt_ipeak_10p") / "run.sp"
     if not deck.is_file():
         raise SheetError(f"missing {deck}")
     found = RECOVERY.findall(deck.read_text())
@@ -492,6 +681,44 @@ def recovery(runs):
         raise SheetError(f"{deck}: {len(found)} trecover lines of the form 8m + 1.2n/ipeak*1m")
     base_ms, charge_nc = (float(value) for value in found[0])
     return base_ms, charge_nc
+
+
+def milliseconds(value):
+    return fixed(value, 2 if value < 10 else 1)
+
+
+def wait_ms(wait, peak):
+    base_ms, charge_nc = wait
+    return base_ms + charge_nc * 1e-9 / amps(peak)
+
+
+def sampled_recovery(runs, row, corner, run):
+    value, folders = runs.sampled_row(row, corner, "typ", run)
+    times = [runs.figure("typ", folder, "recovery_ms") for folder in folders.values()]
+    return SampledRecovery(max(times), statistics.median(times), len(times), value.at)
+
+
+def recovery_rows(runs, corners):
+    wait = bench_wait(runs)
+    rows = []
+    for corner in corner_names(corners):
+        if not any(value.corner == corner for value in runs.row("locate_corners")):
+            raise SheetError(f"row locate_corners has no value at {corner}")
+        rows.append([corner, "100 pA", "typ, 7.4 px", f"locate_corners, {corner}",
+                     milliseconds(runs.figure("typ", corner, "recovery_ms")), fixed(wait_ms(wait, "100p"), 0)])
+
+    sampled = sampled_recovery(runs, "mismatch_10pA", "tt", "tt_ipeak_10p")
+    for label, measured in (("worst", sampled.worst), ("median", sampled.median)):
+        rows.append(["tt", "10 pA", "typ, 7.4 px",
+                     f"mismatch_10pA, tt {sampled.at}, {label} of {sampled.count} samples",
+                     milliseconds(measured), fixed(wait_ms(wait, "10p"), 0)])
+
+    if not any(value.corner == "tt" and value.at == "ipeak=10p" for value in runs.row("position_error_range")):
+        raise SheetError("row position_error_range has no value at tt ipeak=10p")
+    rows.append(["tt", "10 pA", "position, 7.0 px", "position_error_range, tt ipeak=10p",
+                 milliseconds(runs.figure("position", "tt_ipeak_10p", "recovery_ms")),
+                 fixed(wait_ms(wait, "10p"), 0)])
+    return rows, wait
 
 
 def settle_rows(runs, corners):
@@ -531,6 +758,7 @@ def corner_rows(runs, corners):
             fixed(runs.figure("typ", corner, "error_px"), 2),
             fixed(runs.figure("position", corner, "error_px"), 2),
             fixed(runs.figure("typ", corner, "supply_ua"), 3),
+            fixed(runs.figure("typ", corner, "supply_meas_ua"), 3),
             fixed(margin, 1),
             fixed(tracking, 3),
             fixed(level.value("tracking_10p"), 3),
@@ -544,12 +772,14 @@ def intensity_rows(runs):
         log = runs.log("position", f"tt_ipeak_{peak}")
         rows.append([current_label(amps(peak)), fixed(log.value("error_px"), 2),
                      f"{log.value('winners_min'):.0f} to {log.value('winners_max'):.0f}",
-                     fixed(log.value("supply_ua"), 3)])
+                     fixed(log.value("supply_ua"), 3), fixed(log.value("supply_meas_ua"), 3),
+                     milliseconds(log.value("recovery_ms"))])
     return rows
 
 
 def supply_by_corner(runs, corners):
-    return {corner: runs.figure("typ", corner, "supply_ua") for corner in corner_names(corners)}
+    return {corner: (runs.figure("typ", corner, "supply_ua"), runs.figure("typ", corner, "supply_meas_ua"))
+            for corner in corner_names(corners)}
 
 
 def settle_by_corner(runs, corners):
@@ -677,6 +907,8 @@ def plot_codesweep(path, counts):
         shift = (index - (len(counts) - 1) / 2) * spread
         axes.plot([code + shift for code in codes], winners, marker=markers[index % len(markers)],
                   linewidth=1, label=corner)
+    low_count, high_count = RANGE_WINNERS
+    axes.axhspan(low_count, high_count, color="grey", alpha=0.15, linewidth=0)
     axes.axhline(3, color="grey", linestyle=":", linewidth=1)
     axes.set_xlabel("DAC code")
     axes.set_ylabel("winners")
@@ -707,7 +939,13 @@ def plot_supply(path, data):
     supply, limit = data
     pyplot, figure, axes = new_plot()
     names = list(supply)
-    axes.bar(names, [supply[name] for name in names], 0.5)
+    places = range(len(names))
+    width = 0.35
+    axes.bar([place - width / 2 for place in places], [supply[name][0] for name in names], width,
+             label="largest 1 ms window")
+    axes.bar([place + width / 2 for place in places], [supply[name][1] for name in names], width,
+             label="while measuring")
+    axes.set_xticks(list(places), names)
     axes.axhline(limit, color="red", linestyle="--", linewidth=1, label=f"limit {limit:g} uA at tt")
     axes.set_ylabel("supply current (uA)")
     axes.set_ylim(0, limit * 1.15)
@@ -778,7 +1016,23 @@ def build_document(runs, core, sweep, figures_folder, out, limits, corners, args
 
     parameters = key_parameters(runs, core, limits)
     calibration = calibration_rows(runs, corners)
-    base_ms, charge_nc = recovery(runs)
+    references = between_references(limits)
+    references_table = reference_rows(runs, corners, limits)
+    mismatch, mismatch_rows = mismatch_calibration(runs, corners)
+    recovery_table, wait = recovery_rows(runs, corners)
+    low_count, high_count = RANGE_WINNERS
+    default_reference = runs.deck_reference("calib", "tt")
+    typ_reference = runs.deck_reference("typ", "tt")
+    position_reference = runs.deck_reference("position", "tt_ipeak_10p")
+    label = signoff_label(runs, CHANNEL_ROWS)
+
+    def source(detail):
+        return (f"`signoff run signoff/speckcentroid.toml`, {detail}, {EXTRACTED} with the logic in "
+                f"d_cosim, which signoff labels \"{label}\"")
+
+    tmeas_ms = runs.deck_value("typ", "tt", "tmeas", "m") * 1e3
+    done_ms = done_at(runs.log("typ", "tt"))
+    supply_meas_ua = runs.figure("typ", "tt", "supply_meas_ua")
     summary = sweep_summary(sweep)
     disagreement = sweep_disagreements(sweep)
     flow = runs.only_run("flow")
@@ -810,9 +1064,9 @@ def build_document(runs, core, sweep, figures_folder, out, limits, corners, args
         "PDK. The photocurrents of the 16 pixels go in and a vector of winner bits comes out, whose "
         "centroid places the spot within half a pixel from 100 pA of peak photocurrent. At power-up "
         "the calibration logic wta_cal searches a 4-bit DAC against the instrument's 1 nA reference "
-        "beam until the ring gives three winners, so that the winners span the spot's FWHM of 3 px. "
-        f"The channel draws {supply_ua:.2f} uA at 1.8 V and 27 C, against the specification's "
-        "1.5 uA.")
+        "beam, so that two to four winners span the spot's FWHM of 3 px. At 1.8 V and 27 C the "
+        f"channel draws at most {supply_ua:.2f} uA in any 1 ms window from reset release on, against "
+        f"the specification's 1.5 uA, and {supply_meas_ua:.2f} uA while it measures.")
     add("")
     add("## 2. Block diagram")
     add("")
@@ -858,39 +1112,90 @@ def build_document(runs, core, sweep, figures_folder, out, limits, corners, args
     add("")
     add("The netlists are named as follows. \"Extracted core\" is the ring core as Magic extracts it "
         "(capacitance only) with bias_gen, cal_dac and the comparators as schematics with estimated "
-        "wire loads. Note that signoff's value table labels these rows \"schematic\". The loop bench "
+        f"wire loads. Note that signoff's value table labels these rows "
+        f"\"{signoff_label(runs, CHANNEL_ROWS)}\". The loop bench "
         "builds the ring from the schematic cell, so that it can open the loop inside cell 8, and "
         "adds the wiring capacitance read from the core's extraction. The model rows come from the "
         "Verilog-A model fitted from block simulations of the schematics. The logic rows come from "
         "the RTL and from the netlist routed by the kit's stock OpenROAD flow.")
     add("")
     add(f"The supply current includes the {BENCH_BIAS_NA} nA bench bias, which a chip draws from the "
-        f"same supply. The second supply line adds the leakage power of the routed logic "
-        f"({leakage_nw:.3g} nW at {FLOW_CORNERS['typical']}) divided by 1.8 V.")
+        f"same supply. The row supply_current judges the largest 1 ms window average from reset release "
+        f"to the end of the run, which covers the calibration. The second supply line adds the leakage "
+        f"power of the routed logic ({leakage_nw:.3g} nW at {FLOW_CORNERS['typical']}) divided by "
+        f"1.8 V. The third gives the mean over the settled last quarter of the measurement hold, "
+        f"without the logic.")
     add("")
     add("## 6. Calibration and recovery")
     add("")
+    add("### 6.1 Power-up search")
+    add("")
     add(f"The calibration starts at reset release with every photodiode node discharged, as after the "
-        f"supply comes up, and the reference beam (1 nA peak at 8.0 px) on. The logic waits for the "
-        f"photodiode nodes to settle, searches the code from the most significant bit down, and "
-        f"applies a code near the middle of the three-winner window before it asserts done. At tt "
-        f"this takes {cycles_tt:.0f} cycles of the 10 kHz clock, that is {calib_ms_tt:.1f} ms from "
-        f"reset release. The following table gives the calibration at every corner, with the "
-        f"three-winner window of the codesweep bench (winner count at each code with the reference "
-        f"beam).")
+        f"supply comes up, and the reference beam (1 nA peak) on. The logic waits for the photodiode "
+        f"nodes to settle and searches the code from the most significant bit down. A trial keeps its "
+        f"bit while at least two cells win, because a reference between two pixels gives two or four "
+        f"winners and never three. The search therefore ends one step below the code where the count "
+        f"falls under two, and the logic applies (found + 1)/2, near the middle of the codes that give "
+        f"{low_count} to {high_count} winners, before it asserts done. At tt this takes "
+        f"{cycles_tt:.0f} cycles of the 10 kHz clock, that is {calib_ms_tt:.1f} ms from reset release.")
+    add("")
+    add(f"The following table gives the calibration at every corner with the reference at "
+        f"{default_reference:.1f} px, the default of the calib and codesweep benches. Beside it stands "
+        f"the three-winner window of the codesweep bench (winner count at each code with the reference "
+        f"beam) and the margin to its nearer edge of the code that the search, replayed on those counts, "
+        f"applies ({source(f'benches calib and codesweep, rows calibration_cycles, calibration_winners and code_final_margin, {every}')}).")
     add("")
     add(table(["Corner", "Cycles", "Time (ms)", "Winners", "Found code", "Applied code", "Window",
                "Margin (codes)"], calibration, ["l", "r", "r", "r", "r", "r", "l", "r"]))
     add("")
-    recovery_rows = [[current_label(amps(peak)), f"{base_ms + charge_nc * 1e-9 / amps(peak):.4g}"]
-                     for peak in RECOVERY_PEAKS]
-    add(f"After done the reference beam is switched off. Pixels that held it decay as C·nUT/t, and "
-        f"dark pixels that the spot now reaches must charge up, so the first valid reading comes a "
-        f"recovery time of {base_ms:g} ms + {charge_nc:g} nA/ipeak ms after done. The benches wait "
-        f"this long before their first hold. The following table gives the recovery time at three "
-        f"peak currents.")
+    add("### 6.2 Reference between pixels")
     add("")
-    add(table(["Peak current", "Recovery (ms)"], recovery_rows, ["l", "r"]))
+    add(f"The reference beam need not land on a pixel. A reference between two pixels gives two or four "
+        f"winners, so the benches also calibrate against {in_words(references)} px (rows "
+        f"calib_reference and code_margin_reference), and the typ bench calibrates at "
+        f"{typ_reference:.2f} px before every measurement. The following table gives, for every corner "
+        f"and reference, the calib bench's winners at done with its found and applied code, and the "
+        f"codesweep bench's run of codes with {low_count} to {high_count} winners around the code that "
+        f"the search, replayed on the sweep's counts, applies, with that code's margin to the nearer "
+        f"edge of the run. The {default_reference:.2f} px lines are the default runs of section 6.1 "
+        f"({source(f'benches calib and codesweep, {every}')}).")
+    add("")
+    add(table(["Corner", "Reference (px)", "Winners", "Found code", "Applied code", "Replayed code",
+               f"{low_count} to {high_count} winners (codes)", "Margin (codes)"],
+              references_table, ["l", "r", "r", "r", "r", "r", "l", "r"]))
+    add("")
+    add("### 6.3 Calibration under mismatch")
+    add("")
+    sample_runs = ", ".join(f"{corner}_sample_N" for corner in mismatch)
+    shares = " and ".join(f"{value.value:.2f} at {corner}" for corner, (value, _) in mismatch.items())
+    add(f"Each mismatch sample of the typ bench is calibrated afresh against the reference at "
+        f"{typ_reference:.2f} px before it measures. The following table gives, for each of the "
+        f"{len(mismatch_rows)} samples at {' and '.join(mismatch)}, the code applied at done and the "
+        f"winners for the reference at that moment ({source(f'bench typ, runs {sample_runs}, row calib_mismatch')}). "
+        f"The share of samples with {low_count} to {high_count} winners is {shares}, "
+        f"against a limit of {limit_text(limits.get('calib_mismatch'))}.")
+    add("")
+    add(table(["Sample"] + [heading for corner in mismatch
+                            for heading in (f"Code, {corner}", f"Winners, {corner}")],
+              mismatch_rows, ["r"] * (1 + 2 * len(mismatch))))
+    add("")
+    add("### 6.4 Recovery")
+    add("")
+    base_ms, charge_nc = wait
+    add(f"After done the reference beam is switched off and the spot under test comes on, in the typ "
+        f"bench at {tmeas_ms:.1f} ms, {tmeas_ms - done_ms:.2f} ms after done at tt. Pixels that held the reference decay as C·nUT/t, and dark pixels that the "
+        f"spot now reaches must charge up, so a reading is valid only some time after done. The benches "
+        f"measure this recovery time from done to the first winner vector that then stays for the rest "
+        f"of the hold, the typ bench for a spot at 7.4 px after the reference at {typ_reference:.2f} px, "
+        f"the position bench in its first hold, a spot at 7.0 px after the reference at "
+        f"{position_reference:.2f} px. The following table gives the measured time at 100 pA at every "
+        f"corner and at 10 pA at tt. The 10 pA samples of the typ bench are given as their worst and "
+        f"their median. The last column is no measurement. It is the wait of the position bench, the "
+        f"length of its first hold, {base_ms:g} ms + {charge_nc:g} nA/ipeak ms from the moment the "
+        f"reference goes off ({source('benches typ and position, each line with its row and run')}).")
+    add("")
+    add(table(["Corner", "Peak", "Bench, spot", "Row and run", "Recovery (ms)", "Bench wait (ms)"],
+              recovery_table, ["l", "l", "l", "l", "r", "r"]))
     add("")
     add("## 7. Characteristics")
     add("")
@@ -898,9 +1203,9 @@ def build_document(runs, core, sweep, figures_folder, out, limits, corners, args
         f"100 pA unless stated (signoff run, benches typ, position, loop and level, {EXTRACTED}, "
         f"with the loop bench as in section 5).")
     add("")
-    add(table(["Corner", "Winners", "Error (px)", "Sweep error (px)", "Supply (uA)",
-               "Phase margin (deg)", "Tracking 100 pA", "Tracking 10 pA"],
-              corner_rows(runs, corners), ["l", "r", "r", "r", "r", "r", "r", "r"]))
+    add(table(["Corner", "Winners", "Error (px)", "Sweep error (px)", "Supply, worst window (uA)",
+               "Supply, measuring (uA)", "Phase margin (deg)", "Tracking 100 pA", "Tracking 10 pA"],
+              corner_rows(runs, corners), ["l", "r", "r", "r", "r", "r", "r", "r", "r"]))
     add("")
     add(f"The following table gives the settling time after a one-pixel step in each direction "
         f"(signoff run, bench settle, {EXTRACTED}).")
@@ -909,19 +1214,25 @@ def build_document(runs, core, sweep, figures_folder, out, limits, corners, args
               ["l", "l", "r", "r"]))
     add("")
     add(f"The following table gives the position sweep at tt from 10 pA to 1 nA (signoff run, bench "
-        f"position, {EXTRACTED}).")
+        f"position, {EXTRACTED}). The supply is given as the largest 1 ms window over calibration and "
+        f"measurement, and as the largest mean over the settled last quarter of a measurement hold. "
+        f"The recovery is the time from done to the settled winners of the first hold (7.0 px), as in "
+        f"section 6.4.")
     add("")
-    add(table(["Peak", "Worst error (px)", "Winners", "Supply (uA)"], intensity_rows(runs),
-              ["l", "r", "l", "r"]))
+    add(table(["Peak", "Worst error (px)", "Winners", "Supply, worst window (uA)",
+               "Supply, measuring (uA)", "Recovery (ms)"], intensity_rows(runs),
+              ["l", "r", "l", "r", "r", "r"]))
     add("")
 
     settle_limit = limits["settling"]["max"]
     supply_limit = limits["supply_current"]["max"]
     add(f"![Winner count against DAC code]({figure_link}/codesweep.png)")
     add("")
-    add(f"Figure 1. Winner count against the DAC code with the reference beam, 1 nA at 8.0 px "
+    add(f"Figure 1. Winner count against the DAC code with the reference beam, 1 nA at "
+        f"{default_reference:.1f} px "
         f"(`signoff run signoff/speckcentroid.toml`, bench codesweep, {every}, {EXTRACTED}). "
-        f"The dotted line marks three winners, and the corners' markers are set slightly apart.")
+        f"The dotted line marks three winners, the shaded band {RANGE_WINNERS[0]} to "
+        f"{RANGE_WINNERS[1]} winners, and the corners' markers are set slightly apart.")
     add("")
     add(f"![Settling time per corner]({figure_link}/settle.png)")
     add("")
@@ -930,9 +1241,10 @@ def build_document(runs, core, sweep, figures_folder, out, limits, corners, args
     add("")
     add(f"![Supply current per corner]({figure_link}/supply.png)")
     add("")
-    add(f"Figure 3. Supply current with the {BENCH_BIAS_NA} nA bias, largest window average over "
-        f"calibration and a 100 pA spot at 7.4 px (`signoff run signoff/speckcentroid.toml`, bench "
-        f"typ, {every}, {EXTRACTED}). The limit holds at tt.")
+    add(f"Figure 3. Supply current with the {BENCH_BIAS_NA} nA bias, as the largest 1 ms window average "
+        f"over calibration and a 100 pA spot at 7.4 px and as the mean over the settled last quarter of "
+        f"the spot's hold (`signoff run signoff/speckcentroid.toml`, bench typ, {every}, {EXTRACTED}). "
+        f"The limit holds at tt.")
     add("")
     add("## 8. Calibration logic")
     add("")

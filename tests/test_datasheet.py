@@ -53,7 +53,7 @@ def replace(path, old, new):
 def test_winner_row(tree):
     assert parameters(tree)["Winners, spot at 7.4 px"] == [
         "Winners, spot at 7.4 px", "2", "3", "4", "winners", "2 to 4",
-        "100 pA peak, FWHM 3 px, after calibration", "extracted core",
+        "100 pA peak, FWHM 3 px, after calibration at 7.50 px", "extracted core",
         "signoff run, tt/ss_cold/ff_hot",
     ]
 
@@ -69,6 +69,51 @@ def test_supply_with_leakage(tree):
     row = parameters(tree)["Supply current including logic leakage"]
     assert row[2] == "0.700"
     assert row[4] == "uA"
+
+
+def test_recovery_is_measured(tree):
+    _, corners = datasheet.read_configs()
+    rows, wait = datasheet.recovery_rows(datasheet.Runs(tree / "runs"), corners)
+    assert wait == (8.0, 1.2)
+    assert [row[4:] for row in rows] == [
+        ["1.53", "20"], ["2.12", "20"], ["2.31", "20"],
+        ["95.5", "128"], ["61.2", "128"], ["70.4", "128"],
+    ]
+    assert rows[3][3] == "mismatch_10pA, tt ipeak=10p, worst of 3 samples"
+    assert rows[5][3] == "position_error_range, tt ipeak=10p"
+
+
+@pytest.mark.parametrize("order", [(40.0, 61.2, 95.5), (95.5, 61.2, 40.0)])
+def test_worst_recovery_in_either_order(tree, order):
+    for number, (old, new) in enumerate(zip((61.2, 95.5, 40.0), order), 1):
+        replace(tree / f"runs/spec/typ/tt_ipeak_10p_sample_{number}/post.log",
+                f"recovery_ms = {old}\n", f"recovery_ms = {new}\n")
+    recovery = datasheet.sampled_recovery(datasheet.Runs(tree / "runs"), "mismatch_10pA", "tt", "tt_ipeak_10p")
+    assert (recovery.worst, recovery.median, recovery.count) == (95.5, 61.2, 3)
+
+
+def test_supply_beside_worst_window(tree):
+    _, corners = datasheet.read_configs()
+    runs = datasheet.Runs(tree / "runs")
+    assert [row[4:6] for row in datasheet.corner_rows(runs, corners)] == [
+        ["0.600", "0.550"], ["0.550", "0.450"], ["0.700", "0.620"]]
+    assert datasheet.intensity_rows(runs)[0][3:] == ["0.600", "0.500", "70.4"]
+    assert parameters(tree)["Supply current while measuring"][2] == "0.550"
+
+
+def test_reference_table(tree):
+    limits, corners = datasheet.read_configs()
+    rows = datasheet.reference_rows(datasheet.Runs(tree / "runs"), corners, limits)
+    assert len(rows) == 12
+    assert rows[10] == ["ff_hot", "7.75", "3", "13", "7", "7", "1 to 13", "6"]
+    assert rows[11] == ["ff_hot", "8.00", "3", "10", "5", "6", "2 to 11", "4"]
+
+
+def test_mismatch_codes(tree):
+    _, corners = datasheet.read_configs()
+    columns, rows = datasheet.mismatch_calibration(datasheet.Runs(tree / "runs"), corners)
+    assert list(columns) == ["tt", "ff_hot"]
+    assert rows == [["1", "8", "2", "7", "2"], ["2", "6", "3", "2", "1"]]
 
 
 def test_whole_sheet(tree):
@@ -120,3 +165,30 @@ def test_lost_simulator_print_fails(tree, capsys):
     replace(tree / "runs/spec/loop/ss_cold/run.log", "phase_margin_deg = 7.950000e+01\n", "")
     assert generate(tree) == 1
     assert "disagrees with row loop_stability at ss_cold" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("log, line", [
+    ("typ/tt_ipeak_10p_sample_2", "recovery_ms = 95.5\n"),
+    ("typ/ss_cold", "recovery_ms = 2.12\n"),
+    ("position/tt_ipeak_10p", "recovery_ms = 70.4\n"),
+    ("typ/ff_hot", "supply_meas_ua = 0.62\n"),
+    ("position/tt_ipeak_30p", "supply_meas_ua = 0.51\n"),
+])
+def test_missing_measured_figure_fails(tree, capsys, log, line):
+    replace(tree / f"runs/spec/{log}/post.log", line, "")
+    assert generate(tree) == 1
+    assert f"no figure {line.split(' = ')[0]}" in capsys.readouterr().err
+    assert not (tree / "out" / "datasheet.md").exists()
+
+
+def test_missing_sample_fails(tree, capsys):
+    shutil.rmtree(tree / "runs/spec/typ/tt_ipeak_10p_sample_3")
+    assert generate(tree) == 1
+    assert "row mismatch_10pA at tt holds [3] samples" in capsys.readouterr().err
+
+
+def test_share_against_samples_fails(tree, capsys):
+    replace(tree / "runs/spec/values.csv", 'calib_mismatch,"ff_hot, mean of 2 samples",0.5,',
+            'calib_mismatch,"ff_hot, mean of 2 samples",1.0,')
+    assert generate(tree) == 1
+    assert "its samples' reference_in_range average 0.5" in capsys.readouterr().err

@@ -1,0 +1,24 @@
+# Datasheet test case
+
+This folder is the input of tests/test_datasheet.py. It is a trimmed copy of
+the folders that `make datasheet-doc` reads, laid out as signoff writes them.
+
+| Folder | Contents |
+|---|---|
+| runs/ | report.json and spec/ of `signoff run signoff/speckcentroid.toml` |
+| core/ | report.json and spec/values.csv of `signoff run signoff/ring_core.toml` |
+| sweep/ | the two records of `make sweep`, a few rows each |
+
+Each run folder keeps only the log that the generator reads (post.log,
+command.log or, for loop and level, run.log). Post logs keep their figure
+lines, and a comment line only where the generator reads it (the clock period
+of calib, the done time of typ at tt). Where the generator reads a deck
+parameter (reference, tmeas, trecover), run.sp is cut down to its title line
+and those .param lines, in the order signoff writes them.
+
+The mismatch rows hold 2 samples in place of 20, and mismatch_10pA holds 3 so
+that its median is one sample. The values were edited so that the corners
+differ, one ff_hot sample of calib_mismatch misses the 2-to-4-winner range, the
+10 pA recovery times are out of order and the codesweep counts between pixels
+give no three-winner code at 7.5 px. The value table states every sample
+count and agrees with the logs.
