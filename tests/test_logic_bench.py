@@ -46,18 +46,24 @@ def test_reference_table():
 
 
 def test_two_wide_window():
-    # a bit kept at two winners would climb to 15 and apply 8
-    assert expected_search(TWO_WIDE) == (4, 2)
+    # the count never falls below two, so every bit is kept
+    assert expected_search(TWO_WIDE) == (15, 8)
     assert window(TWO_WIDE) == [3, 4]
 
 
-def test_bit_kept_at_exactly_three():
-    table = [16] * 3 + [3] * 6 + [2] * 7
-    assert expected_search(table) == (8, 4)
+def test_bit_kept_at_exactly_two():
+    table = [16] * 3 + [3] * 6 + [2] * 3 + [1] * 4
+    assert expected_search(table) == (11, 6)
+
+
+def test_bit_cleared_at_one():
+    # a bit kept at three winners or more alone would stop at 8
+    table = [16, 4, 3, 2, 1] + [1] * 11
+    assert expected_search(table) == (3, 2)
 
 
 def test_no_window():
-    assert expected_search(HALF_PIXEL) == (3, 2)
+    assert expected_search(HALF_PIXEL) == (15, 8)
     assert window(HALF_PIXEL) == []
 
 
@@ -125,3 +131,13 @@ def test_judge_catches_late_done_and_moving_code():
     assert judge(Case("reference"), cycles(6, 37, 45), REFERENCE).failures == 1
     assert judge(Case("reference"), cycles(7, 37, 52), REFERENCE).failures == 1
     assert judge(Case("window", window=2), cycles(6, 37, 52), REFERENCE).failures == 1
+
+
+def test_judge_catches_final_code_on_range_edge():
+    # the search is right, but code 1 gives five winners, so the applied
+    # code 2 sits on the lower edge of the 2-to-4 range
+    table = [16, 5, 3, 2] + [1] * 12
+    result = judge(Case("edge"), cycles(2, 37, 52), table)
+    assert result.expected == 2
+    assert result.failures == 1
+    assert any("inside" in name and not passed for name, passed in result.checks)
