@@ -48,6 +48,24 @@ The window therefore runs from code 1 to 12 at tt, 1 to 14 at ss_cold and
 2 to 11 at ff_hot. The calib bench's search, which starts from discharged
 photodiodes, finds codes 12, 14 and 10 and applies 6, 7 and 5.
 
+A reference between two pixels never gives three winners at 7.5 px, and its
+count never falls below two up to code 15 at any corner, so the search keeps
+every bit and applies code 8 (``signoff sim signoff/speckcentroid.toml
+codesweep --corner tt,ss_cold,ff_hot --at reference=7.25,7.5,7.75``,
+extracted core, with the holds of section 3.31). The following table gives
+the codes at which each count is seen.
+
+=======  =========================  =================  =========================
+Corner   7.25 px                    7.5 px             7.75 px
+=======  =========================  =================  =========================
+tt       4: 1-2, 3: 3-6, 2: 7-15    4: 1-3, 2: 4-15    4: 1-2, 3: 3-6, 2: 7-15
+ss_cold  4: 1-2, 3: 3-6, 2: 7-15    4: 1-4, 2: 5-15    4: 1-2, 3: 3-6, 2: 7-15
+ff_hot   4: 1, 3: 2-5, 2: 6-15      4: 1-3, 2: 4-15    4: 1, 3: 2-5, 2: 6-15
+=======  =========================  =================  =========================
+
+Code 0 gives 16 winners at every position. The applied code 8 therefore sits
+seven codes inside the codes that give 2 to 4 winners.
+
 3. Design failures
 ==================
 
@@ -375,16 +393,37 @@ both ways. A triangle of flow current at 2 nA/ms in a transient now gives
 3.26 Model and transistors at 10 and 30 pA
 ------------------------------------------
 
-At 10 pA and 30 pA the transistors' position bench has two winners at 7.25
-and 7.75 px, and the model three (``make sweep``, file
-doc/sweep/model_against_transistors.csv, four of 35 points). At 7.25 px and
-30 pA an operating point of the transistor channel (schematic core, code 6,
-plain ngspice at tt) gives three winners as well, with the side cell's flow
-at 10.0 nA, 0.2 nA above the comparator's rising threshold. The two views
-agree there to 0.15 mV in every c, so the difference lies in the path that
-the transistor bench's transient takes to that point, which the model does
-not follow. The model_agreement row is set at 100 pA, where the sets agree,
-and this difference is not fixed.
+At 10 pA and 30 pA the transistors' position bench had two winners at 7.25
+and 7.75 px and the model three (``make sweep`` of commit 2c14f86, four of 35
+points, 0.50 px). With the model bench comparing all five intensities, the
+model's run also failed the settle check at 10 pA, because its third winner
+at 7.75 px came in 25.5 ms into the 27 ms hold. Two causes were found and
+mended, each confirmed by ``signoff sim signoff/speckcentroid.toml model
+--corner tt`` (extracted core, schematic periphery).
+
+The first was the level at low light. At 7.25 px and 10 pA the operating
+points of both views (schematic core, code 6, plain ngspice at tt) agreed to
+0.25 mV in every c, but the model's level sat 0.8 mV low and its vres 1.1 mV
+low, so the side cell's flow was 10.6 nA against 8.5 nA on transistors. The
+residual that the model took off the sum was the small difference of two
+427 pA currents, the level fit ignored it, and each pixel mirror's sum output
+adds about 30 fA of junction leakage. The level's diode count and residual
+are now fitted together from the DAC block down to 3.2 pA, and a zero-light
+run of the cell gives the sum output's own leakage. The model then agreed at
+all 35 points.
+
+The second was the comparator's hysteresis. The model switched every cell at
+the mean threshold (9.59 nA), while the transistor comparator switches at
+9.81 nA rising and 9.36 nA falling, so a side cell's state depends on the
+path that the spot takes. The model's output now feeds back on its threshold
+by the fitted hysteresis. With the first 100 kOhm output resistance the
+latch's 1 ns loop drove the time step to picoseconds, and the output now
+drives its 10 fF load through 100 MOhm (about 1 us).
+
+The side cells of the model still end close to their thresholds (9.83 nA at
+7.75 px and 100 pA against 9.81 nA rising, 9.21 nA at 7.25 px and 30 pA
+against 9.36 nA falling), so an error of 1 to 2% in a lateral current can
+still flip one. Section 3.23 gives the reason.
 
 3.27 Count table of the logic bench
 -----------------------------------
@@ -412,6 +451,88 @@ its bounds (n of 3.0). The second cell's flow drain now goes to vdd.
 Yosys's own SystemVerilog reader stops at the size casts (5'(x)) of
 rtl/wta_cal.sv. The flow reads the RTL through the slang front end built
 into Yosys (SYNTH_HDL_FRONTEND = slang), and the RTL is unchanged.
+
+3.30 Search on a reference between pixels and under mismatch
+------------------------------------------------------------
+
+The search kept a bit only while three cells won. A reference between two
+pixels gives four winners or two and never three, so at 7.5 px and tt it
+cleared codes 8 and 4, kept 2 and 3 and applied code 2, one code from the
+lower edge of the codes that give 2 to 4 winners. Under mismatch a side cell
+of a centred reference is decided by 1 to 2 nA of flow, the difference of
+two lateral currents of 120 to 130 nA, so one side cell can drop out at a
+low code. In 20 samples with the reference at 8.0 px the search applied any
+code from 1 to 8, and one sample at ff_hot found no three-winner code at all,
+applied code 1 and left a lone winner at cell 15.
+
+The codesweep bench was run for 20 samples at tt and ff_hot with the
+reference at 7.0, 7.25, 7.5, 7.75 and 8.0 px (``signoff sim
+signoff/speckcentroid.toml codesweep --corner tt,ff_hot --samples 20 --at
+reference=7.0,7.25,7.5,7.75,8.0``, extracted core, schematic periphery,
+before the holds of section 3.31). In the 184 samples that settled, code 1
+gave 3 to 5 winners, so the lower edge of the 2-to-4 range lies at code 1 or
+2, while the count fell below two anywhere from code 4 to beyond code 15.
+With the search replayed on the counts of every settled sweep (those samples
+and the ten runs without mismatch), a bit kept at three winners left the
+applied code on or outside the range's edge in 17 of 194 sweeps, and a bit
+kept at two winners left every one at least one code inside. The search now
+keeps a bit while at least two cells win and still applies (found + 1)/2.
+Neither a floor on the applied code nor a new DAC range was needed. A floor
+of 3 would put the applied code on the upper edge in three sweeps, whose
+count falls to one at code 4.
+
+With the reference at 7.5 px the search now applies code 8 in 18 of 20
+samples at tt (7 and 2 in the others) and 17 of 20 at ff_hot (6, 6 and 2),
+and every sample ends with two or three winners. The 20 typ samples at
+ff_hot and 100 pA put 0.95 within 0.5 px (row dark_mismatch_hot, 0.90
+before), and those at tt put 1.00 within 0.5 px at 100 pA and within 1 px
+at 10 pA (``signoff sim signoff/speckcentroid.toml typ --corner tt --samples
+20`` and ``signoff sim signoff/speckcentroid.toml typ --corner ff_hot
+--samples 20 --at ipeak=100p``). ``make mc`` runs the calib and codesweep
+benches of every sample at the five references and tables the result in
+doc/mc/calibration.csv.
+
+3.31 Code sweep unsettled at codes 0 and 1
+------------------------------------------
+
+Under mismatch the code sweep failed as unsettled in 16 of 200 samples,
+because the winners at code 0 or code 1 still changed 1.7 to 2 ms after the
+step, in the last quarter of a 2 ms hold. At code 0 the cells carry only
+their own sink, so a cell whose flow sits near the comparator's threshold
+decides slowly, and the reference beam had come on with the code-0 hold, so
+the photodiodes were still charging. The beam now comes on 2 ms before the
+sweep starts and every code is held 3 ms.
+
+3.32 Sub-pixel hold at 30 pA
+----------------------------
+
+On transistors at 30 pA a side cell of the position bench's 7.25 px hold
+changed 8.7 ms after its step, 15 us before the last quarter of the
+11.7 ms hold, as read from the model bench's transistor run at tt. The
+sub-pixel holds now last 6 ms + 0.3 nA/ipeak ms (16 ms at 30 pA).
+
+3.33 Model missing on a fresh clone
+-----------------------------------
+
+Every sign-off configuration loads the compiled model through spice.osdi,
+but only ``make test`` built it, so ``make typ`` and ``make calib`` stopped
+on a fresh clone with "there is no file build/speckcentroid.osdi". Every
+target that runs a bench now depends on the model, the logic's library, the
+Python packages and the drawn core, and CI runs ``make typ SPOT=7.4
+IPEAK=100p`` from a clean build before ``make test``.
+
+3.34 Recovery given as the benches' wait
+----------------------------------------
+
+The datasheet's recovery table gave the benches' wait (8 ms + 1.2 nA/ipeak
+ms) as the recovery time, and its position table gave the calibration's
+supply window at every intensity. The typ and position benches now print
+recovery_ms, from done to the first winner vector that stays, and
+supply_meas_ua, the mean supply over the settled last quarter of the
+measured hold. The datasheet gives both as measured, beside the wait and the
+worst window. Note that the spot under test is applied about 0.8 ms after
+done, so a recovery at that floor means that the winners had already
+reached the spot's vector.
 
 4. Matching runs
 ================

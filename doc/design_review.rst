@@ -197,7 +197,97 @@ copy off the sum, and the level bench's operating point at tt and 0 C
 converged to a false state with gmin at 1 fS, which led to 10 fS. Every
 crossing now meets its rows.
 
-4. Open points
+4. Review of the signed-off channel
+===================================
+
+The channel with every row met was read as netlists and waveforms, with the
+search rebuilt from the waveforms of each mismatch sample and the main
+command tried on a fresh clone. The plan's additions on the reference
+position and the CI time were reviewed by hand calculation. Each finding is
+listed in the following table with the run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R5
+     - With the reference at 7.5 px the ring gives 4 or 2 winners and never
+       3, so the search cleared 8 and 4, kept 2 and 3 and applied code 2,
+       one code from the lower edge of the 2-to-4 range. Every bench
+       calibrated at 8.0 px.
+     - serious
+     - Every calibrating bench takes ``reference``, and typ calibrates at
+       7.5 px. The search keeps a bit while two cells win (design notes,
+       section 3.30), so at 7.25 to 7.75 px it keeps every bit and applies
+       code 8, seven codes inside the range.
+     - ``calib_reference`` and ``code_margin_reference`` at every corner;
+       typ at 7.5 px in every row that runs it
+   * - R6
+     - Under mismatch the search applied any code from 1 to 8; one sample
+       at ff_hot found no three-winner code, applied code 1 and gave a lone
+       far winner and 1.6 px of error.
+     - serious
+     - The same rule, judged per sample. In 194 settled code sweeps at five
+       reference positions (tt and ff_hot, 20 samples each) the replayed
+       search leaves every applied code at least one code inside its
+       sample's range. ``make mc`` tables the calib and codesweep benches
+       of every sample at those positions.
+     - ``calib_mismatch`` at tt and ff_hot, ``dark_mismatch_hot``,
+       doc/mc/calibration.csv
+   * - R7
+     - ``model_agreement`` read 0.00 px at 100 pA while the sweep records
+       showed 0.50 px at 10 and 30 pA.
+     - serious
+     - The model bench compares all five intensities and prints the worst.
+       The level's residual at low light and the comparator's hysteresis
+       were mended in the model (design notes, section 3.26).
+     - ``model_agreement`` (``agreement_10p_px`` to ``agreement_1n_px``)
+   * - R8
+     - The ramp bench's ideal bias forced its current into ibias at
+       vdd = 0, and the lit ramp's stop at ss_cold was given a 'tool:'
+       reason.
+     - serious
+     - The ramp bench's bias follows the supply (design notes, section
+       3.7).
+     - ``ramp_lit_winners``, ``ramp_winners``, ``ramp_cycles``
+   * - R9
+     - ``make typ`` and ``make calib`` stopped on a fresh clone because only
+       ``make test`` built the model.
+     - moderate
+     - Every target builds what its run needs, and CI runs ``make typ
+       SPOT=7.4 IPEAK=100p`` from a clean build before ``make test``.
+     - CI
+   * - R10
+     - The datasheet's recovery table was the benches' wait, and its
+       position table gave the calibration's supply window at every
+       intensity.
+     - moderate
+     - typ and position print ``recovery_ms`` and ``supply_meas_ua``, and the
+       datasheet gives them as measured beside the wait and the worst
+       window.
+     - datasheet, section 6
+   * - P2
+     - Three off-centre references with 20 samples at two corners would
+       add about 120 calibrating runs to CI.
+     - serious
+     - typ calibrates at 7.5 px, so the mismatch rows judge the harder
+       position with no added run. Other positions under mismatch are
+       ``make mc``.
+     - CI wall time (README, section 2)
+   * - P3
+     - A three-winner window cannot exist at 7.5 px, and resistor matching
+       cannot close a margin of 1 to 2 nA on 125 nA.
+     - serious
+     - Each sample is judged on its own range, and no area is spent on
+       resistor matching.
+     - ``calib_mismatch``, doc/mc/calibration.csv
+
+5. Open points
 ==============
 
 Start-up under a supply ramp from zero is not shown at ss_cold, where
