@@ -136,26 +136,42 @@ With the supply ramped from zero, ngspice stopped advancing at ss_cold (0 C,
 1.62 V) and every run at that corner timed out after 30 minutes, while the
 same circuit from its operating point at full supply runs in about a minute.
 The benches start from the operating point at full supply, and the reset
-release is taken as power-up.
+release is taken as power-up. The ramp bench (bench/ramp.sp) shows the
+supply coming up from zero.
 
-The stall was traced on the calib deck at ss_cold with a 100 us ramp, each
-run to a fixed simulated time in plain ngspice. It sets in between 8 us and
-15 us, with the supply between 0.13 V and 0.24 V. bias_gen and cal_dac alone
-ramp through in 2 s. With the ring core and its lit photodiodes added the
-run stops, and it runs through again (12 s for 300 us) when the reference
-beam is off until the supply is up. The lit photodiodes pull their nodes
-below ground into forward bias while no cascode can yet supply the light.
-The same lit span at tt runs in 17 s. None of the following changes made
-the lit run at ss_cold finish: gear integration, rshunt of 1e15 Ohm and a
-ramp of 1 ms (each run to 0.5 ms, or 1.5 ms for the slow ramp, and stopped
-by hand after 6.5 minutes), gmin of 1e-12, abstol of 1e-16, reltol of 1e-4
-and itl4 of 100 (each run to 15 us and stopped after one minute), and the
-logic left out of the deck (run to 25 us and stopped after one minute, while
-8 us finished in 17 s). The ramp bench
-(bench/ramp.sp) therefore switches the reference beam on 0.2 ms after the
-supply is up at every corner, and runs the beam on throughout at tt and
-ff_hot. The lit ramp at ss_cold stays open in the pending list with a
-'tool:' reason.
+The stall sets in between 8 us and 15 us of a 100 us ramp, with the supply
+between 0.13 V and 0.24 V, and only with the reference beam on. Eight option
+changes (gear integration, rshunt, a 1 ms ramp, gmin, abstol, reltol, itl4,
+the logic left out) did not make the lit run finish. The bench bias was then
+an ideal 50 nA source, which forced its current into ibias at vdd = 0 and
+held that node a diode drop above the supply. The ramp bench now feeds ibias
+from a self-cascode PMOS mirror from vdd whose 50 nA reference needs about
+0.1 V of headroom, so ibias stays at 26 to 30 mV while vdd is 0.18 to 0.22 V
+(50.0 nA at full supply at every corner). The lit run at ss_cold still
+stopped (``signoff sim signoff/speckcentroid.toml ramp --corner ss_cold
+--at tlight=0``), so the bias was not the cause.
+
+A plain ngspice trace with the largest step set to 1 s showed the time step
+falling to 2 to 7 ps at 13.709 us (vdd 0.222 V) on node pd8. One pixel's
+input path alone (photodiode, cascode and mirror) stopped at the same
+photodiode voltage, -0.290 V, and so did the schematic core. Swept alone at
+0 C, the kit's photodiode junction shows its charge jumping by 15 fC at
+0.290 V of forward bias, half the sidewall's built-in potential, where its
+capacitance law changes form (10 fC at 0.267 V at 27 C, 1.6 fC at 0.231 V at
+70 C). With the supply off and the beam on at 0 C, the centre pixel floats
+to 0.297 V of forward bias, and on its way back Newton iteration cannot
+cross that jump. At tt and ff_hot the lit nodes never reach it, which is why
+the lit ramp always ran there. Holding the pixel cascodes off until the
+supply reached 0.9 V only moved the stop to the moment they turned on.
+
+The ramp bench now starts every photodiode node at 0 V, as when the beam
+and the supply are switched on together. The centre pixel then reaches at
+most 27 mV of forward bias before the mirror holds it, and the lit ramp
+runs at every corner (63 s at ss_cold) with 37 cycles and 3 winners
+(row ramp_lit_winners). A beam that is on long before the supply comes up,
+which leaves the lit photodiodes at their open-circuit voltage at 0 C,
+cannot be simulated with the kit's junction in ngspice 45, and no row
+covers that case.
 
 3.8 Operating point on a ramped supply
 --------------------------------------
@@ -274,7 +290,9 @@ from pixels that were still high, and a spot at 2.0 px gave one winner. A
 vdd while the covered photodiode charges, and nothing overshoots. The benches
 that calibrate therefore start with vdark at vdd and every photodiode node
 at 0 V, and the ramp bench shows that state arising from a supply that
-comes up from zero at every corner. No circuit holds the copies off if the
+comes up from zero at every corner, its photodiode nodes starting at 0 V
+and its bias fed from a PMOS mirror that follows the supply (section 3.7).
+No circuit holds the copies off if the
 covered photodiode is discharged while the supply is already up (a glitch on
 the photodiode, not a power-up). That case is not covered by a row.
 

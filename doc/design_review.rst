@@ -290,7 +290,11 @@ listed in the following table with the run that now covers it.
 5. Open points
 ==============
 
-Start-up under a supply ramp from zero is not shown at ss_cold, where
-ngspice stalls near 0.53 V, and no circuit holds the dark copies off if the
-covered photodiode is discharged at full supply. Both stand in the pending
-list.
+A beam that is on long before the supply comes up leaves the lit
+photodiodes forward-biased, and at 0 C ngspice cannot bring them back across
+a step in the kit's junction charge (design notes, section 3.7). The ramp
+bench therefore switches the beam on with the supply. No circuit holds the
+dark copies off if the covered photodiode is discharged at full supply.
+Neither case is covered by a row. The comparators, cal_dac and bias_gen are
+not drawn yet, and the channel rows run on the extracted core with a
+schematic periphery; the pending list names them.
