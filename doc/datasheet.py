@@ -918,18 +918,23 @@ def plot_codesweep(path, counts):
     save_plot(pyplot, figure, path)
 
 
+def paired_bars(axes, values, labels):
+    """Two bars per corner from VALUES ({corner: (first, second)})."""
+    names = list(values)
+    places = range(len(names))
+    width = 0.35
+    for side, label in zip((-1, 1), labels):
+        index = 0 if side < 0 else 1
+        axes.bar([place + side * width / 2 for place in places],
+                 [values[name][index] for name in names], width, label=label)
+    axes.set_xticks(list(places), names)
+
+
 def plot_settle(path, data):
     settle, limit = data
     pyplot, figure, axes = new_plot()
-    names = list(settle)
-    places = range(len(names))
-    width = 0.35
-    axes.bar([place - width / 2 for place in places], [settle[name][0] for name in names], width,
-             label="7.0 to 8.0 px")
-    axes.bar([place + width / 2 for place in places], [settle[name][1] for name in names], width,
-             label="8.0 to 7.0 px")
+    paired_bars(axes, settle, ("7.0 to 8.0 px", "8.0 to 7.0 px"))
     axes.axhline(limit, color="red", linestyle="--", linewidth=1, label=f"limit {limit:g} ms")
-    axes.set_xticks(list(places), names)
     axes.set_ylabel("settling time (ms)")
     axes.legend()
     save_plot(pyplot, figure, path)
@@ -938,14 +943,7 @@ def plot_settle(path, data):
 def plot_supply(path, data):
     supply, limit = data
     pyplot, figure, axes = new_plot()
-    names = list(supply)
-    places = range(len(names))
-    width = 0.35
-    axes.bar([place - width / 2 for place in places], [supply[name][0] for name in names], width,
-             label="largest 1 ms window")
-    axes.bar([place + width / 2 for place in places], [supply[name][1] for name in names], width,
-             label="while measuring")
-    axes.set_xticks(list(places), names)
+    paired_bars(axes, supply, ("largest 1 ms window", "while measuring"))
     axes.axhline(limit, color="red", linestyle="--", linewidth=1, label=f"limit {limit:g} uA at tt")
     axes.set_ylabel("supply current (uA)")
     axes.set_ylim(0, limit * 1.15)
