@@ -443,6 +443,14 @@ The side cells of the model still end close to their thresholds (9.83 nA at
 against 9.36 nA falling), so an error of 1 to 2% in a lateral current can
 still flip one. Section 3.23 gives the reason.
 
+The sweep records (``make sweep``, doc/sweep/) take each point as a DC
+operating point of the model, swept up from 2.0 px with the code held, and
+still give three winners at those four points, where the transistors'
+transient bench gives two. With the comparator's hysteresis in the model,
+the DC sweep and the bench reach the side cell from different states, so
+the records compare two paths and not the two views. The model bench runs
+both views through the same transient deck.
+
 3.27 Count table of the logic bench
 -----------------------------------
 
