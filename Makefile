@@ -70,9 +70,12 @@ REFERENCES := 7.0,7.25,7.5,7.75,8.0
 
 mc: $(SIM_DEPS)
 	signoff sim $(CONFIG) typ --corner tt --samples 20
-	signoff sim $(CONFIG) calib codesweep --corner tt,ff_hot --samples 20 \
-	  --at reference=$(REFERENCES) -j $(JOBS) --out $(MC_RUNS)
-	$(PYTHON) -m measure.mc_table $(MC_RUNS)/spec doc/mc/calibration.csv
+	signoff sim $(CONFIG) calib --corner tt,ff_hot --samples 20 \
+	  --at reference=$(REFERENCES) -j $(JOBS) --out $(MC_RUNS)/calib
+	signoff sim $(CONFIG) codesweep --corner tt,ff_hot --samples 20 \
+	  --at reference=$(REFERENCES) -j $(JOBS) --out $(MC_RUNS)/codesweep
+	$(PYTHON) -m measure.mc_table $(MC_RUNS)/calib/spec/calib $(MC_RUNS)/codesweep/spec/codesweep \
+	  doc/mc/calibration.csv
 
 # Each block's shortest bench at the crossed corners
 crossings: $(SIM_DEPS)

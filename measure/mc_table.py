@@ -109,9 +109,9 @@ def judge(key, calib_folder, sweep_folder):
     return sample
 
 
-def collect(runs):
-    calib = sampled_runs(runs / "calib")
-    sweep = sampled_runs(runs / "codesweep")
+def collect(calib_runs, sweep_runs):
+    calib = sampled_runs(calib_runs)
+    sweep = sampled_runs(sweep_runs)
     keys = sorted(set(calib) | set(sweep))
     return [judge(key, calib.get(key), sweep.get(key)) for key in keys]
 
@@ -161,13 +161,14 @@ def write_csv(path, samples, command):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.mc_table")
-    parser.add_argument("runs", type=Path, help="the spec folder of a signoff sim run")
+    parser.add_argument("calib", type=Path, help="run folders of the calib bench")
+    parser.add_argument("sweep", type=Path, help="run folders of the codesweep bench")
     parser.add_argument("out", type=Path, help="CSV to write")
     parser.add_argument("--command", default="make mc (python3 -m measure.mc_table)")
     args = parser.parse_args(argv)
 
     try:
-        samples = collect(args.runs)
+        samples = collect(args.calib, args.sweep)
     except MeasureError as error:
         print(f"mc_table: FAIL: {error}", file=sys.stderr)
         return 1
