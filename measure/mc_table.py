@@ -13,7 +13,8 @@ from .figures import CODES, RANGE_WINNERS, range_margin, winner_range
 
 RUN_NAME = re.compile(r"^(?P<corner>[a-z]+(?:_[a-z]+)?)_reference_(?P<reference>[0-9.]+)_sample_(?P<sample>\d+)$")
 FIGURE = re.compile(r"^([a-z0-9_]+) = (\S+)$")
-CALIB_FIGURES = ("winners", "found_code", "final_code")
+CALIB_FIGURES = ("cycles", "winners", "found_code", "final_code")
+CYCLE_LIMIT = 40
 MIN_MARGIN = 1
 
 
@@ -57,6 +58,7 @@ class Sample:
     corner: str
     reference: float
     sample: int
+    cycles: int = None
     winners: int = None
     found: int = None
     final: int = None
@@ -88,6 +90,7 @@ def judge(key, calib_folder, sweep_folder):
     if calib is None or any(name not in calib for name in CALIB_FIGURES):
         notes.append("calib run failed")
     else:
+        sample.cycles = int(calib["cycles"])
         sample.winners = int(calib["winners"])
         sample.found = int(calib["found_code"])
         sample.final = int(calib["final_code"])
@@ -130,10 +133,12 @@ def summary(samples):
     for corner, reference in groups:
         group = [s for s in samples if (s.corner, s.reference) == (corner, reference)]
         finals = " ".join(text(s.final) if s.final is not None else "-" for s in group)
+        late = sum(s.cycles is not None and s.cycles > CYCLE_LIMIT for s in group)
         lines.append(
             f"{corner} reference {reference:g} px: {sum(s.calibrated for s in group)} of {len(group)}"
             f" with 2 to 4 winners, {sum(s.inside for s in group)} of {len(group)} with the final"
-            f" code at least {MIN_MARGIN} code inside; final codes {finals}"
+            f" code at least {MIN_MARGIN} code inside, {late} with winners still moving after"
+            f" {CYCLE_LIMIT} cycles; final codes {finals}"
         )
     passed = sum(sample.passed for sample in samples)
     lines.append(f"{passed} of {len(samples)} samples meet both")
@@ -147,12 +152,12 @@ def write_csv(path, samples, command):
         " extracted core and schematic periphery; the margin is the calib bench's final code against that sample's codesweep counts",
     ]
     header += [f"# {line}" for line in summary(samples)]
-    columns = ["corner", "reference_px", "sample", "winners", "found_code", "final_code",
+    columns = ["corner", "reference_px", "sample", "cycles", "winners", "found_code", "final_code",
                "sweep_counts", "range_low", "range_high", "margin", "passed", "note"]
     rows = [",".join(columns)]
     for s in samples:
         counts = " ".join(map(str, s.counts)) if s.counts is not None else ""
-        rows.append(",".join([s.corner, f"{s.reference:g}", str(s.sample), text(s.winners),
+        rows.append(",".join([s.corner, f"{s.reference:g}", str(s.sample), text(s.cycles), text(s.winners),
                               text(s.found), text(s.final), counts, text(s.low), text(s.high),
                               text(s.margin), str(int(s.passed)), s.note]))
     path.parent.mkdir(parents=True, exist_ok=True)
