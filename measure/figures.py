@@ -97,15 +97,22 @@ def calibration_cycles(clock_rises, release, done, changes, period, end):
 # ----------------------------------------------------------------------
 
 CODE_BITS = 4
+TRIALS = 3
 CODES = 1 << CODE_BITS
 WINDOW_WINNERS = 3
 KEEP_WINNERS = 2
 RANGE_WINNERS = (2, 4)
+LOWER_EDGE = 2
+
+
+def trial_bits():
+    """Bits that the search tries, most significant first (bit 0 never)."""
+    return [1 << (CODE_BITS - 1 - index) for index in range(TRIALS)]
 
 
 def applied_code(found):
     """Code that the logic applies after a search that ended on found."""
-    return (found + 1) >> 1
+    return (found + LOWER_EDGE) >> 1
 
 
 def search_from_counts(winners, keep=KEEP_WINNERS):
@@ -115,8 +122,8 @@ def search_from_counts(winners, keep=KEEP_WINNERS):
     its code may differ from what the search sees on its own path.
     """
     code = 0
-    for index in range(CODE_BITS):
-        trial = code | (1 << (CODE_BITS - 1 - index))
+    for bit in trial_bits():
+        trial = code | bit
         if trial not in winners:
             raise MeasureError(f"no winner count at code {trial} for the search")
         if winners[trial] >= keep:
@@ -159,9 +166,8 @@ def three_winner_window(winners):
     return min(inside), max(inside)
 
 
-def window_margin(low, high, final=None):
+def window_margin(low, high, final):
     """Codes between the applied code and the nearer edge of the window."""
-    final = applied_code(high) if final is None else final
     return min(final - low, high - final)
 
 
@@ -169,36 +175,36 @@ def search_result(codes, final):
     """Found and applied code from the codes seen during the search.
 
     codes are the code values in order from reset release to done, one
-    per clock cycle. The trials set the bits from the most significant
-    down, so trial k has bit 3-k set, the lower bits clear and the upper
+    per clock cycle. The trials set bits 3 to 1 from the most significant
+    down, so trial k has its own bit set, the lower bits clear and the upper
     bits as found so far. The applied code shows whether the last trial
-    kept bit 0.
+    kept its bit.
     """
     sequence = [int(code) for code in codes]
     runs = [code for index, code in enumerate(sequence) if index == 0 or code != sequence[index - 1]]
     while runs and runs[0] == 0:
         runs.pop(0)
 
-    # A found code of 1 applies 1, which merges with the last trial.
-    trials = runs[:-1] if len(runs) == CODE_BITS + 1 else runs
-    if len(trials) != CODE_BITS or runs[-1] != final:
+    # A found code of 2 applies 2, which merges with the last trial.
+    trials = runs[:-1] if len(runs) == TRIALS + 1 else runs
+    if len(trials) != TRIALS or runs[-1] != final:
         raise MeasureError(
-            f"codes {runs} after reset release are not a {CODE_BITS}-bit search ending on {final}"
+            f"codes {runs} after reset release are not a {TRIALS}-trial search ending on {final}"
         )
 
     previous = 0
-    for index, code in enumerate(trials):
-        bit = 1 << (CODE_BITS - 1 - index)
+    for code, bit in zip(trials, trial_bits()):
         upper = code & ~(2 * bit - 1)
         if not code & bit or code & (bit - 1) or upper not in (previous, previous & ~(2 * bit)):
-            raise MeasureError(f"code {code} is not trial {index + 1} of a search (codes {runs})")
+            raise MeasureError(f"code {code} is not a trial of bit {bit} (codes {runs})")
         previous = code
 
-    upper = trials[-1] & ~1
-    last_bit = final - (upper >> 1)
-    if last_bit not in (0, 1):
-        raise MeasureError(f"applied code {final} does not follow the last trial {trials[-1]}")
-    return upper | last_bit, final
+    last = trial_bits()[-1]
+    upper = trials[-1] & ~last
+    for found in (upper | last, upper):
+        if applied_code(found) == final:
+            return found, final
+    raise MeasureError(f"applied code {final} does not follow the last trial {trials[-1]}")
 
 
 # ----------------------------------------------------------------------

@@ -18,7 +18,7 @@ module wta_cal (
   // After power-up the dark-current copies charge every photodiode node up,
   // and the reference beam's pixels need about 1.2 ms to come back. With six
   // cycles the first trial read one winner at every corner, eight was right,
-  // and ten keep a margin within the 40-cycle budget (37 used).
+  // and ten keep a margin within the 40-cycle budget (32 used).
   localparam int SETTLE_CYCLES = 10;
   localparam int TRIAL_CYCLES  = 5;
   localparam int FINAL_CYCLES  = 5;
@@ -34,14 +34,17 @@ module wta_cal (
   // Final code placement
   // ---------------------------------------------------------------------------
 
-  // The search ends one step below the code where the count falls under two.
-  // The applied code is moved back towards the middle of the 2-to-4 range,
-  // whose lower edge lies at code 1 or 2.
-  localparam int FINAL_OFFSET  = 1;
-  localparam int FINAL_SHIFT   = 1;
+  // The search sets bits 3 to 1 and ends on the last even code that kept two
+  // winners. The applied code is the middle between that code and code 2,
+  // where the 2-to-4 range begins at the latest, so bit 0 is never tried.
+  // Coming down from a one-winner trial the ring keeps its lone winner about
+  // one code lower than on the way up, and half the found code put the
+  // applied code on the lower edge in three of 178 mismatch samples.
+  localparam logic [3:0] LAST_TRIAL_BIT = 4'b0010;
+  localparam int         LOWER_EDGE     = 2;
 
   function automatic logic [3:0] final_code(input logic [3:0] last_pass);
-    return 4'((5'(last_pass) + 5'(FINAL_OFFSET)) >> FINAL_SHIFT);
+    return 4'((5'(last_pass) + 5'(LOWER_EDGE)) >> 1);
   endfunction
 
   // ---------------------------------------------------------------------------
@@ -129,7 +132,7 @@ module wta_cal (
           if (wait_count == WAIT_BITS'(TRIAL_CYCLES - 1)) begin
             wait_count <= '0;
             trial_bit  <= trial_bit >> 1;
-            if (trial_bit[0]) begin
+            if (trial_bit == LAST_TRIAL_BIT) begin
               state <= FINAL;
               code  <= final_code(found);
             end else begin

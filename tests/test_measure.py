@@ -511,14 +511,14 @@ TRIAL = 0.5e-3
 
 
 def search_steps(high):
-    """Code steps of the logic's search when codes up to high give three."""
+    """Code steps of the logic's search when codes up to high keep two."""
     steps, code, bit, time = [], 8, 8, SEARCH_START
-    while bit:
+    while bit > 1:
         steps.append((time, code))
         time += TRIAL
         kept = code if code <= high else code & ~bit
         bit >>= 1
-        code = kept | bit if bit else (kept + 1) >> 1
+        code = kept | bit if bit > 1 else (kept + 2) >> 1
     steps.append((time, code))
     return steps, time + TRIAL
 
@@ -540,20 +540,21 @@ def calib_table(high=11):
 
 
 def test_calibration_cycles(post, tmp_path):
-    # done at 3.352 ms, rises counted from 0.3505 to 3.3505 ms
+    # done at 2.852 ms, rises counted from 0.3505 to 2.8505 ms
     calib_table().write(tmp_path)
     result = post("calib", tmp_path)
     assert result.code == 0, result.err
     assert result.figures == {
-        "cycles": 31,
+        "cycles": 26,
         "winners": 3,
-        "found_code": 11,
+        "found_code": 10,
         "final_code": 6,
         "hold_count": 0,
     }
 
 
-@pytest.mark.parametrize("high, found, final", [(0, 0, 0), (1, 1, 1), (2, 2, 1), (8, 8, 4), (14, 14, 7), (15, 15, 8)])
+@pytest.mark.parametrize("high, found, final", [(0, 0, 1), (1, 0, 1), (2, 2, 2), (3, 2, 2), (8, 8, 5),
+                                               (11, 10, 6), (14, 14, 8), (15, 14, 8)])
 def test_calibration_codes(post, tmp_path, high, found, final):
     calib_table(high).write(tmp_path)
     result = post("calib", tmp_path)
@@ -569,11 +570,12 @@ def test_calibration_needs_code_columns(post, tmp_path):
 @pytest.mark.parametrize(
     "codes, final",
     [
-        ([0, 4, 2, 1, 0], 0),
-        ([8, 12, 10, 11, 6], 3),
-        ([8, 12, 6, 7, 4], 4),
-        ([8, 4, 2, 6], 6),
-        ([8, 12, 10], 5),
+        ([0, 4, 2, 1], 1),
+        ([8, 12, 10, 4], 4),
+        ([8, 12, 6, 4], 4),
+        ([8, 4, 6, 2], 2),
+        ([8, 12], 6),
+        ([8, 12, 10, 11, 6], 6),
     ],
 )
 def test_search_result_rejects_garbled_sequence(codes, final):
@@ -582,9 +584,10 @@ def test_search_result_rejects_garbled_sequence(codes, final):
 
 
 def test_search_result_merged_last_trial():
-    assert search_result([0, 0, 8, 8, 4, 4, 2, 2, 1, 1, 1, 1], 1) == (1, 1)
-    assert search_result([0, 8, 12, 10, 11, 6], 6) == (11, 6)
-    assert search_result([0, 8, 12, 10, 11, 5], 5) == (10, 5)
+    assert search_result([0, 0, 8, 8, 4, 4, 2, 2, 2, 2], 2) == (2, 2)
+    assert search_result([0, 8, 4, 2, 1], 1) == (0, 1)
+    assert search_result([0, 8, 12, 10, 6], 6) == (10, 6)
+    assert search_result([0, 8, 12, 10, 5], 5) == (8, 5)
 
 
 def test_calibration_cycles_without_late_change():
@@ -632,10 +635,10 @@ def test_codesweep_monotonic(post, tmp_path):
             "monotonic": 1,
             "window_codes": 2,
             "search_found": 4,
-            "search_final": 2,
+            "search_final": 3,
             "window_low": 2,
             "window_high": 3,
-            "window_final": 2,
+            "window_final": 3,
             "window_margin": 0,
             "range_low": 1,
             "range_high": 4,
@@ -652,7 +655,7 @@ def test_codesweep_window_edges(post, tmp_path):
     assert result.code == 0, result.err
     names = ("window_low", "window_high", "window_final", "window_margin", "range_low", "range_high")
     figures = {name: result.figures[name] for name in names}
-    assert figures == {"window_low": 2, "window_high": 6, "window_final": 3, "window_margin": 1,
+    assert figures == {"window_low": 2, "window_high": 6, "window_final": 4, "window_margin": 2,
                        "range_low": 2, "range_high": 6}
 
 
@@ -662,25 +665,27 @@ def test_codesweep_reference_between_pixels(post, tmp_path):
     result = post("codesweep", tmp_path)
     assert result.code == 0, result.err
     assert result.figures["window_codes"] == 0
-    assert (result.figures["search_found"], result.figures["search_final"]) == (15, 8)
+    assert (result.figures["search_found"], result.figures["search_final"]) == (14, 8)
     assert (result.figures["range_low"], result.figures["range_high"]) == (1, 15)
     assert result.figures["range_margin"] == 7
     assert "no code gives 3 winners" in result.err
 
 
 @pytest.mark.parametrize(
-    "counts, keep, found",
+    "counts, keep, found, final",
     [
-        (padded([16, 4, 3, 2, 1]), 2, 3),
-        (padded([16, 4, 3, 2, 1]), 3, 2),
-        (padded([16, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3], fill=2), 2, 15),
-        (padded([16, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3], fill=2), 3, 12),
-        (padded([1]), 2, 0),
+        (padded([16, 4, 3, 2, 1]), 2, 2, 2),
+        (padded([16, 4, 3, 2, 1]), 3, 2, 2),
+        (padded([16, 4, 4, 4, 2, 1]), 3, 2, 2),
+        (padded([16, 4, 4, 4, 2, 1]), 2, 4, 3),
+        (padded([16, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3], fill=2), 2, 14, 8),
+        (padded([16, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3], fill=2), 3, 12, 7),
+        (padded([1]), 2, 0, 1),
     ],
 )
-def test_search_from_counts(counts, keep, found):
+def test_search_from_counts(counts, keep, found, final):
     winners = dict(enumerate(counts))
-    assert search_from_counts(winners, keep) == (found, (found + 1) >> 1)
+    assert search_from_counts(winners, keep) == (found, final)
 
 
 def test_search_from_counts_needs_every_trial():
@@ -713,9 +718,10 @@ def test_window_without_three_winners():
     assert three_winner_window({0: 5, 1: 1}) is None
 
 
-@pytest.mark.parametrize("low, high, margin", [(4, 12, 2), (0, 5, 2), (1, 11, 5), (2, 2, -1)])
-def test_window_margin_takes_nearer_edge(low, high, margin):
-    assert window_margin(low, high) == margin
+@pytest.mark.parametrize("low, high, final, margin", [(4, 12, 7, 3), (0, 5, 3, 2), (1, 11, 6, 5),
+                                                      (2, 2, 2, 0), (2, 6, 1, -1)])
+def test_window_margin_takes_nearer_edge(low, high, final, margin):
+    assert window_margin(low, high, final) == margin
 
 
 def test_codesweep_without_window(post, tmp_path):

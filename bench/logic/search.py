@@ -6,6 +6,8 @@ import numpy as np
 
 CODES = 16
 CODE_BITS = 4
+TRIAL_BITS = (8, 4, 2)
+LOWER_EDGE = 2
 PIXELS = 16
 MIN_WINNERS = 2
 WINDOW_WINNERS = 3
@@ -24,17 +26,23 @@ class SearchError(RuntimeError):
 # ----------------------------------------------------------------------
 
 def search_path(code):
-    """Trial codes that a search visits before and up to CODE.
+    """Codes that the logic applies before and up to CODE.
 
-    The bits above a trial's own bit hold every earlier decision, so each
-    code has exactly one path from the first trial.
+    A trial code (bit 0 clear) is reached by its own trials, whose upper
+    bits hold every earlier decision, so it has exactly one path. An odd
+    code is reached as the applied code of the search that found
+    2 * code - 2, after that search's last trial, and the odd codes that no
+    search applies (9 to 15) are read one step after the trial below them.
     """
     if not 0 < code < CODES:
-        raise SearchError(f"code {code} is no trial of a {CODE_BITS}-bit search")
+        raise SearchError(f"code {code} is no code of a {CODE_BITS}-bit search")
+    if code & 1:
+        found = 2 * code - LOWER_EDGE
+        last = found | TRIAL_BITS[-1] if found < CODES else code - 1
+        return search_path(last) + [code]
     path = []
     upper = 0
-    for index in range(CODE_BITS):
-        bit = 1 << (CODE_BITS - 1 - index)
+    for bit in TRIAL_BITS:
         trial = upper | bit
         path.append(trial)
         if trial == code:
@@ -61,16 +69,16 @@ def winner_table(counts):
 
 
 def applied_code(found):
-    return (found + 1) >> 1
+    return (found + LOWER_EDGE) >> 1
 
 
 def expected_search(table):
-    """Found and applied code of a search over TABLE, most significant bit
-    first, a bit kept when at least two cells win."""
+    """Found and applied code of a search over TABLE, bits 3 to 1, most
+    significant first, a bit kept when at least two cells win."""
     table = winner_table(table)
     found = 0
-    for index in range(CODE_BITS):
-        trial = found | 1 << (CODE_BITS - 1 - index)
+    for bit in TRIAL_BITS:
+        trial = found | bit
         if table[trial] >= MIN_WINNERS:
             found = trial
     return found, applied_code(found)
