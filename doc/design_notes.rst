@@ -168,7 +168,7 @@ The ramp bench now starts every photodiode node at 0 V, as when the beam
 and the supply are switched on together. The centre pixel then reaches at
 most 27 mV of forward bias before the mirror holds it, and the lit ramp
 runs at every corner (63 s at ss_cold) with 37 cycles and 3 winners
-(row ramp_lit_winners). A beam that is on long before the supply comes up,
+(row ramp_lit_winners, with the four-trial search of that time). A beam that is on long before the supply comes up,
 which leaves the lit photodiodes at their open-circuit voltage at 0 C,
 cannot be simulated with the kit's junction in ngspice 45, and no row
 covers that case.
@@ -502,21 +502,21 @@ With the search replayed on the counts of every settled sweep (those samples
 and the ten runs without mismatch), a bit kept at three winners left the
 applied code on or outside the range's edge in 17 of 194 sweeps, and a bit
 kept at two winners left every one at least one code inside. The search now
-keeps a bit while at least two cells win and still applies (found + 1)/2.
-Neither a floor on the applied code nor a new DAC range was needed. A floor
-of 3 would put the applied code on the upper edge in three sweeps, whose
-count falls to one at code 4.
+keeps a bit while at least two cells win. No new DAC range was needed, and a
+floor of 3 on the applied code would put it on the upper edge in three
+sweeps, whose count falls to one at code 4. Section 3.35 gives the applied
+code that the search's own path needs.
 
-With the reference at 7.5 px the search now applies code 8 in 18 of 20
-samples at tt (7 and 2 in the others) and 17 of 20 at ff_hot (6, 6 and 2),
-and every sample ends with two or three winners. The 20 typ samples at
-ff_hot and 100 pA put 0.95 within 0.5 px (row dark_mismatch_hot, 0.90
-before), and those at tt put 1.00 within 0.5 px at 100 pA and within 1 px
-at 10 pA (``signoff sim signoff/speckcentroid.toml typ --corner tt --samples
-20`` and ``signoff sim signoff/speckcentroid.toml typ --corner ff_hot
---samples 20 --at ipeak=100p``). ``make mc`` runs the calib and codesweep
-benches of every sample at the five references and tables the result in
-doc/mc/calibration.csv.
+With this rule and (found + 1)/2 applied, the reference at 7.5 px gave
+code 8 in 18 of 20 samples at tt (7 and 2 in the others) and 17 of 20 at
+ff_hot (6, 6 and 2), and every sample ended with two or three winners. The
+20 typ samples at ff_hot and 100 pA put 0.95 within 0.5 px (row
+dark_mismatch_hot, 0.90 before), and those at tt put 1.00 within 0.5 px at
+100 pA and within 1 px at 10 pA (``signoff sim signoff/speckcentroid.toml
+typ --corner tt --samples 20`` and ``signoff sim signoff/speckcentroid.toml
+typ --corner ff_hot --samples 20 --at ipeak=100p``). ``make mc`` runs the
+calib and codesweep benches of every sample at the five references and
+tables the result in doc/mc/calibration.csv.
 
 3.31 Code sweep unsettled at codes 0 and 1
 ------------------------------------------
@@ -559,6 +559,23 @@ measured hold. The datasheet gives both as measured, beside the wait and the
 worst window. Note that the spot under test is applied about 0.8 ms after
 done, so a recovery at that floor means that the winners had already
 reached the spot's vector.
+
+3.35 Applied code on the search's own path
+-----------------------------------------
+
+The first ``make mc`` table, with the search setting all four bits and
+applying (found + 1)/2, put the applied code on the lower edge of the
+2-to-4 range in three of 178 samples, all at ff_hot (7.75 px sample 13,
+8.0 px samples 4 and 8), and the winners still moved after done in 12 of
+200 samples. In those three the search had found 2 or 4 where the upward
+code sweep kept two winners up to code 3 or 5. Coming down from a trial
+with one winner, the ring keeps its lone winner about one code lower than
+on the way up, so the search's edge lies below the sweep's, and half of it
+lands on code 1 or 2, where the range begins. Replayed on the same samples,
+the midpoint between the found code and code 2, (found + 2)/2 rounded down,
+left none of the 178 on an edge. That rule ignores bit 0 of the found code,
+so the search now tries bits 3 to 1 only and applies found/2 + 1. It takes
+32 of the 40 cycles (2 + 10 + 3 x 5 + 5) in place of 37.
 
 4. Matching runs
 ================
