@@ -577,6 +577,27 @@ left none of the 178 on an edge. That rule ignores bit 0 of the found code,
 so the search now tries bits 3 to 1 only and applies found/2 + 1. It takes
 32 of the 40 cycles (2 + 10 + 3 x 5 + 5) in place of 37.
 
+With the new search, ``make mc`` (doc/mc/calibration.csv, extracted core
+and schematic periphery) gives 2 to 4 winners at done in all 200 calib
+samples and the applied code at least one code inside its sample's range in
+every one of the 178 samples whose code sweep settled. The other 22 code
+sweeps failed as unsettled at code 0, where the ring's resistors are off and
+the cells with almost no light wander for the whole 5 ms hold. They stand in
+the table as misses. Code 0 is never a trial or an applied code.
+
+3.36 Winners moving after done under mismatch
+---------------------------------------------
+
+In 12 of the 200 calib samples of ``make mc`` (10 at ff_hot, 2 at tt) a
+side cell of the reference still changes state 1.4 to 7.1 ms after done, so
+the calib bench counts 48 to 105 cycles for those samples. The count stays
+within 2 to 4 in each (2 and 3, or 3 and 4). The side cell of such a sample
+sits within its comparator's hysteresis of the threshold while the unlit
+pixels and the level sum still settle from power-up. The locked cycle row is
+judged without mismatch and gives 32 at every corner. A longer settle wait
+would not cover a drift of 7 ms within the 40-cycle budget, and no row
+judges it.
+
 4. Matching runs
 ================
 
