@@ -478,7 +478,7 @@ def key_parameters(runs, core, limits):
         row_parameter(runs, limits, "Winners after a supply ramp", "ramp_winners", "winners", 0,
                       "as above", EXTRACTED + ", logic in d_cosim"),
         row_parameter(runs, limits, "Winners after a lit supply ramp", "ramp_lit_winners", "winners", 0,
-                      "100 us ramp from 0 V, reference beam on throughout (not run at ss_cold)",
+                      "100 us ramp from 0 V, reference beam switched on with the supply",
                       EXTRACTED + ", logic in d_cosim"),
         row_parameter(runs, limits, "Level tracking, 1 nA to 100 pA", "level_tracking", "", 3,
                       "level shift over the winning cell's shift", EXTRACTED),
@@ -497,7 +497,8 @@ def key_parameters(runs, core, limits):
                       "winning cell and level follower, 10 pA and 1 nA, every code", LOOP_NETLIST,
                       show=("min", "typ")),
         row_parameter(runs, limits, "Model agreement", "model_agreement", "px", 2,
-                      f"largest difference of signed position errors, {positions} positions, 100 pA",
+                      f"largest difference of signed position errors, {positions} positions at each "
+                      f"of 10, 30, 100, 300 pA and 1 nA peak",
                       MODEL_AGAINST, show=("max",), run="signoff run, model bench, tt"),
         row_parameter(runs, limits, "Ring over replica specific current", "replica_ratio", "", 2,
                       "fitted, eight ring resistors drawn in the replica", MODEL_FIT, show=("typ",),
@@ -841,6 +842,10 @@ def sweep_summary(sweep):
             "winners": int(calibration[0][3])}
 
 
+MODEL_PEAKS = (("10 pA", "10p"), ("30 pA", "30p"), ("100 pA", "100p"), ("300 pA", "300p"),
+               ("1 nA", "1n"))
+
+
 def sweep_disagreements(sweep):
     path = sweep / "model_against_transistors.csv"
     comments, rows = read_records(path)
@@ -1132,9 +1137,10 @@ def build_document(runs, core, sweep, figures_folder, out, limits, corners, args
         f"supply comes up, and the reference beam (1 nA peak) on. The logic waits for the photodiode "
         f"nodes to settle and searches the code from the most significant bit down. A trial keeps its "
         f"bit while at least two cells win, because a reference between two pixels gives two or four "
-        f"winners and never three. The search therefore ends one step below the code where the count "
-        f"falls under two, and the logic applies (found + 1)/2, near the middle of the codes that give "
-        f"{low_count} to {high_count} winners, before it asserts done. At tt this takes "
+        f"winners and never three. Bit 0 is never tried. The search therefore ends on the last even "
+        f"code that kept two winners, and the logic applies found/2 + 1, midway between that code and "
+        f"code 2, where the codes that give {low_count} to {high_count} winners begin at the latest, "
+        f"before it asserts done. At tt this takes "
         f"{cycles_tt:.0f} cycles of the 10 kHz clock, that is {calib_ms_tt:.1f} ms from reset release.")
     add("")
     add(f"The following table gives the calibration at every corner with the reference at "
@@ -1274,7 +1280,24 @@ def build_document(runs, core, sweep, figures_folder, out, limits, corners, args
     add("Figure 4. Layout of ring_core (`make layout-png`, drawn by KLayout from the GDS that "
         "layout/ring_core.tcl writes in Magic).")
     add("")
-    add("## 10. Model sweep")
+    add("## 10. Model")
+    add("")
+    model_run = runs.only_run("model")
+    positions = int(runs.figure("position", "tt", "hold_count"))
+    model_rows = []
+    for label, key in MODEL_PEAKS:
+        model_rows.append([label, fixed(runs.figure("model", model_run, f"agreement_{key}_px"), 2),
+                           f"{runs.figure('model', model_run, f'same_winner_sets_{key}'):.0f} of "
+                           f"{positions}"])
+    add(f"The model bench fits the Verilog-A model from block simulations at tt, then runs the "
+        f"position bench on the model and on the transistors at each peak current. The following "
+        f"table gives the largest difference of their signed position errors and the positions "
+        f"whose winner sets are equal (`signoff run signoff/speckcentroid.toml`, bench model, tt, "
+        f"model against {EXTRACTED}).")
+    add("")
+    add(table(["Peak", "Agreement (px)", "Equal winner sets"], model_rows, ["l", "r", "r"]))
+    add("")
+    add("### 10.1 Sweep records")
     add("")
     peaks = sorted(summary["by_peak"])
     add(f"`make sweep` runs the Verilog-A model at tt, fitted from the blocks' schematics and "
@@ -1303,9 +1326,12 @@ def build_document(runs, core, sweep, figures_folder, out, limits, corners, args
                    "Difference (px)"], details, ["l", "r", "l", "r", "l", "r", "r"]))
         add("")
         largest = max(float(row[-1]) for row in details)
-        add(f"The model bench's agreement row (section 5) is taken at 100 pA alone. At the points "
-            f"above the signed errors of model and transistors differ by up to {largest:.2f} px, "
-            f"although each lies within 0.5 px.")
+        add(f"At the points above the signed errors differ by up to {largest:.2f} px, although each "
+            f"lies within 0.5 px. Each record is a DC operating point of the model swept up from "
+            f"2.0 px with the code held, while the transistors' figures come from the transient "
+            f"holds of the position bench, so the two reach a side cell near its threshold from "
+            f"different states. The model bench (section 5) runs both views through the same "
+            f"transient deck at the same five peak currents.")
         add("")
     add(f"![Position error against position]({sweep_link}/position_error.png)")
     add("")

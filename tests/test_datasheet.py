@@ -126,6 +126,19 @@ def test_whole_sheet(tree):
         assert (tree / "out" / "datasheet" / name).stat().st_size > 1000
 
 
+def test_model_table_per_peak(tree):
+    assert generate(tree) == 0
+    text = (tree / "out" / "datasheet.md").read_text()
+    rows = [line for line in text.splitlines() if line.startswith("| 30 pA ") and "of 7" in line]
+    assert len(rows) == 1 and "6 of 7" in rows[0]
+
+
+def test_missing_model_figure_fails(tree, capsys):
+    replace(tree / "runs/spec/model/tt/command.log", "agreement_300p_px = 0\n", "")
+    assert generate(tree) == 1
+    assert "no figure agreement_300p_px" in capsys.readouterr().err
+
+
 # ----------------------------------------------------------------------
 #  Missing or garbled input
 # ----------------------------------------------------------------------

@@ -7,8 +7,9 @@ into a cell of a resistive winner-take-all ring. The cells near the top of
 the lenslet spot win, a current comparator turns each cell's flow current
 into a bit, and the centroid of the winning bits is the spot position. At
 power-up a 4-bit current DAC is searched against the instrument's reference
-beam until the ring gives three winners, so that the winners span the spot's
-FWHM of 3 px.
+beam for the highest code that still gives two winners, and a code midway
+down the range of 2 to 4 winners is applied, so that the winners span the
+spot's FWHM of 3 px wherever the reference lands within a pixel.
 
 ## 1. Block diagram
 
@@ -33,7 +34,7 @@ The blocks are listed in the following table.
 | cal_dac | design/cal_dac.spice | level diode, dark residual copy off the sum, follower, binary DAC, replica of eight ring resistors in series |
 | bias_gen | design/bias_gen.spice | self-cascode mirrors from the bench current, dark-current reference on the covered photodiode |
 | speckcentroid | design/speckcentroid.spice | the channel with wire loads outside the core |
-| wta_cal | rtl/wta_cal.sv | synchronisers, settle timer, successive approximation, done |
+| wta_cal | rtl/wta_cal.sv | synchronisers, settle timer, successive approximation of code bits 3 to 1, applied code, done |
 
 The drawn core is one row of 18 identical cells at a pitch of 12.4 um, 223 um
 by 28 um, with every current flowing the same way (doc/ring_core_layout.png,
@@ -152,10 +153,14 @@ configuration) are run by:
 
     make test
 
-Both commands build what they need, the layout, the Verilator library of
-the logic and the compiled model included. The other targets are `make
-calib` (the calibration bench at tt), `make corners` (every bench at
-ss_cold and ff_hot), `make mc` (the seeded mismatch rows), `make layout`
+`make typ` takes `REFERENCE` too, the reference spot's position in px
+(7.5 by default). Every target builds what it needs from a clean clone, the
+layout, the Verilator library of the logic and the compiled model included.
+The other targets are `make calib` (the calibration bench at tt with the
+reference at 7.25, 7.5, 7.75 and 8.0 px), `make corners` (every bench at
+ss_cold and ff_hot), `make mc` (the seeded mismatch rows, then the calib
+and codesweep benches of 20 samples at tt and ff_hot with the reference at
+7.0 to 8.0 px, tabled in doc/mc/calibration.csv), `make layout`
 (draws the core, checks and extracts it, then reruns typ on the extracted
 core), `make crossings`, `make layout-png`, `make flow` (the logic through
 the stock OpenROAD flow), `make sweep` (the model over sub-pixel positions
@@ -177,4 +182,4 @@ datasheet-doc` writes it from runs that already exist).
 | flow/ | the OpenROAD-flow-scripts configuration, constraints and figures of the logic |
 | tests/ | pytest tests of measure/, model/ and the logic bench, test inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| doc/ | datasheet, design review, design notes, the sweep records and the layout picture |
+| doc/ | datasheet, design review, design notes, the sweep and mismatch records and the layout picture |

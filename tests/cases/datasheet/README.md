@@ -19,6 +19,7 @@ and those .param lines, in the order signoff writes them.
 The mismatch rows hold 2 samples in place of 20, and mismatch_10pA holds 3 so
 that its median is one sample. The values were edited so that the corners
 differ, one ff_hot sample of calib_mismatch misses the 2-to-4-winner range, the
-10 pA recovery times are out of order and the codesweep counts between pixels
-give no three-winner code at 7.5 px. The value table states every sample
+10 pA recovery times are out of order, the codesweep counts between pixels
+give no three-winner code at 7.5 px and the model bench has one unequal
+winner set at 30 pA. The value table states every sample
 count and agrees with the logs.
