@@ -46,11 +46,12 @@ ff_hot   16    5     3     3     3      1      1      1      1
 
 The window therefore runs from code 1 to 12 at tt, 1 to 14 at ss_cold and
 2 to 11 at ff_hot. The calib bench's search, which starts from discharged
-photodiodes, finds codes 12, 14 and 10 and applies 6, 7 and 5.
+photodiodes, finds codes 12, 14 and 10 and applies 7, 8 and 6 (clean-clone
+CI run of commit f3fa3da).
 
 A reference between two pixels never gives three winners at 7.5 px, and its
 count never falls below two up to code 15 at any corner, so the search keeps
-every bit and applies code 8 (``signoff sim signoff/speckcentroid.toml
+every trial bit and applies code 8 (``signoff sim signoff/speckcentroid.toml
 codesweep --corner tt,ss_cold,ff_hot --at reference=7.25,7.5,7.75``,
 extracted core, with the holds of section 3.31). The following table gives
 the codes at which each count is seen.
@@ -444,12 +445,13 @@ against 9.36 nA falling), so an error of 1 to 2% in a lateral current can
 still flip one. Section 3.23 gives the reason.
 
 The sweep records (``make sweep``, doc/sweep/) take each point as a DC
-operating point of the model, swept up from 2.0 px with the code held, and
-still give three winners at those four points, where the transistors'
-transient bench gives two. With the comparator's hysteresis in the model,
-the DC sweep and the bench reach the side cell from different states, so
-the records compare two paths and not the two views. The model bench runs
-both views through the same transient deck.
+operating point of the model, swept up from 2.0 px with the code held. At
+the code of that time (6) they still gave three winners at those four
+points, where the transistors' transient bench gives two, because the DC
+sweep and the bench reach a side cell near its threshold from different
+states. At the code that the search of section 3.35 applies (7) the records
+agree with the transistors at all 35 points. The model bench runs both
+views through the same transient deck.
 
 3.27 Count table of the logic bench
 -----------------------------------
@@ -628,13 +630,20 @@ pixel's dark current (9.6 pA, 2.3 pA of spread) is as large as the spot, so
 far cells win and the share within 1 px is 0.60. That case lies outside the
 specification's intensity range, which is set at the typical corner.
 
+With the reference at 7.5 px and the search of section 3.35, the row
+dark_mismatch_hot gives 0.95, and mismatch_100pA and mismatch_10pA give 1.00
+(clean-clone CI run of commit f3fa3da, extracted core and schematic
+periphery).
+
 5. Crossed corners
 ==================
 
 Each block's shortest bench runs once at every crossing of the
 specification's ranges (``make crossings``, that is ``signoff run
 signoff/crossings.toml``, extracted core and schematic periphery). Every row
-of that configuration is met.
+of that configuration is met. The figures below come from the clean-clone
+CI run of commit f3fa3da, in which typ calibrates at 7.5 px and the search
+applies found/2 + 1.
 
 The following table gives the figures at each crossing.
 
@@ -650,11 +659,11 @@ Comparator parked supply  19.9 nA    20.7 nA    21.5 nA    20.5 nA    21.0 nA
 Comparator rise           7.5 us     4.9 us     6.3 us     6.6 us     6.7 us
 Level tracking, 100 pA    1.003      1.027      1.027      1.002      1.025
 Window (codes)            1 to 14    2 to 12    2 to 11    1 to 13    2 to 12
-Final-code margin         6          4          4          6          4
+Final-code margin         6          5          4          6          5
 Core winners, code 6      2          2          2          2          2
 typ winners, error        2, 0.1 px  2, 0.1 px  2, 0.1 px  2, 0.1 px  2, 0.1 px
-Calibration cycles        37         37         37         37         37
-Found, final code         14, 7      11, 6      10, 5      13, 7      11, 6
+Calibration cycles        32         32         32         32         32
+Found, final code         14, 8      10, 6      10, 6      12, 7      10, 6
 ========================  =========  =========  =========  =========  =========
 
 At 0 C the dark current is about 10 fA, under the simulator's gmin floor, so

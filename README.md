@@ -42,18 +42,22 @@ drawn by `make layout-png`).
 
 ## 2. Results
 
-The figures below come from `bash .ci/run` on a clean clone of the design
-commit, which runs `signoff run` on signoff/ring_core.toml,
+The figures below come from `bash .ci/run` on a clean clone of commit
+f3fa3da with an empty HOME and ../shared beside it. The run builds
+everything, runs the main command `make typ SPOT=7.4 IPEAK=100p`, then
+`make test`, which runs `signoff run` on signoff/ring_core.toml,
 signoff/speckcentroid.toml and signoff/crossings.toml. Every channel bench
 simulates the core as Magic extracts it on that run (capacitance only), with
 bias_gen, cal_dac and ccomp as schematics with estimated wire loads.
 signoff's value table labels such a mixed netlist "schematic". Corners are tt
 (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C) and ff_hot (1.98 V, 70 C,
-low R and C). The whole CI run (commit 2c14f86) took
-27.4 minutes of wall time on 8 cores (`make test` 1634 s), and its longest
-single simulation, the loop bench at ss_cold, 445 s on one core while the
-other seven ran. The datasheet was written from that run's own sign-off
-folders by `make datasheet-doc DATASHEET_RUNS=build/signoff`.
+low R and C). The whole CI run took 1022 s (17.0 minutes) of wall time on 8
+cores, with 745 s for the channel's rows and 125 s for its planted faults.
+Its longest single simulation was the loop bench at ss_cold, about 220 s on
+one core (from its run folder's file times), and the model bench, which runs
+ten position sweeps on five workers, took about 160 s. The datasheet was
+written from that run's own sign-off folders by `make datasheet-doc
+DATASHEET_RUNS=build/signoff`.
 
 The drawn core alone (signoff/ring_core.toml) passes with zero DRC errors in
 KLayout and Magic, an LVS match, 6262 um2 of area, 1301 fF of extracted
@@ -62,7 +66,9 @@ wiring and 2 winners (core_winners, 2 to 4) at every corner at code 6.
 The following table gives the worst figure of each row of the channel over
 its corners. The status names the netlist: "extracted core" for the
 channel, "model" for the Verilog-A model fitted from the blocks, "RTL" and
-"routed" for the logic.
+"routed" for the logic. The typ bench, and so every mismatch row,
+calibrates against a reference at 7.5 px, between two pixels; the other
+benches calibrate at 8.0 px unless the row names another position.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -71,50 +77,72 @@ channel, "model" for the Verilog-A model fitted from the blocks, "RTL" and
 | position_error: worst error, 100 pA | at most 0.5 px | 0.25 px | every corner | met, extracted core |
 | position_error_range: worst error, 10 pA to 1 nA | at most 0.5 px | 0.25 px | tt | met, extracted core |
 | mismatch_10pA: share within 1 px, 20 samples | at least 0.9 | 1.00 | tt | met, extracted core |
-| mismatch_100pA (stretch): share within 0.5 px | at least 0.9 | 0.95 | tt | met, extracted core |
-| settling: one-pixel step, 100 pA | at most 3 ms | 1.42 ms | ss_cold | met, extracted core |
-| settling_10pA (stretch) | at most 20 ms | 12.1 ms | tt | met, extracted core |
-| calibration_cycles, from discharged photodiodes | at most 40 | 37 | every corner | met, extracted core with the logic in d_cosim |
+| mismatch_100pA (stretch): share within 0.5 px | at least 0.9 | 1.00 | tt | met, extracted core |
+| settling: one-pixel step, 100 pA | at most 3 ms | 1.50 ms | tt | met, extracted core |
+| settling_10pA (stretch) | at most 20 ms | 14.1 ms | tt | met, extracted core |
+| calibration_cycles, from discharged photodiodes | at most 40 | 32 | every corner | met, extracted core with the logic in d_cosim |
 | calibration_winners | 2 to 4 | 3 | every corner | met, extracted core with the logic in d_cosim |
 | supply_current | at most 1.5 uA | 0.66 uA | tt | met, extracted core |
 | loop_stability: winning cell and level follower, 10 pA and 1 nA, every code | at least 45 deg | 77.8 deg | ff_hot | met, schematic cells with the core's extracted wiring |
-| model_agreement: signed errors, 7 positions, 100 pA | at most 0.15 px | 0.00 px | tt | met, model against extracted core |
-| logic_bench: failed checks, 13 cases around the model | 0 | 0 | no corner | met, RTL in d_cosim with the model |
+| model_agreement: signed errors, 7 positions at 10, 30, 100, 300 pA and 1 nA | at most 0.15 px | 0.00 px | tt | met, model against extracted core |
+| logic_bench: failed checks, 16 cases around the model | 0 | 0 | no corner | met, RTL in d_cosim with the model |
 | logic_reset: outputs unknown after reset | 0 | 0 | Icarus | met, RTL |
 | logic_setup_slack, slow corner, 5% derate | at least 0 ns | 9.26 ns | ss_n40C_1v60 | met, routed |
-| logic_hold_slack, fast corner, 5% derate | at least 0 ns | 0.10 ns | ff_n40C_1v95 | met, routed |
+| logic_hold_slack, fast corner, 5% derate | at least 0 ns | 0.09 ns | ff_n40C_1v95 | met, routed |
 | logic_route: routing, DRC and antenna violations | 0 | 0 | flow | met, routed |
-| dark_mismatch_hot (own row): share within 0.5 px, 20 samples | at least 0.9 | 0.90 | ff_hot | met, extracted core |
+| dark_mismatch_hot (own row): share within 0.5 px, 20 samples | at least 0.9 | 0.95 | ff_hot | met, extracted core |
+| calib_reference (own row): winners at done, reference at 7.25, 7.5 and 7.75 px | 2 to 4 | 2 | every corner | met, extracted core with the logic in d_cosim |
+| code_margin_reference (own row): applied code to the edge of the 2-to-4 range, same positions | at least 2 codes | 7 | every corner | met, extracted core |
+| calib_mismatch (own row): share of 20 samples with 2 to 4 winners at done, reference at 7.5 px | at least 0.95 | 1.00 | tt, ff_hot | met, extracted core with the logic in d_cosim |
 | code0_winners, code_monotonic (own rows) | 4, 1 | 16, 1 | every corner | met, extracted core |
 | code_window, code15_winners, code_final_margin (own rows) | 2, 2, 2 | 10, 1, 4 | ff_hot | met, extracted core |
 | level_tracking (own row) | 0.9 to 1.1 | 1.027 | ff_hot | met, extracted core |
 | replica_ratio (own row): fitted ring over replica specific current | 6 to 10 | 7.89 | tt | met, model fitted from the schematic blocks |
-| ramp_cycles, ramp_winners (own rows): calibration after a 100 us supply ramp from 0 V | 40, 2 to 4 | 37, 3 | every corner | met, extracted core with the logic in d_cosim |
-| ramp_lit_winners (own row): the same with the reference beam on during the ramp | 2 to 4 | 3 | tt, ff_hot | met, extracted core with the logic in d_cosim |
+| ramp_cycles, ramp_winners (own rows): calibration after a 100 us supply ramp from 0 V | 40, 2 to 4 | 32, 3 | every corner | met, extracted core with the logic in d_cosim |
+| ramp_lit_winners (own row): the same with the reference beam switched on with the supply | 2 to 4 | 3 | every corner | met, extracted core with the logic in d_cosim |
 
-The three-winner window runs from code 1 to 12 at tt, 1 to 14 at ss_cold and
-2 to 11 at ff_hot. The search applies codes 6, 7 and 5. The supply current
-includes the 50 nA bench bias. With the routed logic's leakage of 1.16 nW
-at tt_025C_1v80 (flow bench, 0.65 nA from 1.8 V) added, it is 0.662 uA.
-After calibration a reading is valid after a recovery time of 8 ms + 1.2
-nA/ipeak ms (20 ms at 100 pA, 128 ms at 10 pA), because unlit pixels carry
-only their small dark residual and must first come down to the light.
+The search keeps a trial bit while at least two cells win, tries bits 3 to
+1 and applies found/2 + 1, midway between the found code and code 2, where
+the range of 2 to 4 winners begins at the latest. With the reference at
+8.0 px the three-winner window runs from code 1 to 12 at tt, 1 to 14 at
+ss_cold and 2 to 11 at ff_hot, and the search applies codes 7, 8 and 6. With
+the reference at 7.25, 7.5 or 7.75 px the count never falls below two, and
+the search applies code 8, seven codes inside the range. `make mc`
+(doc/mc/calibration.csv) runs the calib and codesweep benches of 20
+mismatch samples at tt and ff_hot with the reference at 7.0, 7.25, 7.5, 7.75
+and 8.0 px: all 200 end with 2 to 4 winners, and in each of the 178 samples
+whose code sweep settled the applied code lies at least one code inside its
+own range. The other 22 code sweeps failed as unsettled at code 0, which is
+never a trial, and stand in the table as misses. In 12 of the 200 a side
+cell still changes state up to 7.1 ms after done (within 2 to 4 winners),
+so those samples count 48 to 105 cycles (design notes, section 3.36).
+
+The supply current includes the 50 nA bench bias. With the routed logic's
+leakage of 1.12 nW at tt_025C_1v80 (flow bench, 0.62 nA from 1.8 V) added,
+it is 0.662 uA, and it is 0.550 uA while the channel measures. After
+calibration the first reading that stays comes 2.03 ms after done at tt,
+2.12 ms at ss_cold and 2.81 ms at ff_hot for a 100 pA spot at 7.4 px, and
+10.8 ms (median) to 28.3 ms (worst) over the 20 samples at 10 pA. The
+benches wait 8 ms + 1.2 nA/ipeak ms before their first hold (datasheet,
+section 6.4).
 
 The logic (rtl/wta_cal.sv) routes through the stock OpenROAD flow on
-sky130hd at 10 kHz into 193 cells and 2457 um2 of cell area. Its bench runs
-13 cases in d_cosim around the channel model (reference at 3.0, 7.25, 8.0
-and 12.0 px, at 0.3 and 3 nA, the ring's conductance scaled by 0.5 to 2, a
-window of two codes, no three-winner window, a reset in mid-search), each
-checking the final code against the model's own count table, done within
-40 cycles and code and done held afterwards.
+sky130hd at 10 kHz into 187 cells and 2369 um2 of cell area. Its bench runs
+16 cases in d_cosim around the channel model (reference at 3.0, 7.25, 7.4,
+7.5, 7.75, 8.0 and 12.0 px, at 0.3 and 3 nA, the ring's conductance scaled
+by 0.5 to 4, a reset in mid-search), each checking the final code against
+the model's own count table, that code at least one code inside the table's
+2-to-4-winner range, done within 40 cycles and code and done held
+afterwards.
 
 The model (model/speckcentroid.va) is fitted afresh at each run from block
-simulations of the ring cell, bias_gen, cal_dac and ccomp. At 100 pA its
-winner sets equal the transistors' at all seven positions. `make sweep`
-records it every 0.05 px from 2.0 to 13.0 px at eight intensities from 1 pA
-to 3 nA (doc/sweep/). At 10 pA and 30 pA it keeps a third winner at 7.25
-and 7.75 px where the transistors' position bench has two, and the design
-notes (section 3.26) give what is known of that difference.
+simulations of the ring cell, bias_gen, cal_dac and ccomp. The model bench
+runs the position bench on the model and on the transistors at 10, 30, 100,
+300 pA and 1 nA, and their winner sets are equal at all 35 points. `make
+sweep` records the model every 0.05 px from 2.0 to 13.0 px at eight
+intensities from 1 pA to 3 nA (doc/sweep/), calibrated at code 7 by the
+calib bench on the model, with no miss in 3536 points and the same winner
+sets as the transistors' position bench at all 35 of its points.
 
 The crossed corners (signoff/crossings.toml: ss at 0 C and 1.62 V with low R
 and C, ff at 70 C and 1.62 V, ff at 70 C and 1.98 V with high R and C, tt at
@@ -122,9 +150,10 @@ and C, ff at 70 C and 1.62 V, ff at 70 C and 1.98 V with high R and C, tt at
 figures. The datasheet (doc/datasheet.md, `make datasheet`) gives every
 figure with its conditions and run.
 
-The one open item stands in `signoff/pending`, and CI prints it: with the
-reference beam on while the supply ramps from zero, ngspice stops advancing
-at ss_cold, so that case runs at tt and ff_hot only.
+`signoff/pending` lists no unmet row. It names the blocks that are not drawn
+yet (ccomp, cal_dac, bias_gen and the channel's top, whose locked limits no
+configuration includes yet) and the two-dimensional detector, and CI prints
+it.
 
 ## 3. Tools
 
