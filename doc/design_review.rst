@@ -252,9 +252,13 @@ listed in the following table with the run that now covers it.
        vdd = 0, and the lit ramp's stop at ss_cold was given a 'tool:'
        reason.
      - serious
-     - The ramp bench's bias follows the supply (design notes, section
-       3.7).
-     - ``ramp_lit_winners``, ``ramp_winners``, ``ramp_cycles``
+     - The ramp bench's bias comes from a PMOS mirror that follows the
+       supply. The lit run at ss_cold still stopped, and a trace put the stop
+       on a step in the kit's photodiode charge at 0.29 V of forward bias at
+       0 C. The ramp bench now starts the photodiode nodes at 0 V, as when
+       beam and supply come on together (design notes, section 3.7).
+     - ``ramp_lit_winners`` at every corner, ``ramp_winners``,
+       ``ramp_cycles``
    * - R9
      - ``make typ`` and ``make calib`` stopped on a fresh clone because only
        ``make test`` built the model.
