@@ -16,15 +16,32 @@ JOBS       ?= 3
 
 include rtl/rtl.mk
 
-.PHONY: all typ corners mc crossings calib layout layout-gds layout-png flow sweep datasheet datasheet-doc test clean
+.PHONY: all typ corners mc mc-transfer crossings calib layout layout-gds layout-png flow sweep datasheet datasheet-doc test clean
 
 MODEL_OSDI := build/speckcentroid.osdi
+TRANSFER_LIB := build/transfer_cosim.so
 
 # Every sign-off configuration loads the model, and every channel bench
 # runs the logic and the extracted core.
-SIM_DEPS   := $(WTA_CAL_COSIM_LIB) $(MODEL_OSDI) build/python.stamp $(CORE_GDS)
+SIM_DEPS   := $(WTA_CAL_COSIM_LIB) $(TRANSFER_LIB) $(MODEL_OSDI) build/python.stamp $(CORE_GDS)
 
-all: $(WTA_CAL_COSIM_LIB) $(MODEL_OSDI) build/python.stamp
+all: $(WTA_CAL_COSIM_LIB) $(TRANSFER_LIB) $(MODEL_OSDI) build/python.stamp
+
+# ----------------------------------------------------------------------------
+# Calibration logic with the transfer bench's stepper
+# ----------------------------------------------------------------------------
+# One library, because ngspice crashed with two Verilator libraries in one
+# run. Built as rtl/rtl.mk builds the logic alone.
+TRANSFER_SOURCES := bench/transfer/transfer_cosim.sv bench/transfer/stepper.sv rtl/wta_cal.sv
+
+$(TRANSFER_LIB): $(TRANSFER_SOURCES)
+	rm -rf build/transfer_cosim
+	mkdir -p build/transfer_cosim
+	ln -s $(CURDIR)/bench/transfer/transfer_cosim.sv build/transfer_cosim/transfer_cosim.v
+	cd build/transfer_cosim && ngspice vlnggen -- --top-module transfer_cosim --build-jobs 1 \
+	    transfer_cosim.v $(CURDIR)/bench/transfer/stepper.sv $(CURDIR)/rtl/wta_cal.sv \
+	    > vlnggen.log 2>&1
+	cp build/transfer_cosim/transfer_cosim.so $@
 
 # ----------------------------------------------------------------------------
 # Verilog-A model of the channel
@@ -60,15 +77,16 @@ calib: $(SIM_DEPS)
 # Corners and mismatch
 # ----------------------------------------------------------------------------
 corners: $(SIM_DEPS)
-	signoff sim $(CONFIG) typ position settle calib loop codesweep level \
+	signoff sim $(CONFIG) typ position transfer settle calib loop codesweep level \
 	  --corner ss_cold,ff_hot --samples 0
 
-# The mismatch rows of typ, then the search and the code sweep of every
-# sample at five reference positions, tabled in doc/mc/calibration.csv
+# The mismatch rows of typ, the transfer across one pixel of every sample
+# at tt and ff_hot (doc/mc/transfer.csv), then the search and the code
+# sweep of every sample at five reference positions (doc/mc/calibration.csv)
 MC_RUNS    := build/mc
 REFERENCES := 7.0,7.25,7.5,7.75,8.0
 
-mc: $(SIM_DEPS)
+mc: mc-transfer
 	signoff sim $(CONFIG) typ --corner tt --samples 20
 	signoff sim $(CONFIG) calib --corner tt,ff_hot --samples 20 \
 	  --at reference=$(REFERENCES) -j $(JOBS) --out $(MC_RUNS)/calib
@@ -76,6 +94,11 @@ mc: $(SIM_DEPS)
 	  --at reference=$(REFERENCES) -j $(JOBS) --out $(MC_RUNS)/codesweep
 	$(PYTHON) -m measure.mc_table $(MC_RUNS)/calib/spec/calib $(MC_RUNS)/codesweep/spec/codesweep \
 	  doc/mc/calibration.csv
+
+mc-transfer: $(SIM_DEPS)
+	signoff sim $(CONFIG) transfer --corner tt,ff_hot --samples 20 -j $(JOBS) \
+	  --out $(MC_RUNS)/transfer
+	$(PYTHON) -m measure.transfer_table $(MC_RUNS)/transfer/spec/transfer --out doc/mc/transfer.csv
 
 # Each block's shortest bench at the crossed corners
 crossings: $(SIM_DEPS)
@@ -139,7 +162,7 @@ datasheet: $(SIM_DEPS)
 
 datasheet-doc: build/python.stamp
 	$(PYTHON) doc/datasheet.py --runs $(DATASHEET_RUNS)/speckcentroid \
-	  --core $(DATASHEET_RUNS)/ring_core --sweep doc/sweep --out doc
+	  --core $(DATASHEET_RUNS)/ring_core --sweep doc/sweep --mc doc/mc --out doc
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

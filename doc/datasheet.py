@@ -16,6 +16,10 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from measure.transfer_table import Sample as TransferSample
 CONFIGS = (
     ROOT / "signoff" / "speckcentroid.limits.toml",
     ROOT / "signoff" / "speckcentroid.toml",
@@ -33,6 +37,9 @@ PERIOD = re.compile(rf"\bperiod=({NUMBER})us\b")
 SWEEP_MISSES = re.compile(r"^# miss = 1 where .*; (\d+) of (\d+) rows$")
 SWEEP_CALIBRATION = re.compile(r"final code (\d+), (\d+) cycles, (\d+) winners")
 SWEEP_DIFFER = re.compile(r"^# (\d+) of (\d+) points differ$")
+HOLD = re.compile(rf"^hold spot=({NUMBER}) ipk=({NUMBER}) winners=(\d+) vector=(\S+) centroid=({NUMBER}|none)"
+                  rf" error=\S+$")
+TRANSFER_SUMMARY = re.compile(r"^# (\w+): (\d+) of (\d+) within ")
 
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 PIXELS = 16
@@ -41,11 +48,17 @@ BENCH_BIAS_NA = 50
 FLOW_CORNERS = {"slow": "ss_n40C_1v60", "fast": "ff_n40C_1v95", "typical": "tt_025C_1v80"}
 INTENSITIES = ("10p", "30p", "100p", "300p", "1n")
 RANGE_WINNERS = (2, 4)
+HALF_PIXEL = 0.5
+TRANSFER_RECORD = "transfer.csv"
+TRANSFER_COLUMNS = ["corner", "sample", "applied_code", "t_low_px", "t_high_px", "worst_px",
+                    "within_half_px", "spots_px", "read_px", "note"]
+TRANSFER_FIGURES = ["applied_code", "t_low_px", "t_high_px", "worst_px"]
 
 # netlists as each row was run
 EXTRACTED = "extracted core"
 CHANNEL_ROWS = ("locate_corners", "calibration_winners", "calib_reference", "code_margin_reference",
-                "calib_mismatch", "mismatch_10pA", "position_error_range", "supply_current")
+                "calib_mismatch", "mismatch_10pA", "position_error_range", "supply_current",
+                "transfer_error", "transfer_error_fine")
 LOOP_NETLIST = "schematic cells, extracted wiring"
 MODEL_AGAINST = "model against extracted core"
 MODEL_FIT = "model, fitted from schematics"
@@ -407,7 +420,7 @@ def sampled_parameter(runs, limits, label, row, corner, run, conditions="spot at
                      f"signoff run, {value.corner}, {value.samples} samples")
 
 
-def key_parameters(runs, core, limits):
+def key_parameters(runs, core, limits, corners, record):
     flow = runs.only_run("flow")
     logic = runs.only_run("logic")
     leakage_nw = runs.figure("flow", flow, "leakage_nw")
@@ -428,13 +441,25 @@ def key_parameters(runs, core, limits):
     if "tt" not in recovery_100p:
         raise SheetError("row locate_corners has no value at tt")
     recovery_10p = sampled_recovery(runs, "mismatch_10pA", "tt", "tt_ipeak_10p")
+    transfer = transfer_conditions(runs, corners)
+    transfer_label = f"Position error over one pixel, {current_label(transfer.peak)}"
+    shares = {corner: share(samples) for corner, samples in record.items()}
 
     rows = [
         row_parameter(runs, limits, "Winners, spot at 7.4 px", "locate_corners", "winners", 0,
                       f"100 pA peak, FWHM 3 px, after calibration at {typ_reference:.2f} px", EXTRACTED),
-        row_parameter(runs, limits, "Position error, 100 pA", "position_error", "px", 2,
-                      f"{positions} positions from 2.0 to 13.0 px", EXTRACTED, show=("typ", "max")),
-        row_parameter(runs, limits, "Position error, 10 pA to 1 nA", "position_error_range", "px", 2,
+        row_parameter(runs, limits, transfer_label, "transfer_error", "px", 2,
+                      transfer.text(), EXTRACTED),
+        row_parameter(runs, limits, f"{transfer_label}, stretch", "transfer_error_fine", "px", 2,
+                      "as above", EXTRACTED, show=("max",)),
+        Parameter(f"Share within {HALF_PIXEL:g} px over one pixel, mismatch", fixed(min(shares.values()), 2),
+                  fixed(shares["tt"], 2), fixed(max(shares.values()), 2), "", "",
+                  "as above, worst error of each mismatch sample, a failed run counted outside", EXTRACTED,
+                  f"make mc, {in_words(record)}, {sample_counts(record)} samples"),
+        row_parameter(runs, limits, f"Position error on the {positions}-position grid, 100 pA", "position_error",
+                      "px", 2, f"{positions} positions from 2.0 to 13.0 px", EXTRACTED, show=("typ", "max")),
+        row_parameter(runs, limits, f"Position error on the {positions}-position grid, 10 pA to 1 nA",
+                      "position_error_range", "px", 2,
                       f"{positions} positions at each of 10, 30, 100, 300 pA and 1 nA peak", EXTRACTED,
                       show=("max",)),
         sampled_parameter(runs, limits, "Share within 1 px, 10 pA", "mismatch_10pA", "tt", "tt_ipeak_10p"),
@@ -881,6 +906,236 @@ def sweep_disagreements(sweep):
 
 
 # ----------------------------------------------------------------------
+#  Transfer across one pixel
+# ----------------------------------------------------------------------
+
+@dataclass
+class Staircase:
+    spots: list
+    reads: list
+    peak: float
+
+
+def step_error(spot, read):
+    # post reports a step without a winner as an error of 16 px
+    return PIXELS if read is None else abs(read - spot)
+
+
+def check_worst(where, spots, reads, stated):
+    """The stated worst error must be the largest of the steps' errors, to
+    the rounding of the printed positions."""
+    found = max(step_error(spot, read) for spot, read in zip(spots, reads))
+    if not math.isclose(found, stated, abs_tol=0.01):
+        raise SheetError(f"{where}: worst_px = {stated:g} disagrees with its steps ({found:.3f})")
+
+
+def staircase(log):
+    spots, reads, peaks = [], [], set()
+    for comment in log.comments:
+        if not comment.startswith("hold "):
+            continue
+        match = HOLD.match(comment)
+        if not match:
+            raise SheetError(f"{log.path}: unread hold line: {comment}")
+        read = vector_centroid(match[4])
+        printed = None if match[5] == "none" else float(match[5])
+        if (read is None) != (printed is None) or (read is not None and abs(read - printed) > 1e-3):
+            raise SheetError(f"{log.path}: centroid={match[5]} disagrees with vector {match[4]}")
+        if int(match[3]) != match[4].count("1"):
+            raise SheetError(f"{log.path}: winners={match[3]} disagrees with vector {match[4]}")
+        spots.append(float(match[1]))
+        reads.append(read)
+        peaks.add(float(match[2]) * 1e-12)
+
+    if len(spots) != log.value("hold_count"):
+        raise SheetError(f"{log.path}: {len(spots)} hold lines, hold_count = {log.value('hold_count'):g}")
+    if len(peaks) != 1:
+        raise SheetError(f"{log.path}: hold lines at {len(peaks)} peak currents, one expected")
+    check_worst(log.path, spots, reads, log.value("worst_px"))
+    return Staircase(spots, reads, peaks.pop())
+
+
+@dataclass
+class TransferConditions:
+    spots: list
+    step: float
+    peak: float
+    reference: float
+
+    def text(self):
+        return (f"spot stepped from {self.spots[0]:.1f} to {self.spots[-1]:.1f} px in {self.step:.2f} px "
+                f"steps, after calibration at {self.reference:.2f} px")
+
+
+def transfer_conditions(runs, corners):
+    """Staircase and reference of the transfer bench, which must be the
+    same at every corner."""
+    found = {}
+    for corner in corner_names(corners):
+        log = runs.log("transfer", corner)
+        steps = staircase(log)
+        found[corner] = TransferConditions([round(spot, 2) for spot in steps.spots],
+                                           round(log.value("step_px"), 3), steps.peak,
+                                           runs.deck_reference("transfer", corner))
+    if len({repr(entry) for entry in found.values()}) != 1:
+        raise SheetError(f"transfer runs at {in_words(found)} differ in steps, peak or reference")
+    return found[corner_names(corners)[0]]
+
+
+def upper_limit(limits, row):
+    high = (limits.get(row) or {}).get("max")
+    if high is None:
+        raise SheetError(f"row {row} has no max")
+    return high
+
+
+def transfer_rows(runs, corners):
+    rows, curves = [], {}
+    for corner in corner_names(corners):
+        log = runs.log("transfer", corner)
+        steps = staircase(log)
+        worst = place_value(runs, "transfer_error", corner, "", log, "worst_px")
+        place_value(runs, "transfer_error_fine", corner, "", log, "worst_px")
+        rows.append([corner, fixed(log.value("applied_code"), 0),
+                     f"{log.value('winners_min'):.0f} to {log.value('winners_max'):.0f}",
+                     fixed(log.value("t_low_px"), 2), fixed(log.value("t_high_px"), 2),
+                     fixed(worst, 2), fixed(log.value("worst_spot_px"), 2)])
+        curves[corner] = (steps.spots, steps.reads)
+    return rows, curves
+
+
+# ----------------------------------------------------------------------
+#  Transfer under mismatch
+# ----------------------------------------------------------------------
+
+def finite(text, name):
+    value = float(text)
+    if not math.isfinite(value):
+        raise ValueError(f"{name} is not finite")
+    return value
+
+
+def transfer_sample(row, names):
+    if None in row or None in row.values():
+        raise ValueError("wrong number of columns")
+    if row["corner"] not in names:
+        raise ValueError(f"unknown corner {row['corner']!r}")
+    sample = TransferSample(row["corner"], int(row["sample"]), note=row["note"])
+    filled = [bool(row[name]) for name in TRANSFER_FIGURES]
+
+    # A failed run keeps its row with a note and nothing else.
+    if not any(filled):
+        if not row["note"] or row["spots_px"] or row["read_px"] or row["within_half_px"] != "0":
+            raise ValueError("a row without figures must hold a note and nothing else")
+        return sample
+    if not all(filled):
+        raise ValueError("some figures are empty")
+
+    sample.code = int(row["applied_code"])
+    sample.t_low = finite(row["t_low_px"], "t_low_px")
+    sample.t_high = finite(row["t_high_px"], "t_high_px")
+    sample.worst = finite(row["worst_px"], "worst_px")
+    sample.spots = [finite(spot, "spots_px") for spot in row["spots_px"].split()]
+    sample.read = [None if read == "none" else finite(read, "read_px") for read in row["read_px"].split()]
+    if not sample.spots or len(sample.spots) != len(sample.read):
+        raise ValueError(f"{len(sample.spots)} spots and {len(sample.read)} readings")
+    if row["within_half_px"] not in ("0", "1") or int(row["within_half_px"]) != sample.within:
+        raise ValueError(f"within_half_px = {row['within_half_px']} disagrees with worst_px")
+    return sample
+
+
+def read_transfer_record(path, names):
+    """Samples of make mc's transfer record by corner, in corner order."""
+    comments, rows = read_records(path)
+    missing = [name for name in TRANSFER_COLUMNS if name not in rows[0]]
+    if missing:
+        raise SheetError(f"{path}: no column {', '.join(missing)}")
+
+    samples = {}
+    for index, row in enumerate(rows, 1):
+        try:
+            sample = transfer_sample(row, names)
+        except ValueError as error:
+            raise SheetError(f"{path}: data row {index} unreadable ({error})") from None
+        if sample.measured:
+            check_worst(f"{path}: {sample.corner} sample {sample.sample}", sample.spots, sample.read,
+                        sample.worst)
+        group = samples.setdefault(sample.corner, {})
+        if sample.sample in group:
+            raise SheetError(f"{path}: {sample.corner} sample {sample.sample} twice")
+        group[sample.sample] = sample
+
+    # The header's count per corner must agree with the rows.
+    stated = {match[1]: (int(match[2]), int(match[3]))
+              for comment in comments if (match := TRANSFER_SUMMARY.match(comment))}
+    counted = {corner: (sum(sample.within for sample in group.values()), len(group))
+               for corner, group in samples.items()}
+    if stated != counted:
+        raise SheetError(f"{path}: header counts {stated} samples within {HALF_PIXEL} px,"
+                         f" the rows {counted}")
+    if "tt" not in samples:
+        raise SheetError(f"{path}: no samples at tt")
+    return {corner: [group[number] for number in sorted(group)]
+            for corner in names if (group := samples.get(corner))}
+
+
+def sample_counts(record):
+    counts = list(dict.fromkeys(len(samples) for samples in record.values()))
+    return " and ".join(str(count) for count in counts)
+
+
+def share(samples):
+    return sum(sample.within for sample in samples) / len(samples)
+
+
+def code_list(samples):
+    counts = {}
+    for sample in samples:
+        if sample.measured:
+            counts[sample.code] = counts.get(sample.code, 0) + 1
+    return ", ".join(f"{code} ({count})" for code, count in sorted(counts.items()))
+
+
+def error_text(value):
+    return "no winner" if value >= PIXELS else fixed(value, 2)
+
+
+def mismatch_transfer_rows(record):
+    rows = []
+    for corner, samples in record.items():
+        measured = [sample for sample in samples if sample.measured]
+        if not measured:
+            raise SheetError(f"transfer record: every run at {corner} failed")
+        within = sum(sample.within for sample in samples)
+        rows.append([corner, str(len(samples)), str(len(samples) - len(measured)),
+                     f"{within} ({within / len(samples):.2f})",
+                     error_text(max(sample.worst for sample in measured)),
+                     fixed(statistics.median(sample.t_low for sample in measured), 2),
+                     fixed(statistics.median(sample.t_high for sample in measured), 2),
+                     code_list(samples)])
+    return rows
+
+
+def transfer_spread(record):
+    """Lowest and highest reading at each spot over a corner's samples,
+    and the count of readings without a winner, which the band leaves out."""
+    spreads, blank, total = {}, 0, 0
+    for corner, samples in record.items():
+        readings = {}
+        for sample in samples:
+            for spot, read in zip(sample.spots, sample.read):
+                total += 1
+                if read is None:
+                    blank += 1
+                else:
+                    readings.setdefault(round(spot, 2), []).append(read)
+        spots = sorted(readings)
+        spreads[corner] = (spots, [min(readings[spot]) for spot in spots],
+                           [max(readings[spot]) for spot in spots])
+    return spreads, blank, total
+
+
+# ----------------------------------------------------------------------
 #  Plots
 # ----------------------------------------------------------------------
 
@@ -920,6 +1175,36 @@ def plot_codesweep(path, counts):
     axes.set_xticks(codes)
     axes.set_ylim(0, PIXELS + 1)
     axes.legend()
+    save_plot(pyplot, figure, path)
+
+
+def plot_transfer(path, data):
+    curves, spreads = data
+    pyplot, figure, axes = new_plot()
+    colours = {corner: f"C{index}" for index, corner in enumerate(curves)}
+
+    for corner, (spots, low, high) in spreads.items():
+        axes.fill_between(spots, low, high, step="mid", color=colours.get(corner, "grey"), alpha=0.15,
+                          linewidth=0, label=f"{corner}, mismatch samples")
+
+    # Corners often read alike, so the markers are hollow and of different
+    # shapes to keep each one visible.
+    markers = "os^Dv"
+    for index, (corner, (spots, reads)) in enumerate(curves.items()):
+        axes.step(spots, [math.nan if read is None else read for read in reads], where="mid",
+                  marker=markers[index % len(markers)], markersize=5, markerfacecolor="none",
+                  linewidth=1, color=colours[corner], label=corner)
+
+    spots = [spot for steps, _ in curves.values() for spot in steps]
+    ends = [min(spots) - 0.05, max(spots) + 0.05]
+    axes.plot(ends, ends, color="black", linestyle="--", linewidth=1, label="ideal")
+    for offset in (-HALF_PIXEL, HALF_PIXEL):
+        axes.plot(ends, [end + offset for end in ends], color="red", linestyle="--", linewidth=1,
+                  label=f"ideal ±{HALF_PIXEL:g} px" if offset > 0 else None)
+    axes.set_xlim(ends)
+    axes.set_xlabel("spot position (px)")
+    axes.set_ylabel("read position (px)")
+    axes.legend(loc="upper left", bbox_to_anchor=(1.01, 1.0), fontsize="small")
     save_plot(pyplot, figure, path)
 
 
@@ -1012,12 +1297,17 @@ def build_document(runs, core, sweep, figures_folder, out, limits, corners, args
     channel = relative(args.runs)
     core_folder = relative(args.core)
     sweep_folder = relative(args.sweep)
+    mc_folder = relative(args.mc)
     names = corner_names(corners)
     every = "/".join(names)
     figure_link = os.path.relpath(figures_folder, out)
     sweep_link = os.path.relpath(sweep, out)
 
-    parameters = key_parameters(runs, core, limits)
+    record = read_transfer_record(Path(args.mc) / TRANSFER_RECORD, names)
+    parameters = key_parameters(runs, core, limits, corners, record)
+    transfer_table, transfer_curves = transfer_rows(runs, corners)
+    transfer = transfer_conditions(runs, corners)
+    spreads, blank_readings, sample_readings = transfer_spread(record)
     calibration = calibration_rows(runs, corners)
     references = between_references(limits)
     references_table = reference_rows(runs, corners, limits)
@@ -1056,7 +1346,8 @@ def build_document(runs, core, sweep, figures_folder, out, limits, corners, args
     add = lines.append
 
     add(f"<!-- Generated by make datasheet (python3 doc/datasheet.py) from the sign-off runs in"
-        f" {channel} and {core_folder} and the records in {sweep_folder}. Do not edit by hand. -->")
+        f" {channel} and {core_folder} and the records in {sweep_folder} and {mc_folder}."
+        f" Do not edit by hand. -->")
     add("")
     add("# speckcentroid datasheet")
     add("")
@@ -1250,6 +1541,55 @@ def build_document(runs, core, sweep, figures_folder, out, limits, corners, args
         f"the spot's hold (`signoff run signoff/speckcentroid.toml`, bench typ, {every}, {EXTRACTED}). "
         f"The limit holds at tt.")
     add("")
+    add("### 7.1 Transfer across one pixel")
+    add("")
+    peak_text = current_label(transfer.peak)
+    first, last = transfer.spots[0], transfer.spots[-1]
+    centres = (math.ceil(first), math.ceil(first) + 1)
+    add(f"The transfer bench calibrates the channel against the reference beam at "
+        f"{transfer.reference:.2f} px and then steps a {peak_text} spot up from {first:.2f} to "
+        f"{last:.2f} px in {transfer.step:.2f} px steps, reading the winners' centroid at each of the "
+        f"{len(transfer.spots)} steps. "
+        f"t_low is the distance from {centres[0]:.1f} px to the first step above it that does not give "
+        f"three winners, and t_high the distance from {centres[1]:.1f} px to the first step below it "
+        f"that does not. Either is 0 where the pixel centre itself gives other than three winners and "
+        f"{HALF_PIXEL:g} where every step within half a pixel gives three.")
+    add("")
+    add(f"The following table gives the transfer at every corner, with the worst error and the spot "
+        f"at which it occurs, against the limit of {upper_limit(limits, 'transfer_error'):g} px and the "
+        f"stretch bound of {upper_limit(limits, 'transfer_error_fine'):g} px "
+        f"({source(f'bench transfer, rows transfer_error and transfer_error_fine, {every}')}).")
+    add("")
+    add(table(["Corner", "Applied code", "Winners", "t_low (px)", "t_high (px)", "Worst error (px)",
+               "At spot (px)"], transfer_table, ["l", "r", "l", "r", "r", "r", "r"]))
+    add("")
+    add(f"`make mc` runs the same bench on {sample_counts(record)} mismatch samples per corner at "
+        f"{in_words(record)} and writes {mc_folder}/{TRANSFER_RECORD}. The record is kept in the "
+        f"repository and is not rerun in CI. The following table gives, per corner, the samples whose "
+        f"worst error is within {HALF_PIXEL:g} px with their share, the worst error, the medians of "
+        f"t_low and t_high and the applied codes with the number of samples at each. A failed run "
+        f"counts outside {HALF_PIXEL:g} px and is left out of the other columns.")
+    add("")
+    add(table(["Corner", "Samples", "Failed runs", f"Within {HALF_PIXEL:g} px (share)", "Worst error (px)",
+               "Median t_low (px)", "Median t_high (px)", "Applied codes"],
+              mismatch_transfer_rows(record), ["l", "r", "r", "r", "r", "r", "r", "l"]))
+    add("")
+    failed_runs = sum(not sample.measured for samples in record.values() for sample in samples)
+    if blank_readings:
+        blank_text = (f"{blank_readings} of the samples' {sample_readings} readings had no winner and "
+                      f"are left out of the bands.")
+    else:
+        blank_text = f"Every one of the samples' {sample_readings} readings had a winner."
+    if failed_runs:
+        blank_text += f" The {failed_runs} failed runs add no readings."
+    add(f"![Read position against spot position]({figure_link}/transfer.png)")
+    add("")
+    add(f"Figure 4. Read position against spot position for a {peak_text} spot after calibration at "
+        f"{transfer.reference:.2f} px (`signoff run signoff/speckcentroid.toml`, bench transfer, "
+        f"{every}, {EXTRACTED}). The dashed lines mark the ideal reading and {HALF_PIXEL:g} px either "
+        f"side of it. The shaded bands span the lowest to the highest reading of the mismatch samples "
+        f"at each step (`make mc`, {in_words(record)}). {blank_text}")
+    add("")
     add("## 8. Calibration logic")
     add("")
     add(f"wta_cal is routed by the kit's stock OpenROAD flow in the sky130_fd_sc_hd library (signoff "
@@ -1277,7 +1617,7 @@ def build_document(runs, core, sweep, figures_folder, out, limits, corners, args
     add("")
     add("![Layout of ring_core](ring_core_layout.png)")
     add("")
-    add("Figure 4. Layout of ring_core (`make layout-png`, drawn by KLayout from the GDS that "
+    add("Figure 5. Layout of ring_core (`make layout-png`, drawn by KLayout from the GDS that "
         "layout/ring_core.tcl writes in Magic).")
     add("")
     add("## 10. Model")
@@ -1335,7 +1675,7 @@ def build_document(runs, core, sweep, figures_folder, out, limits, corners, args
         add("")
     add(f"![Position error against position]({sweep_link}/position_error.png)")
     add("")
-    add(f"Figure 5. Position error against spot position at each peak current (`make sweep`, "
+    add(f"Figure 6. Position error against spot position at each peak current (`make sweep`, "
         f"python3 -m model.sweep, tt, model).")
     add("")
 
@@ -1343,6 +1683,7 @@ def build_document(runs, core, sweep, figures_folder, out, limits, corners, args
         "codesweep.png": (plot_codesweep, {corner: codesweep_counts(runs, corner) for corner in names}),
         "settle.png": (plot_settle, (settle_by_corner(runs, corners), settle_limit)),
         "supply.png": (plot_supply, (supply_by_corner(runs, corners), supply_limit)),
+        "transfer.png": (plot_transfer, (transfer_curves, spreads)),
     }
     return "\n".join(lines), plots
 
@@ -1356,6 +1697,7 @@ def main(argv=None):
     parser.add_argument("--runs", required=True, help="signoff run folder of signoff/speckcentroid.toml")
     parser.add_argument("--core", required=True, help="signoff run folder of signoff/ring_core.toml")
     parser.add_argument("--sweep", required=True, help="records of make sweep")
+    parser.add_argument("--mc", required=True, help=f"records of make mc, holding {TRANSFER_RECORD}")
     parser.add_argument("--out", required=True, help="folder of datasheet.md")
     args = parser.parse_args(argv)
 

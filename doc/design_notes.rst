@@ -600,6 +600,133 @@ judged without mismatch and gives 32 at every corner. A longer settle wait
 would not cover a drift of 7 ms within the 40-cycle budget, and no row
 judges it.
 
+3.37 Worst error between the grid points
+----------------------------------------
+
+The position rows hold the spot on a quarter-pixel grid, where the winner
+set of a centred spot never changes, so they gave 0.25 px as the worst error.
+A binary winner set reads a spot in half-pixel steps, and the count falls
+from three to two at a distance t from a pixel centre, so the worst error
+over a pixel is the larger of t and 0.5 px - t. At code 8 a spot gives three
+winners only within 0.10 px of a centre at tt, so 7.15 px reads 7.5 px. The
+transfer bench steps a 100 pA spot up from 6.9 to 8.1 px in 0.05 px steps
+after the calibration of the typ bench (``signoff sim
+signoff/speckcentroid.toml transfer --corner tt,ss_cold,ff_hot``, extracted
+core, schematic periphery). It gives 0.35 px at tt (t = 0.15 px on both
+sides) and 0.30 px at ss_cold and ff_hot (t = 0.20 px). The row
+``transfer_error`` holds the worst error to the specification's 0.5 px at
+every corner.
+
+3.38 Two Verilator libraries in one run
+---------------------------------------
+
+The transfer bench's stepper was first a second d_cosim library beside the
+calibration logic. ngspice 45 crashed with a segmentation fault right after
+the operating point, and ran with either library alone. The stepper now
+shares one library with the logic (bench/transfer/transfer_cosim.sv), and
+the logic's source is compiled into it unchanged.
+
+3.39 Late decisions past a fixed hold
+-------------------------------------
+
+A spot that lands just past a transition moves a side cell's flow current
+only slightly beyond the comparator's threshold, so the cell crosses late.
+Under mismatch at ff_hot a third winner came 2.93 ms after its step, 0.57 ms
+before the end of a 3.5 ms hold, because the stepper saw the winners through
+a two-flop synchroniser and ended the hold before the change reached it.
+The stepper then compared the winners at every tick without synchroniser,
+never ended a hold on a tick at which they differed, and held each step at
+least 4 ms, and at least 2 ms and a quarter of the hold after the last
+change. In the rule comparison of section 3.42, which ran with that
+stepper, ff_hot sample 1 dropped its third winner at 7.40 px 4.10 ms after
+the step. The hold had not ended yet, but a decision 0.4 ms later would
+have been read at the next step. Each step is now held at least 6 ms.
+
+3.40 Message at the end of the transfer run
+-------------------------------------------
+
+The transfer deck ends its transient with ``stop when v(finished) > 0.9``,
+and ngspice then prints "doAnalyses: Too many iterations without
+convergence" in place of "pause requested". A plain RC deck with the same
+stop, also with XSPICE bridges, prints "pause requested", and the transfer
+deck prints the same convergence message when stopped at a fixed time
+(``stop when time > 40m``), so the message belongs to the pause in this
+circuit and not to the finished flag. A run of the same deck to a fixed end
+of 113 ms, with no stop, gave the same spot and winner waveforms as the
+stopped run up to its last point, apart from interpolation at the edges.
+The run is therefore taken as complete when v(finished) is high at its end.
+
+3.41 Time points printed equal
+------------------------------
+
+In the fixed-end run of section 3.40, wrdata printed two time points 1 ns
+apart at 102 ms as the same number, because it writes eight significant
+digits, and the measurement refused the table. The transfer deck sets
+``numdgt`` to 12.
+
+3.42 Applied code from the transfer under mismatch
+--------------------------------------------------
+
+Without mismatch the applied code 8 leaves t at 0.15 to 0.20 px, below the
+quarter pixel at which the worst error over a pixel is smallest, and a lower
+code widens the three-winner zones. Under mismatch the zones move both
+ways, so the code was chosen from the transfer bench's share of samples
+whose worst error over the whole pixel stays within 0.5 px. The present
+rule (found/2 + 1) was compared with the clamps min(found/2 + 1, K) for
+K = 5, 6 and 7 on the same 20 samples at tt and ff_hot (``signoff sim
+signoff/speckcentroid.toml transfer --corner tt --samples 20``, then
+``--corner ff_hot``, each rule on a copy of the project whose
+rtl/wta_cal.sv applies it, extracted core and schematic periphery, the
+stepper of section 3.39 with its 4 ms minimum hold). The nominal figures
+come from the same bench at every corner without mismatch.
+
+The following table gives the comparison.
+
+=========  ========  ====================  ===============  ==========  ==========
+Rule       Code      Nominal worst (px),   t at tt (px)     Within      Within
+           applied   tt, ss_cold, ff_hot                    0.5 px, tt  0.5 px,
+                                                                        ff_hot
+=========  ========  ====================  ===============  ==========  ==========
+found/2+1  8         0.35, 0.30, 0.30      0.15, 0.15       13 of 20    12 of 20
+K = 7      7         0.30, 0.25, 0.25      0.20, 0.20       11 of 20    13 of 20
+K = 6      6         0.25, 0.30, 0.30      0.30, 0.30       12 of 20    10 of 20
+K = 5      5         0.30, 0.30, 0.35      0.35, 0.35       12 of 20    13 of 20
+=========  ========  ====================  ===============  ==========  ==========
+
+``make mc-transfer`` (doc/mc/transfer.csv), which runs the same samples
+with the final stepper's 6 ms minimum hold, gives the present rule's 13 and
+12 of 20 again, with the slowest decision 4.19 ms after its step. Pooled
+over both corners the rules give 25, 24, 22 and 25 of 40. With a
+share near 0.6 the sampling spread of 40 samples is about three samples, so
+no clamp raises the yield beyond it. The present rule and K = 5 tie on the
+pooled share and on the nominal worst error (0.35 px), and the present rule
+was kept, so the logic, its bench and the planted search fault are
+unchanged. The clamp K = 7 would meet the stretch row
+``transfer_error_fine`` (0.3 px) at every corner at one sample less.
+Replayed on the recorded found codes and code sweeps of
+doc/mc/calibration.csv, every one of the four rules leaves the applied code
+at least one code inside the 2-to-4-winner range of all 178 settled
+samples.
+
+The misses are of two kinds, and both come from the cells' own offsets.
+The two edges of a three-winner zone are decided by different side cells
+(cell 6 leaving 7.0 px, cell 9 entering 8.0 px), and their mismatch moves
+each edge by up to 0.35 px either way. Sample 11 at tt holds cells 6 to 8 up
+to 7.65 px (t_low 0.5, t_high 0, 0.65 px), and sample 19 at tt reads 7.5 px
+at 6.9 px and keeps a lone winner from 7.95 px (0.60 px). One code moves t
+by about 0.05 px at every cell alike, so no code can follow offsets that
+differ from cell to cell. The mismatch rows, which hold the spot at 7.4 px,
+give 1.00 at tt and 0.95 at ff_hot on the same samples.
+
+The found code tells only how far the ring keeps two winners with the
+reference between two pixels. There the count stays at two from code 4 or 5 up
+to code 15 at every corner, so the search keeps every trial bit and finds 14
+in 19 of 20 samples at tt and 17 of 20 at ff_hot. It says nothing of where a
+centred spot's count falls from three to two, which sets the error over the
+pixel, and a clamp acts as one fixed code for nearly every sample. The
+search changes the applied code only for a sample that loses its second
+winner early (sample 13 found 4 at tt and 2 at ff_hot).
+
 4. Matching runs
 ================
 

@@ -291,7 +291,80 @@ listed in the following table with the run that now covers it.
        resistor matching.
      - ``calib_mismatch``, doc/mc/calibration.csv
 
-5. Open points
+5. Review of the calibrated channel
+===================================
+
+The calibrated channel was read from a clean-clone CI run, with the search's
+trials in the calib waveforms, the code sweeps between pixels and the ff_hot
+mismatch samples, and one extra typ run at every corner with the spot at
+7.1 to 7.9 px. The fix first proposed for R11 was then reviewed again, which
+gave S1 to S5. Each finding is listed in the following table with the run
+that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - The worst position error lies between the benches' grid points. At
+       code 8 a spot at 7.15 px reads 7.5 px at tt (0.35 px), while the
+       position bench and the documents gave 0.25 px.
+     - serious
+     - The transfer bench steps a 100 pA spot up across one pixel in
+       0.05 px steps and prints the worst error and the zone edges t_low
+       and t_high. The documents quote its worst at each corner and give
+       the grid figure as the grid's (design notes, section 3.37).
+     - ``transfer_error`` at every corner (0.35 px at tt, 0.30 px at
+       ss_cold and ff_hot), ``transfer_error_fine`` (stretch)
+   * - S1
+     - Fixed points near the transitions cannot see the worst case once t
+       moves.
+     - serious
+     - The staircase covers the whole pixel from 6.9 to 8.1 px.
+     - ``transfer_error``
+   * - S2
+     - Mismatch moves the transitions both ways, and the mismatch rows
+       hold 7.4 px only.
+     - serious
+     - ``make mc`` runs the transfer bench on 20 samples at tt and ff_hot
+       and tables each sample's applied code, t_low, t_high and worst
+       error. The share within 0.5 px over the pixel is 0.65 at tt and 0.60
+       at ff_hot, against 1.00 and 0.95 at 7.4 px. It stands in the
+       pending list (design notes, section 3.42).
+     - doc/mc/transfer.csv
+   * - S3
+     - The final-code rule has little freedom, so only a clamp
+       min(found/2 + 1, K) remains.
+     - moderate
+     - Clamps K = 5, 6 and 7 were compared with the present rule on the
+       same 20 samples at tt and ff_hot. No clamp raised the share beyond
+       the sampling spread, and the present rule was kept (design notes,
+       section 3.42).
+     - design notes, section 3.42
+   * - S4
+     - The model's DC sweep gives one branch of the comparators'
+       hysteresis.
+     - moderate
+     - The transfer is measured on transistors as a transient staircase,
+       going up, so each side cell is met leaving and entering the winner
+       set.
+     - ``transfer_error``
+   * - S5
+     - A spot near a transition settles slowly, so a fixed hold with a
+       last-quarter check fails there.
+     - moderate
+     - The bench's stepper holds each step until the winners have held for
+       2 ms and a quarter of the hold, and at least 6 ms, because one
+       mismatch sample at ff_hot decided 4.1 ms after its step. The
+       transfer runs at 100 pA only (design notes, section 3.39).
+     - ``transfer_error``, README section 2
+
+6. Open points
 ==============
 
 A beam that is on long before the supply comes up leaves the lit

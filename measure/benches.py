@@ -16,6 +16,8 @@ from .figures import (
     range_margin,
     recovery_time,
     search_from_counts,
+    staircase_centres,
+    zone_edge,
     search_result,
     settle_time,
     settled_supply,
@@ -35,10 +37,12 @@ from .logic import (
     winner_changes,
     winner_levels,
 )
-from .waves import COLUMNS, PIXELS
+from .waves import COLUMNS, END_MARKER, FINISHED_MARKER, PIXELS
 
 CODE_TOLERANCE = 0.01
 SPOT_TOLERANCE = 1e-6
+TRANSFER_STEPS = 25
+TRANSFER_COLUMNS = tuple(name for name in COLUMNS if name != END_MARKER) + (FINISHED_MARKER,)
 
 
 # ----------------------------------------------------------------------
@@ -214,6 +218,48 @@ def bench_settle(run):
     return report
 
 
+def bench_transfer(run):
+    holds = run.measurement
+    if len(holds) != TRANSFER_STEPS:
+        raise MeasureError(f"{len(holds)} step hold(s) after done, {TRANSFER_STEPS} expected")
+    spots = np.array([hold.spot for hold in holds])
+    steps = np.diff(spots)
+    if np.any(steps <= 0.0) or np.ptp(steps) > SPOT_TOLERANCE * 1e3:
+        raise MeasureError(f"spot positions {[round(spot, 4) for spot in spots]} are not an even upward staircase")
+
+    report = Report()
+    errors, counts = [], []
+    for hold in holds:
+        position = position_error(hold.vector, hold.spot)
+        errors.append(position.error)
+        counts.append(hold.winners)
+        if position.centroid is None:
+            report.notes.append(no_winner_note(hold))
+        report.comments.append(describe_position(hold, position))
+
+    low, high = staircase_centres(spots)
+    report.add("worst_px", max(errors))
+    report.add("worst_spot_px", float(spots[int(np.argmax(errors))]))
+    report.add("t_low_px", zone_edge(spots, counts, low, +1))
+    report.add("t_high_px", zone_edge(spots, counts, high, -1))
+    report.add("winners_min", min(counts))
+    report.add("winners_max", max(counts))
+    report.add("step_px", float(np.mean(steps)))
+
+    # the longest decision after a step, which sets the holds' length
+    decisions = [recovery_time(previous.end, following, run.changes)
+                 for previous, following in zip(holds[:-1], holds[1:])]
+    report.add("decide_max_ms", max(decisions) * 1e3)
+
+    reference = run.levels_at(run.done)
+    report.add("reference_winners", int(np.count_nonzero(reference)))
+    report.add("applied_code", int(code_at(run.waves, run.done)[0]))
+    report.add("recovery_ms", recovery_time(run.done, holds[0], run.changes) * 1e3)
+    report.add("hold_count", len(holds))
+    report.comments.append(f"done={run.done * 1e3:.6g}ms reference vector={vector_string(reference)}")
+    return report
+
+
 def bench_calib(run):
     clock = rising_edges(run.waves, "v(clk)")
     period = clock_period(clock)
@@ -305,6 +351,7 @@ BENCHES = {
     "position": (bench_position, COLUMNS, ("v(spot)", "v(ipk)")),
     "settle": (bench_settle, COLUMNS, ("v(spot)", "v(ipk)")),
     "calib": (bench_calib, COLUMNS + CODE_NODES, ("v(spot)", "v(ipk)")),
+    "transfer": (bench_transfer, TRANSFER_COLUMNS + CODE_NODES, ("v(spot)", "v(ipk)")),
     "codesweep": (bench_codesweep, COLUMNS + ("v(code)",), ("v(spot)", "v(ipk)", "v(code)")),
 }
 

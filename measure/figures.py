@@ -46,6 +46,47 @@ def position_error(vector, spot):
 
 
 # ----------------------------------------------------------------------
+#  Transfer across one pixel
+# ----------------------------------------------------------------------
+
+ZONE_WINNERS = 3
+HALF_PIXEL = 0.5
+STEP_TOLERANCE = 1e-4
+
+
+def staircase_centres(spots):
+    """The two pixel centres that an upward staircase passes."""
+    spots = np.asarray(spots, dtype=float)
+    if spots.size < 2 or np.any(np.diff(spots) <= 0.0):
+        raise MeasureError(f"spot positions {list(spots)} do not rise")
+    low = float(np.ceil(spots[0] - STEP_TOLERANCE))
+    high = low + 1.0
+    if spots[-1] < high - STEP_TOLERANCE:
+        raise MeasureError(
+            f"staircase from {spots[0]:g} to {spots[-1]:g} px does not reach two pixel centres"
+        )
+    return low, high
+
+
+def zone_edge(spots, counts, centre, direction):
+    """Distance from centre to the first step, going away from it by
+    direction (+1 or -1), that does not give three winners; 0 when the
+    centre itself does not, and half a pixel when no step within half a
+    pixel leaves the three-winner zone."""
+    distances = [direction * (spot - centre) for spot in spots]
+    inside = sorted(
+        (distance, count) for distance, count in zip(distances, counts)
+        if -STEP_TOLERANCE <= distance <= HALF_PIXEL + STEP_TOLERANCE
+    )
+    if not inside or inside[0][0] > STEP_TOLERANCE:
+        raise MeasureError(f"no step at the pixel centre {centre:g} px")
+    for distance, count in inside:
+        if count != ZONE_WINNERS:
+            return distance if distance > 0.0 else 0.0
+    return HALF_PIXEL
+
+
+# ----------------------------------------------------------------------
 #  Settling after a spot step
 # ----------------------------------------------------------------------
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from .benches import BENCHES, measure_bench
 from .errors import MeasureError
-from .waves import read_waves
+from .waves import END_MARKER, FINISHED_MARKER, read_waves
 
 
 def waves_path():
@@ -25,7 +25,9 @@ def main(argv=None):
     # Figures are printed only once the whole set is measured, so a
     # failing run never leaves part of its figures on stdout.
     try:
-        waves = read_waves(waves_path(), required=BENCHES[bench][1])
+        required = BENCHES[bench][1]
+        marker = FINISHED_MARKER if FINISHED_MARKER in required else END_MARKER
+        waves = read_waves(waves_path(), required=required, marker=marker)
         report = measure_bench(bench, waves)
     except MeasureError as error:
         print(f"post {bench}: FAIL: {error}", file=sys.stderr)

@@ -24,6 +24,11 @@ COLUMNS = (
 MIN_ROWS = 20
 END_TOLERANCE = 1e-6
 
+# Benches with a planned end print v(tend) in ms. A bench whose stimulus
+# ends the run itself prints v(finished), high from its last hold on.
+END_MARKER = "v(tend)"
+FINISHED_MARKER = "v(finished)"
+
 # Older ngspice releases name source currents after the branch.
 ALIASES = {"vsup#branch": "i(vsup)"}
 
@@ -77,6 +82,15 @@ class Waves:
                 f"{self.source}: truncated at {self.end * 1e3:.6g} ms of {planned_ms:.6g} ms"
             )
 
+    def check_finished(self):
+        high = self[FINISHED_MARKER] > 0.5 * self["v(vdd)"]
+        if not high[-1]:
+            raise MeasureError(
+                f"{self.source}: truncated at {self.end * 1e3:.6g} ms, {FINISHED_MARKER} never rose"
+            )
+        if np.count_nonzero(high[1:] != high[:-1]) != 1:
+            raise MeasureError(f"{self.source}: {FINISHED_MARKER} does not rise exactly once")
+
 
 # ----------------------------------------------------------------------
 #  Parsing
@@ -127,7 +141,7 @@ def parse_table(text, source="waves"):
     return Waves(names, data, source)
 
 
-def read_waves(path, required=COLUMNS):
+def read_waves(path, required=COLUMNS, marker=END_MARKER):
     path = Path(path)
     try:
         text = path.read_text()
@@ -138,5 +152,10 @@ def read_waves(path, required=COLUMNS):
 
     waves = parse_table(text, str(path))
     waves.require(required)
-    waves.check_complete()
+    if marker == FINISHED_MARKER:
+        waves.check_finished()
+    elif marker == END_MARKER:
+        waves.check_complete()
+    else:
+        raise MeasureError(f"{path}: unknown end marker {marker}")
     return waves

@@ -29,6 +29,17 @@ def model_level(card):
             + ".ends speckcentroid\n")
 
 
+def bench_file(path):
+    """A bench file with the bench files that it includes copied in."""
+    out = []
+    for line in path.read_text().splitlines():
+        if line.strip().lower().startswith(".include"):
+            out.append(bench_file(path.parent / line.split()[1]).rstrip("\n"))
+        else:
+            out.append(line.replace("$ROOT", str(ROOT)))
+    return "\n".join(out) + "\n"
+
+
 def channel_deck(bench, header, netlist=None, card=None, values=None):
     """Bench deck BENCH (a path under bench/) with the kit's corner from
     HEADER and either the transistor channel (NETLIST) or the model (CARD).
@@ -54,9 +65,7 @@ def channel_deck(bench, header, netlist=None, card=None, values=None):
             replaced["channel"] += 1
         elif lower.startswith(".include"):
             # bench files are copied in, with the project's root filled in
-            name = line.split()[1]
-            text = (path.parent / name).read_text()
-            out.append(text.replace("$ROOT", str(ROOT)))
+            out.append(bench_file(path.parent / line.split()[1]))
         elif re.match(r"\.param\s+vdd\s*=", lower):
             # the corner's supply comes with the header
             continue

@@ -4,10 +4,8 @@
 
 import filecmp
 import os
-import re
 import subprocess
 import sys
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -38,42 +36,14 @@ from measure import (
     winner_levels,
     winner_range,
 )
-from measure.post import main
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
-LINE = re.compile(r"^([a-z0-9_]+) = (\S+)$")
 
 
 # ----------------------------------------------------------------------
 #  Helpers
 # ----------------------------------------------------------------------
-
-@dataclass
-class Result:
-    code: int
-    out: str
-    err: str
-    figures: dict
-
-
-@pytest.fixture
-def post(monkeypatch, capsys):
-    def run(bench, folder):
-        monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-        code = main([bench])
-        out, err = capsys.readouterr()
-        figures = {}
-        for line in out.splitlines():
-            if line.startswith("*"):
-                continue
-            match = LINE.match(line)
-            assert match, f"stray stdout line {line!r}"
-            figures[match[1]] = float(match[2])
-        return Result(code, out, err, figures)
-
-    return run
-
 
 def fails(result, text):
     assert result.code != 0

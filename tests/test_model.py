@@ -243,6 +243,16 @@ def test_deck_runs_on_one_thread(tmp_path):
     assert ".control\nset num_threads=1\n" in deck
 
 
+def test_deck_copies_nested_bench_files(tmp_path):
+    # typ.sp includes logic.spice, which includes clock.spice
+    deck = channel_deck("bench/typ.sp", tmp_path / "header.spice",
+                        netlist=tmp_path / "cells.spice")
+    assert ".include" not in deck.replace(f".include {(tmp_path / 'header.spice').resolve()}", "") \
+        .replace(f".include {(tmp_path / 'cells.spice').resolve()}", "")
+    assert "vclock" in deck and "acal" in deck
+    assert "$ROOT" not in deck
+
+
 def test_deck_needs_one_view(tmp_path):
     with pytest.raises(ValueError):
         channel_deck("bench/position.sp", tmp_path / "h", netlist=tmp_path / "n", card="x")

@@ -1,0 +1,3 @@
+transfer: spot stepped across one pixel after power-up calibration
+.param reference=7.5
+.end
