@@ -372,6 +372,11 @@ photodiodes forward-biased, and at 0 C ngspice cannot bring them back across
 a step in the kit's junction charge (design notes, section 3.7). The ramp
 bench therefore switches the beam on with the supply. No circuit holds the
 dark copies off if the covered photodiode is discharged at full supply.
-Neither case is covered by a row. The comparators, cal_dac and bias_gen are
+Neither case is covered by a row. Under mismatch 13 of 20 samples at tt
+and 12 of 20 at ff_hot keep the error within 0.5 px over the whole pixel
+(doc/mc/transfer.csv), below the stretch aim of 18 of 20 that the row
+mismatch_100pA meets at 7.4 px. Which device's offset moves the zone edges
+most has not been run, and the transfer at 10 pA under mismatch has not
+been run either. The comparators, cal_dac and bias_gen are
 not drawn yet, and the channel rows run on the extracted core with a
 schematic periphery; the pending list names them.

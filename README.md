@@ -43,7 +43,7 @@ drawn by `make layout-png`).
 ## 2. Results
 
 The figures below come from `bash .ci/run` on a clean clone of commit
-f3fa3da with an empty HOME and ../shared beside it. The run builds
+4a21ebe with an empty HOME and ../shared beside it. The run builds
 everything, runs the main command `make typ SPOT=7.4 IPEAK=100p`, then
 `make test`, which runs `signoff run` on signoff/ring_core.toml,
 signoff/speckcentroid.toml and signoff/crossings.toml. Every channel bench
@@ -51,13 +51,13 @@ simulates the core as Magic extracts it on that run (capacitance only), with
 bias_gen, cal_dac and ccomp as schematics with estimated wire loads.
 signoff's value table labels such a mixed netlist "schematic". Corners are tt
 (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C) and ff_hot (1.98 V, 70 C,
-low R and C). The whole CI run took 1022 s (17.0 minutes) of wall time on 8
-cores, with 745 s for the channel's rows and 125 s for its planted faults.
-Its longest single simulation was the loop bench at ss_cold, about 220 s on
-one core (from its run folder's file times), and the model bench, which runs
-ten position sweeps on five workers, took about 160 s. The datasheet was
-written from that run's own sign-off folders by `make datasheet-doc
-DATASHEET_RUNS=build/signoff`.
+low R and C). The whole CI run took 995 s (16.6 minutes) of wall time on 8
+cores, with 710 s for the channel's rows and 86 s for its planted faults.
+Its longest single simulation was the loop bench at ss_cold, 225 s on one
+core (from its run folder's file times). The transfer bench took 130 to
+147 s at each corner, and the model bench, which runs ten position sweeps on
+five workers, about 160 s. The datasheet was written from that run's own
+sign-off folders by `make datasheet-doc DATASHEET_RUNS=build/signoff`.
 
 The drawn core alone (signoff/ring_core.toml) passes with zero DRC errors in
 KLayout and Magic, an LVS match, 6262 um2 of area, 1301 fF of extracted
@@ -74,10 +74,12 @@ benches calibrate at 8.0 px unless the row names another position.
 |---|---|---|---|---|
 | locate_typ: winners, 7.4 px, 100 pA | 2 to 4 | 2 | tt | met, extracted core |
 | locate_corners: winners, 7.4 px, 100 pA | 2 to 4 | 2 | every corner | met, extracted core |
-| position_error: worst error, 100 pA | at most 0.5 px | 0.25 px | every corner | met, extracted core |
-| position_error_range: worst error, 10 pA to 1 nA | at most 0.5 px | 0.25 px | tt | met, extracted core |
+| transfer_error (own row): worst error, spot stepped from 6.9 to 8.1 px in 0.05 px steps, 100 pA, calibrated at 7.5 px | at most 0.5 px | 0.35 px | tt | met, extracted core |
+| transfer_error_fine (own stretch row): the same | at most 0.3 px | 0.35 px | tt | missed at tt (0.30 px at ss_cold and ff_hot), pending |
+| position_error: worst error on the 7-position grid, 100 pA | at most 0.5 px | 0.25 px | every corner | met, extracted core |
+| position_error_range: worst error on the 7-position grid, 10 pA to 1 nA | at most 0.5 px | 0.25 px | tt | met, extracted core |
 | mismatch_10pA: share within 1 px, 20 samples | at least 0.9 | 1.00 | tt | met, extracted core |
-| mismatch_100pA (stretch): share within 0.5 px | at least 0.9 | 1.00 | tt | met, extracted core |
+| mismatch_100pA (stretch): share within 0.5 px, spot at 7.4 px | at least 0.9 | 1.00 | tt | met at 7.4 px, extracted core; 0.65 over the whole pixel (make mc-transfer), pending |
 | settling: one-pixel step, 100 pA | at most 3 ms | 1.50 ms | tt | met, extracted core |
 | settling_10pA (stretch) | at most 20 ms | 14.1 ms | tt | met, extracted core |
 | calibration_cycles, from discharged photodiodes | at most 40 | 32 | every corner | met, extracted core with the logic in d_cosim |
@@ -100,6 +102,29 @@ benches calibrate at 8.0 px unless the row names another position.
 | replica_ratio (own row): fitted ring over replica specific current | 6 to 10 | 7.89 | tt | met, model fitted from the schematic blocks |
 | ramp_cycles, ramp_winners (own rows): calibration after a 100 us supply ramp from 0 V | 40, 2 to 4 | 32, 3 | every corner | met, extracted core with the logic in d_cosim |
 | ramp_lit_winners (own row): the same with the reference beam switched on with the supply | 2 to 4 | 3 | every corner | met, extracted core with the logic in d_cosim |
+
+The channel's accuracy is the transfer bench's worst error over one pixel.
+After calibration at 7.5 px it steps a 100 pA spot up from 6.9 to 8.1 px in
+0.05 px steps and holds each step at least 6 ms and until its winners have
+held for 2 ms and a quarter of the hold. A binary winner set reads the spot
+in half-pixel steps, and with three winners reaching t from each pixel
+centre the worst error is the larger of t and 0.5 px - t. At the applied
+code 8 the CI run gives 0.35 px at tt (t = 0.15 px on both sides) and
+0.30 px at ss_cold and ff_hot (t = 0.20 px), within the specification's
+0.5 px. The 0.25 px of the position rows is the figure of their
+quarter-pixel grid, where a centred spot's count never changes. `make
+mc-transfer` (doc/mc/transfer.csv) runs the transfer bench on the 20
+mismatch samples at tt and at ff_hot. 13 of 20 samples at tt and 12 of 20 at
+ff_hot stay within 0.5 px over the whole pixel (worst 0.65 and 0.75 px),
+against 20 of 20 and 19 of 20 at 7.4 px, because the cells' own offsets
+move each edge of the three-winner zones by up to 0.35 px. Clamps of the
+applied code at 5, 6 and 7 gave 22 to 25 of 40 samples against the present
+rule's 25 of 40, within the sampling spread, so the rule stays (design
+notes, section 3.42). Both figures below their aims stand in the pending
+list. The transfer at 10 pA, which the required row mismatch_10pA (within
+1 px) would need over the whole pixel, was not run. At the kept code the
+10 pA settling is 14.1 ms and the recovery of the 20 samples at 10 pA is
+10.8 ms (median) to 28.3 ms (worst).
 
 The search keeps a trial bit while at least two cells win, tries bits 3 to
 1 and applies found/2 + 1, midway between the found code and code 2, where
@@ -150,10 +175,13 @@ and C, ff at 70 C and 1.62 V, ff at 70 C and 1.98 V with high R and C, tt at
 figures. The datasheet (doc/datasheet.md, `make datasheet`) gives every
 figure with its conditions and run.
 
-`signoff/pending` lists no unmet row. It names the blocks that are not drawn
-yet (ccomp, cal_dac, bias_gen and the channel's top, whose locked limits no
-configuration includes yet) and the two-dimensional detector, and CI prints
-it.
+`signoff/pending` lists no unmet row of the specification. It names two
+figures below an aim: the stretch row transfer_error_fine at tt (0.35 px
+against 0.3 px) and the share within 0.5 px over the whole pixel under
+mismatch (0.65 and 0.60 against the stretch aim of 0.9). It also names the
+blocks that are not drawn yet (ccomp, cal_dac, bias_gen and the channel's
+top, whose locked limits no configuration includes yet) and the
+two-dimensional detector, and CI prints it.
 
 ## 3. Tools
 
@@ -187,9 +215,11 @@ configuration) are run by:
 layout, the Verilator library of the logic and the compiled model included.
 The other targets are `make calib` (the calibration bench at tt with the
 reference at 7.25, 7.5, 7.75 and 8.0 px), `make corners` (every bench at
-ss_cold and ff_hot), `make mc` (the seeded mismatch rows, then the calib
-and codesweep benches of 20 samples at tt and ff_hot with the reference at
-7.0 to 8.0 px, tabled in doc/mc/calibration.csv), `make layout`
+ss_cold and ff_hot), `make mc` (the transfer bench of 20 samples at tt
+and ff_hot, tabled in doc/mc/transfer.csv, which `make mc-transfer` runs
+alone, then the seeded mismatch rows and the calib and codesweep benches of
+20 samples at tt and ff_hot with the reference at 7.0 to 8.0 px, tabled in
+doc/mc/calibration.csv), `make layout`
 (draws the core, checks and extracts it, then reruns typ on the extracted
 core), `make crossings`, `make layout-png`, `make flow` (the logic through
 the stock OpenROAD flow), `make sweep` (the model over sub-pixel positions
@@ -203,7 +233,7 @@ datasheet-doc` writes it from runs that already exist).
 |---|---|
 | design/ | one SPICE subcircuit per block |
 | layout/ | the Magic Tcl script of the core and its picture generator |
-| bench/ | ngspice decks, the photodiode model and the bench harness |
+| bench/ | ngspice decks, the photodiode model and the bench harness; bench/transfer/ holds the transfer bench's stepper |
 | rtl/ | calibration logic and its d_cosim wrapper |
 | measure/ | post scripts that read the sampled winner bits and print the figures |
 | bench/logic/ | the logic's self-checking bench around the model and its reset test in Icarus |
