@@ -727,6 +727,16 @@ pixel, and a clamp acts as one fixed code for nearly every sample. The
 search changes the applied code only for a sample that loses its second
 winner early (sample 13 found 4 at tt and 2 at ff_hot).
 
+3.43 Nested bench include in the logic bench
+--------------------------------------------
+
+When the clock, reset and winner bridges moved from bench/logic.spice into
+bench/clock.spice, which logic.spice includes, the logic bench stopped with
+"Could not find include file clock.spice". Its deck builder
+(model/decks.py) copied each included bench file in one level deep and left
+the nested include relative to the wrong folder. It now copies nested bench
+files in as well, and a test builds the typ deck through both levels.
+
 4. Matching runs
 ================
 

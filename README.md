@@ -123,8 +123,9 @@ rule's 25 of 40, within the sampling spread, so the rule stays (design
 notes, section 3.42). Both figures below their aims stand in the pending
 list. The transfer at 10 pA, which the required row mismatch_10pA (within
 1 px) would need over the whole pixel, was not run. At the kept code the
-10 pA settling is 14.1 ms and the recovery of the 20 samples at 10 pA is
-10.8 ms (median) to 28.3 ms (worst).
+10 pA settling is 14.1 ms (settle bench, tt) and the recovery of the 20
+typ samples at 10 pA is 10.8 ms (median) to 28.3 ms (worst), both from the
+CI run above on the extracted core.
 
 The search keeps a trial bit while at least two cells win, tries bits 3 to
 1 and applies found/2 + 1, midway between the found code and code 2, where
