@@ -4,8 +4,8 @@
 
 SHELL      := bash
 CONFIG     := signoff/speckcentroid.toml
-CORE       := signoff/ring_core.toml
 CORE_GDS   := build/layout/ring_core.gds
+CHANNEL_GDS := build/layout/speckcentroid.gds
 PDK_ROOT   ?= /opt/pdk
 MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SPOT       ?= 7.4
@@ -22,8 +22,8 @@ MODEL_OSDI := build/speckcentroid.osdi
 TRANSFER_LIB := build/transfer_cosim.so
 
 # Every sign-off configuration loads the model, and every channel bench
-# runs the logic and the extracted core.
-SIM_DEPS   := $(WTA_CAL_COSIM_LIB) $(TRANSFER_LIB) $(MODEL_OSDI) build/python.stamp $(CORE_GDS)
+# runs the logic and the extracted channel.
+SIM_DEPS   := $(WTA_CAL_COSIM_LIB) $(TRANSFER_LIB) $(MODEL_OSDI) build/python.stamp $(CHANNEL_GDS)
 
 all: $(WTA_CAL_COSIM_LIB) $(TRANSFER_LIB) $(MODEL_OSDI) build/python.stamp
 
@@ -105,27 +105,37 @@ crossings: $(SIM_DEPS)
 	signoff run signoff/crossings.toml -j $(JOBS) --out build/crossings
 
 # ----------------------------------------------------------------------------
-# Layout of the ring core
+# Layout
 # ----------------------------------------------------------------------------
-# Magic exits with 0 after a Tcl error, so the old GDS is removed first and
-# a missing one fails the rule.
-$(CORE_GDS): layout/ring_core.tcl
+# One Magic script a block. Magic exits with 0 after a Tcl error, so the old
+# GDS is removed first and a missing one fails the rule.
+BLOCK_GDS  := build/layout/ring_core.gds build/layout/ccomp.gds build/layout/cal_dac.gds \
+              build/layout/bias_gen.gds
+
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	mkdir -p $(dir $@)
 	rm -f $@
-	$(MAGIC) layout/ring_core.tcl < /dev/null > build/layout/magic.log 2>&1
+	$(MAGIC) $< < /dev/null > build/layout/$*.log 2>&1
 	test -s $@
 
-layout-gds: $(CORE_GDS)
+# The channel's top reads the four drawn blocks and writes its LEF beside
+# its GDS.
+$(CHANNEL_GDS): $(BLOCK_GDS)
 
-# DRC, LVS, extraction and the core bench, then the channel on the extracted core
+layout-gds: $(CHANNEL_GDS)
+
+# DRC, LVS and extraction of every block and of the channel, each block's
+# row, then the main bench on the extracted channel
+BLOCKS := ring_core ccomp cal_dac bias_gen channel
+
 layout: $(SIM_DEPS)
-	signoff run $(CORE)
+	for block in $(BLOCKS); do signoff run signoff/$$block.toml || exit 1; done
 	signoff sim $(CONFIG) typ --corner tt --samples 0
 	cat build/signoff/speckcentroid.sim.typ/spec/typ/*/post.log
 
-# doc/ring_core_layout.png, drawn by KLayout's Python module
-layout-png: $(CORE_GDS)
-	$(PYTHON_EXE) layout/ring_core_png.py $(CORE_GDS) doc/ring_core_layout.png
+# doc/channel_layout.png, the channel whole, drawn by KLayout's Python module
+layout-png: $(CHANNEL_GDS)
+	$(PYTHON_EXE) layout/layout_png.py $(CHANNEL_GDS) doc/channel_layout.png 0
 
 # ----------------------------------------------------------------------------
 # Calibration logic through OpenROAD-flow-scripts
@@ -156,20 +166,20 @@ sweep: $(SIM_DEPS)
 DATASHEET_RUNS ?= build/datasheet
 
 datasheet: $(SIM_DEPS)
-	signoff run $(CORE) --out $(DATASHEET_RUNS)/ring_core
+	for block in $(BLOCKS); do signoff run signoff/$$block.toml --out $(DATASHEET_RUNS)/$$block || exit 1; done
 	signoff run $(CONFIG) -j $(JOBS) --out $(DATASHEET_RUNS)/speckcentroid
 	$(MAKE) datasheet-doc DATASHEET_RUNS=$(DATASHEET_RUNS)
 
 datasheet-doc: build/python.stamp
 	$(PYTHON) doc/datasheet.py --runs $(DATASHEET_RUNS)/speckcentroid \
-	  --core $(DATASHEET_RUNS)/ring_core --sweep doc/sweep --mc doc/mc --out doc
+	  --drawn $(DATASHEET_RUNS) --sweep doc/sweep --mc doc/mc --out doc
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 test: $(SIM_DEPS)
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CORE)
+	for block in $(BLOCKS); do signoff run signoff/$$block.toml || exit 1; done
 	signoff run $(CONFIG)
 	signoff run signoff/crossings.toml
 

@@ -3,9 +3,7 @@ ccomp threshold, supply current and settling
 * ccomp_dc.sp  Comparator threshold, parked current and settling
 * ============================================================================
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../design/bias_gen.spice
 .include ../design/ccomp.spice
-.include photodiode.spice
 
 .param vdd=1.8
 .csparam supply={vdd}
@@ -21,12 +19,14 @@ vsupply  vdd    0      {vdd}
 vmeter   vdd    vddc   0
 
 * ---------------------------------------------------------------------------
-* Bias
+* Threshold bias
 * ---------------------------------------------------------------------------
-iref     vdd    nin    50n
-rref     vdd    nin    100G
-xpdark   pdark  covered_photodiode
-xbias    nin    pdark  vcas   vdark  vsink  vth    vdac   vdd    0  bias_gen
+* vth from a bench diode of the consumers' size at Ith = 10 nA, so that the
+* threshold reads the comparator alone and not bias_gen's mirror ratio
+ith      vdd    vth    10n
+rth      vdd    vth    100G
+xthd     vth    vth    0      0    sky130_fd_pr__nfet_01v8  w=1 l=4
++ ad=0.5 as=0.5 pd=3 ps=3
 * vth gates of the other 15 comparators, plus 50 fF of wire
 xthld    0      vth    0      0    sky130_fd_pr__nfet_01v8  w=1 l=4 m=30
 + ad=0.5 as=0.5 pd=3 ps=3

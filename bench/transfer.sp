@@ -68,12 +68,16 @@ rcode3   code_src3  code3  1k
 + v(pd15)=0 v(pdark)=0 v(xdut.vdark)={vdd}
 
 .control
+save v(xdut.vdark)
 save v(vdd) v(finished) v(rst_n) v(clk) v(done) v(spot) v(ipk) v(win0)
 + v(win1) v(win2) v(win3) v(win4) v(win5) v(win6) v(win7) v(win8) v(win9)
 + v(win10) v(win11) v(win12) v(win13) v(win14) v(win15) i(vsup) v(code0)
 + v(code1) v(code2) v(code3)
 stop when v(finished) > 0.9
 tran 10u $&tlimit 0 100u
+* ngspice ignores an .ic on a missing node with a warning, so the run
+* reads the initialised node back and fails when the netlist lacks it
+let vdark_start = v(xdut.vdark)[0]
 set numdgt=12
 set wr_singlescale
 set wr_vecnames

@@ -54,11 +54,15 @@ vtend  tend  0  {tstop*1e3}
 + v(pd15)=0 v(pdark)=0 v(xdut.vdark)={vdd}
 
 .control
+save v(xdut.vdark)
 save v(vdd) v(tend) v(rst_n) v(clk) v(done) v(spot) v(ipk) v(win0) v(win1)
 + v(win2) v(win3) v(win4) v(win5) v(win6) v(win7) v(win8) v(win9) v(win10)
 + v(win11) v(win12) v(win13) v(win14) v(win15) i(vsup) v(code0) v(code1)
 + v(code2) v(code3)
 tran 10u $&tstop 0 100u
+* ngspice ignores an .ic on a missing node with a warning, so the run
+* reads the initialised node back and fails when the netlist lacks it
+let vdark_start = v(xdut.vdark)[0]
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt v(vdd) v(tend) v(rst_n) v(clk) v(done) v(spot) v(ipk)

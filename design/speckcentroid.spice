@@ -43,34 +43,4 @@ xcomp13 out13 vth win13 vdd vss ccomp
 xcomp14 out14 vth win14 vdd vss ccomp
 xcomp15 out15 vth win15 vdd vss ccomp
 
-* ---------------------------------------------------------------------------
-* Wire loads
-* ---------------------------------------------------------------------------
-* bias lines and sum from their blocks to the core's edge, about 50 um each;
-* the runs through the array come with the core's extraction
-cw_vres   vres   vss  8f
-cw_vsink  vsink  vss  8f
-cw_vcas   vcas   vss  8f
-cw_vdark  vdark  vss  8f
-cw_sum    sum    vss  8f
-* threshold line along the comparators (about 250 um of metal 1 or 2)
-cw_vth    vth    vss  40f
-* flow lines from the core to the comparators, about 50 um each
-cw_out0  out0  vss  8f
-cw_out1  out1  vss  8f
-cw_out2  out2  vss  8f
-cw_out3  out3  vss  8f
-cw_out4  out4  vss  8f
-cw_out5  out5  vss  8f
-cw_out6  out6  vss  8f
-cw_out7  out7  vss  8f
-cw_out8  out8  vss  8f
-cw_out9  out9  vss  8f
-cw_out10 out10 vss  8f
-cw_out11 out11 vss  8f
-cw_out12 out12 vss  8f
-cw_out13 out13 vss  8f
-cw_out14 out14 vss  8f
-cw_out15 out15 vss  8f
-
 .ends speckcentroid

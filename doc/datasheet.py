@@ -24,6 +24,19 @@ CONFIGS = (
     ROOT / "signoff" / "speckcentroid.limits.toml",
     ROOT / "signoff" / "speckcentroid.toml",
     ROOT / "signoff" / "ring_core.limits.toml",
+    ROOT / "signoff" / "ccomp.limits.toml",
+    ROOT / "signoff" / "cal_dac.limits.toml",
+    ROOT / "signoff" / "bias_gen.limits.toml",
+    ROOT / "signoff" / "channel.limits.toml",
+)
+
+# drawn blocks: configuration, cell, locked row, what the row judges
+DRAWN = (
+    ("ring_core", "ring_core", "core_winners", "winners, 100 pA at 7.4 px, code 6", 0),
+    ("ccomp", "ccomp", "ccomp_threshold", "rising threshold (nA), vth from a 10 nA diode", 2),
+    ("cal_dac", "cal_dac", "dac_follower_gain", "follower gain, sum 3.2 to 0.32 nA, code 6", 3),
+    ("bias_gen", "bias_gen", "bias_sink", "unit sink current (nA), 50 nA input", 2),
+    ("channel", "speckcentroid", "channel_winners", "winners after calibration, 100 pA at 7.4 px", 0),
 )
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -55,12 +68,12 @@ TRANSFER_COLUMNS = ["corner", "sample", "applied_code", "t_low_px", "t_high_px",
 TRANSFER_FIGURES = ["applied_code", "t_low_px", "t_high_px", "worst_px"]
 
 # netlists as each row was run
-EXTRACTED = "extracted core"
+EXTRACTED = "extracted channel"
 CHANNEL_ROWS = ("locate_corners", "calibration_winners", "calib_reference", "code_margin_reference",
                 "calib_mismatch", "mismatch_10pA", "position_error_range", "supply_current",
                 "transfer_error", "transfer_error_fine")
 LOOP_NETLIST = "schematic cells, extracted wiring"
-MODEL_AGAINST = "model against extracted core"
+MODEL_AGAINST = "model against extracted channel"
 MODEL_FIT = "model, fitted from schematics"
 RTL = "RTL"
 ROUTED = "routed"
@@ -189,6 +202,33 @@ def read_configs():
 # ----------------------------------------------------------------------
 #  Run folders
 # ----------------------------------------------------------------------
+
+def drawn_figure(runs, name):
+    value = runs.report["figures"].get(name)
+    if value is None:
+        raise SheetError(f"{runs.folder / 'report.json'}: no figure {name}")
+    return value
+
+
+def drawn_rows(drawn):
+    """One line a drawn block: area, wiring, checks and its locked row."""
+    rows = []
+    for config, cell, row, about, decimals in DRAWN:
+        runs = drawn[config]
+        checks = []
+        for check in ("drc", "lvs"):
+            entry = runs.report["checks"].get(check, {})
+            if entry.get("status") not in ("pass", "fail") or not entry.get("items"):
+                raise SheetError(f"{runs.folder / 'report.json'}: no {check} result")
+            checks.append(entry["status"])
+        scale = 1e9 if "(nA)" in about else 1
+        values = ", ".join(f"{fixed(value.value * scale, decimals)} at {value.corner}"
+                           for value in runs.row(row))
+        rows.append([cell, f"{drawn_figure(runs, cell + '.area_um2'):.0f}",
+                     f"{drawn_figure(runs, cell + '.wiring_fF'):.0f}", checks[0], checks[1],
+                     f"{row}: {about}", values, runs.report["verdict"]])
+    return rows
+
 
 class Runs:
     def __init__(self, folder):
@@ -420,7 +460,7 @@ def sampled_parameter(runs, limits, label, row, corner, run, conditions="spot at
                      f"signoff run, {value.corner}, {value.samples} samples")
 
 
-def key_parameters(runs, core, limits, corners, record):
+def key_parameters(runs, drawn, limits, corners, record):
     flow = runs.only_run("flow")
     logic = runs.only_run("logic")
     leakage_nw = runs.figure("flow", flow, "leakage_nw")
@@ -428,9 +468,9 @@ def key_parameters(runs, core, limits, corners, record):
     positions = int(runs.figure("position", "tt", "hold_count"))
     cases = int(runs.figure("logic", logic, "cases"))
     checks = int(runs.figure("logic", logic, "checks"))
-    area = core.report["figures"].get("ring_core.area_um2")
-    if area is None:
-        raise SheetError(f"{core.folder / 'report.json'}: no figure ring_core.area_um2")
+    core = drawn["ring_core"]
+    channel = drawn["channel"]
+    area = drawn_figure(channel, "speckcentroid.area_um2")
     supply_meas_ua = runs.figure("typ", "tt", "supply_meas_ua")
     references = between_references(limits)
     low_count, high_count = RANGE_WINNERS
@@ -546,8 +586,9 @@ def key_parameters(runs, core, limits, corners, record):
                   f"{FLOW_CORNERS['typical']}", ROUTED, "signoff run, flow bench"),
         Parameter("Logic area", "", fixed(runs.figure("flow", flow, "area_um2"), 0), "", "um2", "",
                   "standard cells", ROUTED, "signoff run, flow bench"),
-        Parameter("Core area", "", fixed(area, 0), "", "um2", "",
-                  "ring_core, 16 cells and two dummies", LAYOUT, "signoff run (ring_core)"),
+        Parameter("Channel area", "", fixed(area, 0), "", "um2", "",
+                  "ring_core, 16 ccomp, cal_dac and bias_gen with their wiring", LAYOUT,
+                  "signoff run (channel)"),
         row_parameter(core, limits, "Core winners, spot at 7.4 px", "core_winners", "winners", 0,
                       "ring core alone, 100 pA peak, code 6", LAYOUT + ", extracted",
                       run=f"signoff run (ring_core), {corner_list(core.row('core_winners'))}"),
@@ -1293,9 +1334,9 @@ def corner_table(corners):
                  ["l", "l", "r", "r", "l"])
 
 
-def build_document(runs, core, sweep, figures_folder, out, limits, corners, args):
+def build_document(runs, drawn, sweep, figures_folder, out, limits, corners, args):
     channel = relative(args.runs)
-    core_folder = relative(args.core)
+    drawn_folder = relative(args.drawn)
     sweep_folder = relative(args.sweep)
     mc_folder = relative(args.mc)
     names = corner_names(corners)
@@ -1304,7 +1345,8 @@ def build_document(runs, core, sweep, figures_folder, out, limits, corners, args
     sweep_link = os.path.relpath(sweep, out)
 
     record = read_transfer_record(Path(args.mc) / TRANSFER_RECORD, names)
-    parameters = key_parameters(runs, core, limits, corners, record)
+    parameters = key_parameters(runs, drawn, limits, corners, record)
+    block_rows = drawn_rows(drawn)
     transfer_table, transfer_curves = transfer_rows(runs, corners)
     transfer = transfer_conditions(runs, corners)
     spreads, blank_readings, sample_readings = transfer_spread(record)
@@ -1333,20 +1375,11 @@ def build_document(runs, core, sweep, figures_folder, out, limits, corners, args
     supply_ua = tt_value(runs, limits, "supply_current")
     cycles_tt = runs.figure("calib", "tt", "cycles")
     calib_ms_tt = float(calibration[names.index("tt")][2])
-    drc = core.report["checks"].get("drc", {})
-    lvs = core.report["checks"].get("lvs", {})
-    wiring = core.report["figures"].get("ring_core.wiring_fF")
-    for check, entry in (("drc", drc), ("lvs", lvs)):
-        if entry.get("status") not in ("pass", "fail") or not entry.get("items"):
-            raise SheetError(f"{core.folder / 'report.json'}: no {check} result")
-    if wiring is None:
-        raise SheetError(f"{core.folder / 'report.json'}: no figure ring_core.wiring_fF")
-
     lines = []
     add = lines.append
 
     add(f"<!-- Generated by make datasheet (python3 doc/datasheet.py) from the sign-off runs in"
-        f" {channel} and {core_folder} and the records in {sweep_folder} and {mc_folder}."
+        f" {channel} and {drawn_folder} and the records in {sweep_folder} and {mc_folder}."
         f" Do not edit by hand. -->")
     add("")
     add("# speckcentroid datasheet")
@@ -1399,19 +1432,20 @@ def build_document(runs, core, sweep, figures_folder, out, limits, corners, args
     add(f"The following table gives the key figures. Min and max are the extremes over the corners "
         f"or intensities named in the Run and Conditions columns, and typ is the tt value. Limits are "
         f"the specification's. The channel figures come from `signoff run "
-        f"signoff/speckcentroid.toml` ({channel}, verdict {runs.report['verdict']}), the core's from "
-        f"`signoff run signoff/ring_core.toml` ({core_folder}, verdict {core.report['verdict']}).")
+        f"signoff/speckcentroid.toml` ({channel}, verdict {runs.report['verdict']}), the drawn "
+        f"blocks' from their own configurations in {drawn_folder} (section 9).")
     add("")
     add(table(PARAMETER_HEADER, [parameter.cells() for parameter in parameters], PARAMETER_ALIGN))
     add("")
-    add("The netlists are named as follows. \"Extracted core\" is the ring core as Magic extracts it "
-        "(capacitance only) with bias_gen, cal_dac and the comparators as schematics with estimated "
-        f"wire loads. Note that signoff's value table labels these rows "
+    add("The netlists are named as follows. \"Extracted channel\" is the whole drawn macro (ring_core, "
+        "the 16 comparators, cal_dac, bias_gen and the wiring between them) as Magic extracts it flat, "
+        f"capacitance only. Note that signoff's value table labels these rows "
         f"\"{signoff_label(runs, CHANNEL_ROWS)}\". The loop bench "
-        "builds the ring from the schematic cell, so that it can open the loop inside cell 8, and "
-        "adds the wiring capacitance read from the core's extraction. The model rows come from the "
-        "Verilog-A model fitted from block simulations of the schematics. The logic rows come from "
-        "the RTL and from the netlist routed by the kit's stock OpenROAD flow.")
+        "builds the channel from the schematic blocks and cells, so that it can open the loop inside "
+        "cell 8, and puts on each net the total wiring capacitance that it reads from the channel's "
+        "extraction at run time. The model rows come from the Verilog-A model fitted from block "
+        "simulations of the schematics. The logic rows come from the RTL and from the netlist routed "
+        "by the kit's stock OpenROAD flow.")
     add("")
     add(f"The supply current includes the {BENCH_BIAS_NA} nA bench bias, which a chip draws from the "
         f"same supply. The row supply_current judges the largest 1 ms window average from reset release "
@@ -1600,25 +1634,28 @@ def build_document(runs, core, sweep, figures_folder, out, limits, corners, args
     add("")
     add("## 9. Layout")
     add("")
-    add(f"The drawn core is one row of 18 identical cells (16 ring cells and a dummy at each end), "
-        f"with every current flowing the same way and the return wire from cell 15 to cell 0 along "
-        f"the row. The following table gives its checks (`signoff run signoff/ring_core.toml`, "
-        f"{core_folder}).")
+    add("The channel is one drawn macro. The ring core is a row of 18 identical cells (16 ring cells "
+        "and a dummy at each end) with the return wire from cell 15 to cell 0 along the row. The 16 "
+        "comparators stand below it at the same pitch of 12.4 um, so that each flow line drops "
+        "straight down, and the photodiode lines pass between them to the pins on the lower edge. "
+        "bias_gen and cal_dac stand at the left end, and their pins face a channel of vertical "
+        "metal 4 tracks, one a net, which carries the bias lines, sum and vres to the core and the "
+        "comparators. Every block is one Magic script that places the kit's device generators and "
+        "wires them on metal. The following table gives each drawn block's checks and its locked row "
+        f"(`signoff run signoff/BLOCK.toml`, {drawn_folder}), with Magic's extraction taken as "
+        "capacitance only.")
     add("")
-    core_rows = [
-        ["DRC, KLayout and Magic", drc["status"], drc["items"][0]["text"]],
-        ["LVS, netgen", lvs["status"], lvs["items"][0]["text"]],
-        ["Area", "", f"{core.report['figures']['ring_core.area_um2']:.0f} um2"],
-        ["Extracted wiring", "", f"{wiring:.0f} fF, capacitance only"],
-        ["Core winners, 100 pA at 7.4 px, code 6", "",
-         ", ".join(f"{value.value:.0f} at {value.corner}" for value in core.row("core_winners"))],
-    ]
-    add(table(["Check", "Status", "Result"], core_rows))
+    add(table(["Cell", "Area (um2)", "Wiring (fF)", "DRC", "LVS", "Locked row", "Value", "Verdict"],
+              block_rows, ["l", "r", "r", "l", "l", "l", "l", "l"]))
     add("")
-    add("![Layout of ring_core](ring_core_layout.png)")
+    add("The channel's wiring figure holds the wiring inside every block as well as between them. "
+        "Magic writes the channel's LEF beside its GDS for a chip's floorplan, and the channel's "
+        "configuration checks it.")
     add("")
-    add("Figure 5. Layout of ring_core (`make layout-png`, drawn by KLayout from the GDS that "
-        "layout/ring_core.tcl writes in Magic).")
+    add("![Layout of the channel](channel_layout.png)")
+    add("")
+    add("Figure 5. Layout of the channel, bias_gen and cal_dac at the left end (`make layout-png`, "
+        "drawn by KLayout from the GDS that layout/speckcentroid.tcl writes in Magic).")
     add("")
     add("## 10. Model")
     add("")
@@ -1695,7 +1732,8 @@ def build_document(runs, core, sweep, figures_folder, out, limits, corners, args
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write doc/datasheet.md from sign-off runs")
     parser.add_argument("--runs", required=True, help="signoff run folder of signoff/speckcentroid.toml")
-    parser.add_argument("--core", required=True, help="signoff run folder of signoff/ring_core.toml")
+    parser.add_argument("--drawn", required=True,
+                        help="folder of the signoff runs of every drawn block's configuration")
     parser.add_argument("--sweep", required=True, help="records of make sweep")
     parser.add_argument("--mc", required=True, help=f"records of make mc, holding {TRANSFER_RECORD}")
     parser.add_argument("--out", required=True, help="folder of datasheet.md")
@@ -1704,19 +1742,19 @@ def main(argv=None):
     try:
         limits, corners = read_configs()
         runs = Runs(args.runs)
-        core = Runs(args.core)
+        drawn = {config: Runs(Path(args.drawn) / config) for config, *_ in DRAWN}
         sweep = Path(args.sweep)
         for name in ("position_error.png",):
             if not (sweep / name).is_file():
                 raise SheetError(f"missing {sweep / name}")
         out = Path(args.out)
-        if not (out / "ring_core_layout.png").is_file():
-            raise SheetError(f"missing {out / 'ring_core_layout.png'}")
+        if not (out / "channel_layout.png").is_file():
+            raise SheetError(f"missing {out / 'channel_layout.png'}")
         figures_folder = out / "datasheet"
 
         # Every figure is read before anything is written, so a failing run
         # never leaves a part of the datasheet behind.
-        document, plots = build_document(runs, core, sweep, figures_folder, out, limits, corners, args)
+        document, plots = build_document(runs, drawn, sweep, figures_folder, out, limits, corners, args)
     except SheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

@@ -737,6 +737,89 @@ bench/clock.spice, which logic.spice includes, the logic bench stopped with
 the nested include relative to the wrong folder. It now copies nested bench
 files in as well, and a test builds the typ deck through both levels.
 
+3.44 Rails drawn past the cell's edge
+-------------------------------------
+
+The first cuts of ccomp and bias_gen drew their rails and pin lines with
+the ``wire`` primitive, which runs half a width past each end point. The
+comparator's rails then reached from -0.3 to 12.7 um, so sixteen abutted
+cells overlapped, and bias_gen's bounding box started at -0.3 um, so its
+pins no longer sat on its edge. Rails and edge pins are now drawn with
+``rect`` from edge to edge.
+
+3.45 Notches between wires and via pads
+---------------------------------------
+
+A 0.3 um metal 2 wire that met a 0.32 um via1 pad at its corner left a
+0.045 um notch in ccomp (KLayout m2.2, Magic met2.2), and a 0.3 um metal 1
+jumper beside a via1 pad on the same strip left a 0.137 um notch in
+bias_gen (met1.2). The comparator's wires are now 0.32 um wide, as wide as
+the pad, and bias_gen's jumper is 0.23 um, as wide as the strip. In cal_dac
+two via2 pads of one track stood 0.6 um apart and failed m3.2; the script's
+clearance between vias on a track is now 0.7 um.
+
+3.46 The comparator's n-well against its nfet rings
+---------------------------------------------------
+
+With the n-well 0.4 um above the nfet guard rings, ccomp failed difftap.3
+and diff/tap.10. At 0.5 um both DRC decks passed, but Magic reported
+"parent and child disagree on CIF" for the NWELL layer while writing the
+GDS, and still exited with 0. The gap is 0.6 um, where the log is clean, at
+a cost of 0.05 um of height.
+
+3.47 Script variables that share a name with the primitives'
+------------------------------------------------------------
+
+layout/draw.tcl keeps the devices' sizes in the global arrays width and
+length. cal_dac's first cut set a scalar of the same name and stopped with
+"can't set width: variable is array"; its block size is now block_width and
+block_height. In bias_gen a loop variable named output overwrote the path of
+the GDS, so Magic wrote vcas.gds into the project's root and the make rule
+failed on the missing GDS. The loop variable was renamed.
+
+3.48 DAC switch risers across the unit drains
+---------------------------------------------
+
+In cal_dac the metal 2 risers from the code switches' sources crossed the
+DAC units' drain drops in the same band. The script now moves the switch
+row right until no riser meets a drop, 3.9 um further than the first cut.
+
+3.49 Pin positions read from the blocks
+---------------------------------------
+
+The channel's script reads each block's pins with Magic's findlabel after
+loading the block. After a load the box keeps the coordinates of the cell
+loaded before, and findlabel then leaves it where it was with no error, so
+every pin of ccomp and cal_dac read as the centre of bias_gen. The script
+resets the box after each load and stops when a label is not found.
+
+3.50 Stubs across the tracks of other nets
+------------------------------------------
+
+bias_gen and cal_dac face a channel of vertical metal 4 tracks, one a net,
+and each pin, bus and rail is joined to its track by a horizontal metal 3
+stub. A stub passes every track between its end and its own track, so it
+must not meet another net's via at its height. With the first track order
+the stub of code2 crossed the via of code3. The order is now chosen so that
+every block-side stub ends left of any track with a via at its height and
+every core-side stub right of it, and the script stops on a crossing rather
+than draw a short.
+
+3.51 Initial conditions on a flat extraction
+--------------------------------------------
+
+typ, calib and transfer start with vdark at vdd through an ``.ic`` on
+xdut.vdark. ngspice only warns when an ``.ic`` names a node that the netlist
+lacks, and a flat extraction names an unlabelled net by its place, so the
+run would start with every dark copy fully on and no error (design review,
+P4). Every net that a deck probes or initialises is labelled in the top
+cell (vdark, sum, vres) or in its block and again in the top cell
+(xdac_srep, xcore_c8, xcore_v8), and the three decks read v(xdut.vdark)
+back after the run, which fails the run when the node is missing. A typ run
+at tt with the node misspelt (xdut.vdarkx, in a copy of the deck) stopped
+earlier, at the ``.ic`` line, with an ngspice error, because signoff found
+no net of that name to map it to.
+
 4. Matching runs
 ================
 

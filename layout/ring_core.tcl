@@ -27,131 +27,8 @@ set sizes {
 set output build/layout/ring_core.gds
 set cells  16
 
-# ---------------------------------------------------------------------------
-# Drawing helpers, all in um
-# ---------------------------------------------------------------------------
-proc grid {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    set xa [grid [expr {min($x1, $x2)}]]
-    set xb [grid [expr {max($x1, $x2)}]]
-    set ya [grid [expr {min($y1, $y2)}]]
-    set yb [grid [expr {max($y1, $y2)}]]
-    box ${xa}um ${ya}um ${xb}um ${yb}um
-    paint $layer
-}
-
-proc square {layer x y size} {
-    set half [expr {$size / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-# wire of one width through the corner points x1 y1 x2 y2 ...
-proc wire {layer width args} {
-    set half [expr {$width / 2.0}]
-    foreach {xa ya} [lrange $args 0 end-2] {xb yb} [lrange $args 2 end] {
-        if {$xb eq ""} break
-        rect $layer [expr {min($xa, $xb) - $half}] [expr {min($ya, $yb) - $half}] \
-            [expr {max($xa, $xb) + $half}] [expr {max($ya, $yb) + $half}]
-    }
-}
-
-# Via1 on a first-metal terminal. The pad is long across a thin strip
-# (dir h for a gate strip, v for a drain or source strip), because the strips
-# are 0.23 um wide and via1 needs 0.26 um of metal 1.
-proc via1 {x y {dir v}} {
-    if {$dir eq "h"} {
-        rect metal1 [expr {$x - 0.19}] [expr {$y - 0.13}] [expr {$x + 0.19}] [expr {$y + 0.13}]
-    } else {
-        rect metal1 [expr {$x - 0.13}] [expr {$y - 0.19}] [expr {$x + 0.13}] [expr {$y + 0.19}]
-    }
-    square metal2 $x $y 0.32
-    square via1 $x $y 0.26
-}
-
-proc via2 {x y {pad 0.38}} {
-    square metal2 $x $y 0.38
-    square metal3 $x $y $pad
-    square via2 $x $y 0.28
-}
-
-proc via3 {x y} {
-    square metal3 $x $y 0.5
-    square metal4 $x $y 0.4
-    square via3 $x $y 0.32
-}
-
-# local interconnect to metal 1 on a guard ring
-proc mcon {x y} {
-    rect metal1 [expr {$x - 0.19}] [expr {$y - 0.13}] [expr {$x + 0.19}] [expr {$y + 0.13}]
-    square locali $x $y 0.17
-    square mcon $x $y 0.17
-}
-
-# ---------------------------------------------------------------------------
-# Device geometry
-# ---------------------------------------------------------------------------
-# The kit's generator draws each device with its guard ring, the ring centred
-# on the cell boundary, source and drain strips on metal 1 left and right,
-# and gate strips on metal 1 below and above the channel.
-foreach {name device w l} $sizes {
-    set kind($name)   $device
-    set width($name)  $w
-    set length($name) $l
-}
-
-proc is_pfet {name} {
-    return [string match pfet* $::kind($name)]
-}
-
-proc devw {name} { return [expr {$::length($name) + 1.43}] }
-proc devh {name} { return [expr {$::width($name) + ([is_pfet $name] ? 1.66 : 1.57)}] }
-proc right_edge {name} { return [expr {$::x0($name) + [devw $name]}] }
-proc top_edge {name}   { return [expr {$::y0($name) + [devh $name]}] }
-
-proc sd_left {name}  { return [expr {$::x0($name) + 0.57}] }
-proc sd_right {name} { return [expr {$::x0($name) + $::length($name) + 0.86}] }
-proc sd_mid {name} {
-    return [expr {$::y0($name) + ([is_pfet $name] ? 0.83 : 0.785) + $::width($name) / 2.0}]
-}
-proc sd_top {name} {
-    return [expr {$::y0($name) + ([is_pfet $name] ? 0.83 : 0.785) + $::width($name)}]
-}
-proc gate_x {name}      { return [expr {$::x0($name) + 0.715 + $::length($name) / 2.0}] }
-proc gate_start {name}  { return [expr {$::x0($name) + 0.735}] }
-proc gate_end {name}    { return [expr {$::x0($name) + $::length($name) + 0.695}] }
-proc gate_bottom {name} { return [expr {$::y0($name) + 0.51}] }
-proc gate_top {name} {
-    return [expr {$::y0($name) + $::width($name) + ([is_pfet $name] ? 1.15 : 1.06)}]
-}
-
-proc place {name x y} {
-    set ::x0($name) $x
-    set ::y0($name) $y
-    box [grid $x]um [grid $y]um [grid $x]um [grid $y]um
-    magic::gencell sky130::sky130_fd_pr__$::kind($name) $name \
-        w $::width($name) l $::length($name) nf 1 m 1
-}
-
-# source strip tied to the guard ring beside it on local interconnect
-proc tie_left {name} {
-    set y [sd_mid $name]
-    rect locali [expr {$::x0($name) - 0.085}] [expr {$y - 0.15}] \
-        [expr {[sd_left $name] + 0.085}] [expr {$y + 0.15}]
-}
-proc tie_right {name} {
-    set y [sd_mid $name]
-    rect locali [expr {[sd_right $name] - 0.085}] [expr {$y - 0.15}] \
-        [expr {[right_edge $name] + 0.085}] [expr {$y + 0.15}]
-}
-
-proc row_height {args} {
-    set height 0
-    foreach name $args { set height [expr {max($height, [devh $name])}] }
-    return $height
-}
+source [file join [file dirname [info script]] draw.tcl]
+devices $sizes
 
 # ---------------------------------------------------------------------------
 # Floor plan of the cell
@@ -183,15 +60,6 @@ set x0(md)  $margin
 set x0(mdt) [expr {$x0(md) + [devw md] - [devw mdt]}]
 set x0(mp3) [expr {$x0(mdt) - $space - [devw mp3]}]
 
-proc after {name} { return [expr {[right_edge $name] + $::space}] }
-
-proc strap_across {left right y} {
-    rect locali [expr {[right_edge $left] - 0.085}] [expr {$y - 0.085}] \
-        [expr {$::x0($right) + 0.085}] [expr {$y + 0.085}]
-}
-proc strap_up {x y1 y2} {
-    rect locali [expr {$x - 0.085}] [expr {$y1 - 0.085}] [expr {$x + 0.085}] [expr {$y2 + 0.085}]
-}
 
 # ---------------------------------------------------------------------------
 # Ring cell: devices
@@ -418,6 +286,16 @@ for {set k 0} {$k < $cells} {incr k} {
     }
 }
 
+# Ring and sense node names on each cell's c and v, because a flattened
+# extraction names an unlabelled net by its place and benches probe them
+for {set k 0} {$k < $cells} {incr k} {
+    set x $origin(xcell$k)
+    square metal2 [expr {$x + $x_c}] [sd_mid mf] 0.3
+    tag c$k metal2 [expr {$x + $x_c}] [sd_mid mf]
+    square metal2 [expr {$x + [sd_left mp2c]}] [expr {[sd_mid mp2c] - 1.0}] 0.3
+    tag v$k metal2 [expr {$x + [sd_left mp2c]}] [expr {[sd_mid mp2c] - 1.0}]
+}
+
 # return wire from cell 15 to cell 0 along the array
 set x_last  [expr {$origin(xcell[expr {$cells - 1}]) + $pitch - 0.3}]
 set x_first [expr {$origin(xcell0) + 0.3}]
@@ -430,13 +308,6 @@ wire metal3 0.4 $x_last $y_return $x_first $y_return
 # ---------------------------------------------------------------------------
 # Core: ports
 # ---------------------------------------------------------------------------
-proc pin {name layer x y} {
-    square $layer $x $y 0.4
-    box [grid $x]um [grid $y]um [grid $x]um [grid $y]um
-    label $name c $layer
-    port make
-}
-
 for {set k 0} {$k < $cells} {incr k} {
     set x $origin(xcell$k)
     pin pd$k  metal4 [expr {$x + $x_pd}] 0.2
@@ -450,9 +321,7 @@ foreach {name y} [list sum $y_sum vcas $y_vcas vdark $y_vdark vsink $y_vsink \
 # ---------------------------------------------------------------------------
 # Output
 # ---------------------------------------------------------------------------
-select top cell
 puts "ring_core: pitch [grid $pitch] um, cell height [grid $height] um,\
     array [grid [expr {[llength $names] * $pitch}]] um"
-file mkdir [file dirname $output]
-gds write $output
+write_gds $output
 quit -noprompt

@@ -159,7 +159,7 @@ def main():
         temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
         vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
 
-        fit = fit_blocks(header, netlist, folder / "fit", temp, vdd)
+        fit = fit_blocks(header, folder / "fit", temp, vdd)
         card = fit.model_card()
 
         # transistor runs first, the longest (lowest light) at the head

@@ -104,9 +104,9 @@ def preamble(title, header, netlist=None, extra=()):
     return lines
 
 
-def bias_deck(header, netlist):
-    lines = preamble("bias lines and dark reference", header, netlist,
-                     ["bench/photodiode.spice"])
+def bias_deck(header):
+    lines = preamble("bias lines and dark reference", header, None,
+                     ["design/bias_gen.spice", "bench/photodiode.spice"])
     lines += [
         f"ibench vdd ibias {BIAS_CURRENT}",
         "rbench vdd ibias 1g",
@@ -191,8 +191,8 @@ def cell_deck(header, bias):
     return "\n".join(lines) + "\n"
 
 
-def dac_deck(header, netlist, bias, vdd):
-    lines = preamble("level, follower, DAC and replica", header, netlist)
+def dac_deck(header, bias, vdd):
+    lines = preamble("level, follower, DAC and replica", header, None, ["design/cal_dac.spice"])
     lines += [
         f"vdac   vdac   0  {bias['vdac']:.6f}",
         f"vdark  vdark  0  {bias['vdark']:.6f}",
@@ -227,8 +227,8 @@ def dac_deck(header, netlist, bias, vdd):
     return "\n".join(lines) + "\n"
 
 
-def comparator_deck(header, netlist, bias):
-    lines = preamble("comparator threshold", header, netlist)
+def comparator_deck(header, bias):
+    lines = preamble("comparator threshold", header, None, ["design/ccomp.spice"])
     lines += [
         f"vth    vth    0  {bias['vth']:.6f}",
         # a slow triangle of flow current, up and down, so that the
@@ -370,19 +370,23 @@ def crossing(x, y, level):
     return x[k] + (level - y[k]) * (x[k + 1] - x[k]) / (y[k + 1] - y[k])
 
 
-def fit_blocks(header, netlist, folder, temp_c, vdd):
+def fit_blocks(header, folder, temp_c, vdd):
+    """Fits the model's parameters to the blocks' schematics. The channel
+    is drawn and extracted as one flat macro, so its blocks are not apart
+    in its netlist, and the model's comparison with the extracted channel
+    carries the wiring's share."""
     ut = thermal_voltage(temp_c)
     fit = Fit()
     params = fit.params
 
     # bias lines
-    log = run(folder, "bias", bias_deck(header, netlist))
+    log = run(folder, "bias", bias_deck(header))
     row = echoed(log, "bias", 7)[0]
     bias = dict(zip(("vcas", "vdark", "vsink", "vth", "vdac", "idark", "pdark"), row))
     fit.bias = bias
 
     # level, follower and DAC
-    log = run(folder, "dac", dac_deck(header, netlist, bias, vdd))
+    log = run(folder, "dac", dac_deck(header, bias, vdd))
     level = echoed(log, "level", 6)
     sum_current, code, vsum, vres, vsrep, idac = level.T
     lit = code > 0
@@ -465,7 +469,7 @@ def fit_blocks(header, netlist, folder, temp_c, vdd):
     params["dark_ratio"] = copy / bias["idark"]
 
     # comparator
-    run(folder, "comparator", comparator_deck(header, netlist, bias))
+    run(folder, "comparator", comparator_deck(header, bias))
     triangle = read_table(folder / "triangle.txt", ["time", "v(win)"])
     time, output = triangle["time"], triangle["v(win)"]
     flow = np.where(time <= TRIANGLE_TOP, time, 2 * TRIANGLE_TOP - time) * TRIANGLE_SLOPE

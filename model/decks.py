@@ -29,6 +29,13 @@ def model_level(card):
             + ".ends speckcentroid\n")
 
 
+def defines_channel(netlist):
+    """True when the netlist holds the channel itself (the drawn macro)."""
+    path = Path(netlist)
+    return path.exists() and re.search(r"^\.subckt\s+speckcentroid\b", path.read_text(),
+                                       re.IGNORECASE | re.MULTILINE) is not None
+
+
 def bench_file(path):
     """A bench file with the bench files that it includes copied in."""
     out = []
@@ -59,7 +66,8 @@ def channel_deck(bench, header, netlist=None, card=None, values=None):
         elif lower.startswith(".include") and "speckcentroid.spice" in lower:
             if netlist is not None:
                 out.append(f".include {Path(netlist).resolve()}")
-                out.append(channel_level())
+                if not defines_channel(netlist):
+                    out.append(channel_level())
             else:
                 out.append(model_level(card))
             replaced["channel"] += 1
@@ -75,6 +83,9 @@ def channel_deck(bench, header, netlist=None, card=None, values=None):
             if given and len(given) != len(names):
                 raise SpiceError(f"{bench}: {line} sets more than {', '.join(given)}")
             out.append(f".param {' '.join(f'{n}={values[n]}' for n in given)}" if given else line)
+        elif card is not None and re.match(r"(save|let)\b.*xdut\.", lower):
+            # nor do the checks that read them back
+            continue
         elif card is not None and (lower.startswith(".ic") or (in_ic and lower.startswith("+"))):
             # inner nets of the transistor channel have no place in the model
             out.append(re.sub(r"v\(xdut\.[^)]*\)\s*=\s*\S+", "", line))

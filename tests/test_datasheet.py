@@ -21,14 +21,14 @@ def tree(tmp_path):
     shutil.copytree(CASE, tmp_path / "case")
     case = tmp_path / "case"
     (case / "out").mkdir()
-    (case / "out" / "ring_core_layout.png").write_bytes(b"")
+    (case / "out" / "channel_layout.png").write_bytes(b"")
     (case / "sweep" / "position_error.png").write_bytes(b"")
     return case
 
 
 def generate(case):
     return datasheet.main([
-        "--runs", str(case / "runs"), "--core", str(case / "core"),
+        "--runs", str(case / "runs"), "--drawn", str(case / "drawn"),
         "--sweep", str(case / "sweep"), "--mc", str(case / "mc"), "--out", str(case / "out"),
     ])
 
@@ -41,8 +41,8 @@ def record(case):
 def parameters(case):
     limits, corners = datasheet.read_configs()
     runs = datasheet.Runs(case / "runs")
-    core = datasheet.Runs(case / "core")
-    rows = datasheet.key_parameters(runs, core, limits, corners, record(case))
+    drawn = {config: datasheet.Runs(case / "drawn" / config) for config, *_ in datasheet.DRAWN}
+    rows = datasheet.key_parameters(runs, drawn, limits, corners, record(case))
     return {row.name: row.cells() for row in rows}
 
 
@@ -75,7 +75,7 @@ def edit_sample(path, corner, number, **cells):
 def test_winner_row(tree):
     assert parameters(tree)["Winners, spot at 7.4 px"] == [
         "Winners, spot at 7.4 px", "2", "3", "4", "winners", "2 to 4",
-        "100 pA peak, FWHM 3 px, after calibration at 7.50 px", "extracted core",
+        "100 pA peak, FWHM 3 px, after calibration at 7.50 px", "extracted channel",
         "signoff run, tt/ss_cold/ff_hot",
     ]
 
@@ -164,7 +164,7 @@ def test_transfer_rows(tree):
     assert rows["Position error over one pixel, 100 pA"] == [
         "Position error over one pixel, 100 pA", "0.30", "0.35", "0.40", "px", "at most 0.5",
         "spot stepped from 6.9 to 8.1 px in 0.05 px steps, after calibration at 7.50 px",
-        "extracted core", "signoff run, tt/ss_cold/ff_hot",
+        "extracted channel", "signoff run, tt/ss_cold/ff_hot",
     ]
     assert rows["Position error over one pixel, 100 pA, stretch"][1:6] == [
         "", "", "0.40", "px", "at most 0.3 (stretch)"]

@@ -3,11 +3,11 @@ loop: phase margins of the level follower and the winning cell
 * loop.sp  Phase margins of the channel's feedback loops
 * ============================================================================
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../design/ring_cell.spice
-.include ../design/ccomp.spice
-.include ../design/cal_dac.spice
-.include ../design/bias_gen.spice
-.include photodiode.spice
+.include ../../design/ring_cell.spice
+.include ../../design/ccomp.spice
+.include ../../design/cal_dac.spice
+.include ../../design/bias_gen.spice
+.include ../photodiode.spice
 
 * ---------------------------------------------------------------------------
 * Method
@@ -25,8 +25,8 @@ loop: phase margins of the level follower and the winning cell
 *
 * The blocks are wired as in the channel, because sum is not a port of the
 * channel. The ring is built here from ring_cell as ring_core builds it,
-* with the probe in cell 8, so this loop is simulated on the schematic cell
-* even once the core is drawn.
+* with the probe in cell 8, so the loops run on the schematic cells. Their
+* wiring comes from the extraction of the drawn channel at run time.
 
 .param vdd=1.8
 .csparam supply={vdd}
@@ -101,26 +101,6 @@ xcell13  pd13 c13 c14 out13 sum v13 v13 vcas vdark vsink vres vdd 0 ring_cell
 xcell14  pd14 c14 c15 out14 sum v14 v14 vcas vdark vsink vres vdd 0 ring_cell
 xcell15  pd15 c15 c0  out15 sum v15 v15 vcas vdark vsink vres vdd 0 ring_cell
 
-* Wiring of the drawn core, read from its extraction (about 6 fF on each
-* c, 36 fF on c0 with the return wire, 4 fF on the probed sense node)
-cwire_c0   c0   0  36f
-cwire_c1   c1   0  6f
-cwire_c2   c2   0  6f
-cwire_c3   c3   0  6f
-cwire_c4   c4   0  6f
-cwire_c5   c5   0  6f
-cwire_c6   c6   0  6f
-cwire_c7   c7   0  6f
-cwire_c8   c8   0  6f
-cwire_c9   c9   0  6f
-cwire_c10  c10  0  6f
-cwire_c11  c11  0  6f
-cwire_c12  c12  0  6f
-cwire_c13  c13  0  6f
-cwire_c14  c14  0  6f
-cwire_c15  c15  0  6f
-cwire_v8   v8   0  4f
-
 * ---------------------------------------------------------------------------
 * Comparators
 * ---------------------------------------------------------------------------
@@ -142,30 +122,12 @@ xcomp14 out14 vth win14 vdd 0 ccomp
 xcomp15 out15 vth win15 vdd 0 ccomp
 
 * ---------------------------------------------------------------------------
-* Wire loads: the channel's estimates plus the core's extracted lines
+* Wiring
 * ---------------------------------------------------------------------------
-cw_vres   vres   0  62f
-cw_vsink  vsink  0  89f
-cw_vcas   vcas   0  100f
-cw_vdark  vdark  0  179f
-cw_vth    vth    0  40f
-cw_sum    sum    0  75f
-cw_out0   out0   0  8f
-cw_out1   out1   0  8f
-cw_out2   out2   0  8f
-cw_out3   out3   0  8f
-cw_out4   out4   0  8f
-cw_out5   out5   0  8f
-cw_out6   out6   0  8f
-cw_out7   out7   0  8f
-cw_out8   out8   0  8f
-cw_out9   out9   0  8f
-cw_out10  out10  0  8f
-cw_out11  out11  0  8f
-cw_out12  out12  0  8f
-cw_out13  out13  0  8f
-cw_out14  out14  0  8f
-cw_out15  out15  0  8f
+* bench/loop/run.py writes one capacitor to ground on each named net, the
+* net's total in the extraction of the drawn channel that signoff hands the
+* bench, coupling capacitors counted on both nets.
+.include loop_wiring.spice
 
 .control
 save v(sum) v(xdac.srep) v(v8) v(fg8) i(vprobe)

@@ -1,8 +1,9 @@
 # ============================================================================
-# ring_core_png.py  Picture of the drawn ring core
+# layout_png.py  Picture of a drawn macro, whole or with its left end
 # ============================================================================
 # make layout-png runs it as
-#   $PYTHON_EXE layout/ring_core_png.py build/layout/ring_core.gds doc/ring_core_layout.png
+#   $PYTHON_EXE layout/layout_png.py build/layout/speckcentroid.gds doc/channel_layout.png 0
+# A zoom of 0 um draws the macro whole and nothing below it.
 import sys
 
 import klayout.db as db
@@ -24,8 +25,7 @@ LAYERS = [
     ("metal4",   71,   20,  0xe377c2, 10),
 ]
 
-WIDTH = 1200
-ARRAY_HEIGHT = 180
+WIDTH = 1600
 BACKGROUND = 0xffffffff
 
 
@@ -34,7 +34,7 @@ def render(view, box, width, height):
     return view.get_pixels_with_options(width, height, 0, 1, 0.0, db.DBox())
 
 
-def main(gds, png):
+def main(gds, png, zoom_um):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -52,28 +52,31 @@ def main(gds, png):
         view.insert_layer(view.end_layers(), props)
     view.max_hier()
 
-    # whole array above, the left dummy and cells 0 and 1 below
+    # whole macro above, its left end below
     top = view.cellview(index).layout().top_cell()
     whole = top.dbbox()
-    pitch = whole.width() / 18.0
-    first = db.DBox(whole.left, whole.bottom, whole.left + 3 * pitch, whole.top)
-    first = first.enlarged(0.5, 0.5)
+    first = db.DBox(whole.left, whole.bottom, whole.left + zoom_um, whole.top).enlarged(0.5, 0.5)
+    whole = whole.enlarged(1.0, 1.0)
+    whole_height = round(WIDTH * whole.height() / whole.width())
+    upper = render(view, whole, WIDTH, whole_height)
+    if zoom_um <= 0:
+        upper.write_png(png)
+        return
     cell_height = round(WIDTH * first.height() / first.width())
-    upper = render(view, whole.enlarged(1.0, 1.0), WIDTH, ARRAY_HEIGHT)
     lower = render(view, first, WIDTH, cell_height)
 
-    picture = lay.PixelBuffer(WIDTH, ARRAY_HEIGHT + cell_height)
+    picture = lay.PixelBuffer(WIDTH, whole_height + cell_height)
     picture.fill(BACKGROUND)
-    for y in range(ARRAY_HEIGHT):
+    for y in range(whole_height):
         for x in range(WIDTH):
             picture.set_pixel(x, y, upper.pixel(x, y))
     for y in range(cell_height):
         for x in range(WIDTH):
-            picture.set_pixel(x, ARRAY_HEIGHT + y, lower.pixel(x, y))
+            picture.set_pixel(x, whole_height + y, lower.pixel(x, y))
     picture.write_png(png)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: ring_core_png.py LAYOUT.gds PICTURE.png")
-    main(sys.argv[1], sys.argv[2])
+    if len(sys.argv) != 4:
+        sys.exit("usage: layout_png.py LAYOUT.gds PICTURE.png ZOOM_UM")
+    main(sys.argv[1], sys.argv[2], float(sys.argv[3]))

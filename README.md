@@ -11,7 +11,14 @@ beam for the highest code that still gives two winners, and a code midway
 down the range of 2 to 4 winners is applied, so that the winners span the
 spot's FWHM of 3 px wherever the reference lands within a pixel.
 
-## 1. Block diagram
+## 1. Block diagram and layout
+
+The channel is one drawn macro, 404 um by 48 um (`make layout-png`): the
+ring core along the top right, the sixteen comparators under it at the same
+pitch, and bias_gen (bottom) and cal_dac at the left end, whose pins face a
+channel of vertical metal 4 tracks.
+
+![Layout of the channel](doc/channel_layout.png)
 
 ```
  photodiode k ──► cascode ──► PMOS mirror ──► sense node v_k ──► flow MF_k ──► ccomp_k ──► win_k
@@ -29,16 +36,18 @@ The blocks are listed in the following table.
 | Block | File | Contents |
 |---|---|---|
 | ring_cell | design/ring_cell.spice | dark-current copy on the photodiode node, photodiode cascode, cascoded PMOS mirror, sense, flow with its gate as a port, compensation capacitor, sink and active resistor |
-| ring_core | design/ring_core.spice, layout/ring_core.tcl | 16 cells and two dummies, ring closed from cell 15 to cell 0, drawn in Magic |
-| ccomp | design/ccomp.spice | flow mirror, threshold sink, starved first stage with hysteresis, output inverter |
-| cal_dac | design/cal_dac.spice | level diode, dark residual copy off the sum, follower, binary DAC, replica of eight ring resistors in series |
-| bias_gen | design/bias_gen.spice | self-cascode mirrors from the bench current, dark-current reference on the covered photodiode |
-| speckcentroid | design/speckcentroid.spice | the channel with wire loads outside the core |
+| ring_core | design/ring_core.spice, layout/ring_core.tcl | 16 cells and two dummies, ring closed from cell 15 to cell 0 |
+| ccomp | design/ccomp.spice, layout/ccomp.tcl | flow mirror, threshold sink, starved first stage with hysteresis, output inverter, one cell at the core's pitch |
+| cal_dac | design/cal_dac.spice, layout/cal_dac.tcl | level diode, dark residual copy off the sum, follower, binary DAC, replica of eight ring resistors in series |
+| bias_gen | design/bias_gen.spice, layout/bias_gen.tcl | self-cascode mirrors from the bench current, dark-current reference on the covered photodiode |
+| speckcentroid | design/speckcentroid.spice, layout/speckcentroid.tcl | the channel: the four drawn blocks and the wiring between them |
 | wta_cal | rtl/wta_cal.sv | synchronisers, settle timer, successive approximation of code bits 3 to 1, applied code, done |
 
-The drawn core is one row of 18 identical cells at a pitch of 12.4 um, 223 um
-by 28 um, with every current flowing the same way (doc/ring_core_layout.png,
-drawn by `make layout-png`).
+Every block is drawn by one Magic Tcl script that places the kit's device
+generators and wires them on metal, with the drawing primitives in
+layout/draw.tcl. The core is one row of 18 identical cells at a pitch of
+12.4 um, 223 um by 28 um, with every current flowing the same way. Magic
+writes the channel's LEF beside its GDS for a chip's floorplan.
 
 ## 2. Results
 
@@ -201,7 +210,7 @@ OPEN` means that everything that failed is on the pending list.
 ## 4. Use
 
 The main job runs the whole channel at typical, with the calibration logic
-in d_cosim and the extracted core, and prints the winner vector, its
+in d_cosim and the extracted channel, and prints the winner vector, its
 centroid and the position error:
 
     make typ SPOT=7.4 IPEAK=100p
@@ -221,8 +230,9 @@ and ff_hot, tabled in doc/mc/transfer.csv, which `make mc-transfer` runs
 alone, then the seeded mismatch rows and the calib and codesweep benches of
 20 samples at tt and ff_hot with the reference at 7.0 to 8.0 px, tabled in
 doc/mc/calibration.csv), `make layout`
-(draws the core, checks and extracts it, then reruns typ on the extracted
-core), `make crossings`, `make layout-png`, `make flow` (the logic through
+(draws every block and the channel, runs DRC, LVS, extraction and the row
+of each, then reruns typ on the extracted channel), `make crossings`,
+`make layout-png` (doc/channel_layout.png), `make flow` (the logic through
 the stock OpenROAD flow), `make sweep` (the model over sub-pixel positions
 and intensities, recorded in doc/sweep/) and `make datasheet`
 (doc/datasheet.md from a fresh sign-off run and the sweep; `make
@@ -233,8 +243,8 @@ datasheet-doc` writes it from runs that already exist).
 | Folder | Contents |
 |---|---|
 | design/ | one SPICE subcircuit per block |
-| layout/ | the Magic Tcl script of the core and its picture generator |
-| bench/ | ngspice decks, the photodiode model and the bench harness; bench/transfer/ holds the transfer bench's stepper |
+| layout/ | the Magic Tcl scripts of the four blocks and of the channel, their shared drawing primitives and the picture generator |
+| bench/ | ngspice decks, the photodiode model and the bench harness; bench/transfer/ holds the transfer bench's stepper, bench/loop/ the loop deck and the script that puts the channel's extracted wiring on it |
 | rtl/ | calibration logic and its d_cosim wrapper |
 | measure/ | post scripts that read the sampled winner bits and print the figures |
 | bench/logic/ | the logic's self-checking bench around the model and its reset test in Icarus |

@@ -6,7 +6,7 @@ the folders that `make datasheet-doc` reads, laid out as signoff writes them.
 | Folder | Contents |
 |---|---|
 | runs/ | report.json and spec/ of `signoff run signoff/speckcentroid.toml` |
-| core/ | report.json and spec/values.csv of `signoff run signoff/ring_core.toml` |
+| drawn/ | report.json and spec/values.csv of `signoff run signoff/BLOCK.toml` for ring_core, ccomp, cal_dac, bias_gen and channel, in a folder each |
 | sweep/ | the two records of `make sweep`, a few rows each |
 | mc/ | transfer.csv of `make mc`, 2 samples per corner |
 
@@ -17,6 +17,10 @@ of calib, the done time of typ at tt, every hold line of transfer). Where the
 generator reads a deck parameter (reference, tmeas, trecover), run.sp is cut
 down to its title line and those .param lines, in the order signoff writes
 them.
+
+The drawn blocks' report.json files keep only the name, the verdict, the
+area and wiring figures and the DRC and LVS checks. ring_core's come from an
+earlier run of the core, the others from runs of the drawn blocks.
 
 The mismatch rows hold 2 samples in place of 20, and mismatch_10pA holds 3 so
 that its median is one sample. The values were edited so that the corners
