@@ -25,9 +25,11 @@ vsup   vdd   0  {vdd}
 * The hold covers the recovery after calibration and a last quarter in which
 * the winners must not move. The unlit pixels decay as C*n*UT/t towards their
 * small dark residual, and at 10 pA their tail still moves the level after
-* 60 ms, so a 10 pA hold lasts 132 ms.
+* 60 ms, so a 10 pA hold lasts 140 ms. At 70 C under mismatch an edge cell
+* of the drawn channel was seen to change 20 ms after a 100 pA spot
+* appeared, so that hold lasts 32 ms.
 .param tmeas=5m
-.param thold={12m + 1.2n/ipeak*1m}
+.param thold={20m + 1.2n/ipeak*1m}
 .param tstop={tmeas + thold}
 .csparam tstop={tstop}
 

@@ -820,6 +820,24 @@ at tt with the node misspelt (xdut.vdarkx, in a copy of the deck) stopped
 earlier, at the ``.ic`` line, with an ngspice error, because signoff found
 no net of that name to map it to.
 
+3.52 An edge cell that settles after the typ bench's hold
+---------------------------------------------------------
+
+On the first CI run with every bench on the extracted channel, sample 13
+of the 20 mismatch samples at ff_hot failed the typ bench as unsettled. Its
+winners went from cells 6 to 8 to cells 7 and 8 at 8.6 ms and back to 6 to
+8 at 25.1 ms, 20.1 ms after the 100 pA spot appeared, inside the last
+quarter of the 24 ms hold (5 to 29 ms). Both sets lie within 0.5 px. The
+edge cell 6 carries 55 pA, against 500 pA from the reference, and at 70 C
+the dark current of its photodiode (160 pA) and its copy decide its slow
+tail. The post script refuses such a run rather than report it, so the rows
+calib_mismatch and dark_mismatch_hot had no value for that sample. The
+typ bench's hold is now 20 ms + 1.2 nA/ipeak ms (32 ms at 100 pA, 140 ms at
+10 pA) in place of 12 ms + 1.2 nA/ipeak ms. ``signoff sim
+signoff/speckcentroid.toml typ --corner ff_hot --samples 13`` then gave
+sample 13 three winners, an error of 0.4 px and a recovery of 21.5 ms, and
+samples 1 to 12 settled as well.
+
 4. Matching runs
 ================
 

@@ -168,19 +168,12 @@ proc check_stub {net y from to} {
 set ports_bottom {code0 code1 code2 code3 pdark ibias}
 foreach net $tracks {
     set x     $track_x($net)
-    set width [wire_width $net]
+    set wide  [wire_width $net]
     set ys    {}
-    foreach point $left($net) {
+    foreach point [concat $left($net) $right($net)] {
         lassign $point px py
         check_stub $net $py $px $x
-        wire metal3 $width $px $py $x $py
-        via3 $x $py
-        lappend ys $py
-    }
-    foreach point $right($net) {
-        lassign $point px py
-        check_stub $net $py $x $px
-        wire metal3 $width $x $py $px $py
+        wire metal3 $wide $px $py $x $py
         via3 $x $py
         lappend ys $py
     }
@@ -189,7 +182,7 @@ foreach net $tracks {
     }
     set low  [tcl::mathfunc::min {*}$ys]
     set high [tcl::mathfunc::max {*}$ys]
-    wire metal4 $width $x $low $x $high
+    wire metal4 $wide $x $low $x $high
     set track_low($net)  $low
     set track_high($net) $high
 }
