@@ -12,11 +12,11 @@ covered diode alone (tt models, ``.option gmin=1e-15``).
 
 The following table gives the figures.
 
-=====================  ==========  ==========  ==========
-Quantity               0 C         27 C        70 C
-=====================  ==========  ==========  ==========
-Dark current at 0.21 V 0.0084 pA   0.62 pA     159 pA
-=====================  ==========  ==========  ==========
+======================  ==========  ==========  ==========
+Quantity                0 C         27 C        70 C
+======================  ==========  ==========  ==========
+Dark current at 0.21 V  0.0084 pA   0.62 pA     159 pA
+======================  ==========  ==========  ==========
 
 The capacitance is 1.04 pF at 0.15 V, 1.01 pF at 0.21 V and 0.97 pF at 0.28 V
 (27 C), which covers the photodiode node from 1 nA to 10 pA. Note that
@@ -354,7 +354,7 @@ its dark ratio printed negative at every corner. It now reads the current
 into the junction.
 
 3.22 Ring law of the model in moderate inversion
------------------------------------------------
+------------------------------------------------
 
 The first model took the active resistors and the replica as exponentials.
 At the calibrated codes the replica carries up to 80 nA and each ring
@@ -466,7 +466,7 @@ the search's own path to its code and read just before the logic latches
 that trial.
 
 3.28 Shared probe node in the fit deck
--------------------------------------
+--------------------------------------
 
 The AC run that gives the cell's node capacitances first used a second ring
 cell whose flow drain shared the node out with the probe of the flow sweep.
@@ -563,7 +563,7 @@ done, so a recovery at that floor means that the winners had already
 reached the spot's vector.
 
 3.35 Applied code on the search's own path
------------------------------------------
+------------------------------------------
 
 The first ``make mc`` table, with the search setting all four bits and
 applying (found + 1)/2, put the applied code on the lower edge of the
@@ -838,6 +838,54 @@ signoff/speckcentroid.toml typ --corner ff_hot --samples 13`` then gave
 sample 13 three winners, an error of 0.4 px and a recovery of 21.5 ms, and
 samples 1 to 12 settled as well.
 
+3.53 Rows on the extracted channel
+-----------------------------------
+
+Before the channel was drawn, every channel bench ran the extracted core
+with bias_gen, cal_dac and the comparators as schematics and estimated wire
+loads (8 fF on each flow line and bias line, 40 fF on vth). They now run the
+flat extraction of the whole macro, whose wiring adds up to 2996 fF. The
+figures below compare the clean-clone CI runs of commits 4a21ebe (before)
+and 20896ea (after). Every other row of the channel gave the same figure to
+the printed digits: winners, position and transfer errors, settling at
+100 pA and 10 pA, calibration cycles and winners, code windows and margins,
+the mismatch shares, model agreement and the replica ratio.
+
+The following table gives the figures that moved.
+
+====================================  ==========  ===========  ==========
+Figure                                Corner      Before       After
+====================================  ==========  ===========  ==========
+Loop phase margin, worst              ff_hot      77.8 deg     76.7 deg
+Loop phase margin                     tt          78.7 deg     77.1 deg
+Recovery after calibration, 100 pA    ff_hot      2.81 ms      2.94 ms
+Recovery after calibration, 100 pA    tt          2.03 ms      2.02 ms
+Recovery, 10 pA, median of 20         tt          10.8 ms      9.58 ms
+Recovery, 10 pA, worst of 20          tt          28.3 ms      32.1 ms
+Comparator rise (crossings)           ss 0 C      7.5 us       8.7 us
+Comparator threshold (crossings)      ff 70 C     8.81 nA      8.78 nA
+                                      1.62 V
+Level tracking (crossings)            tt 70 C     1.025        1.024
+Samples within 0.5 px over a pixel    tt          13 of 20     15 of 20
+Samples within 0.5 px over a pixel    ff_hot      12 of 20     11 of 20
+Worst sample over a pixel             tt          0.65 px      0.60 px
+Worst sample over a pixel             ff_hot      0.75 px      0.80 px
+====================================  ==========  ===========  ==========
+
+The loop bench now puts each net's extracted total on the schematic cells,
+in place of the core's wiring and the estimates, so cell 8's sense node and
+the level follower carry a little more capacitance. The comparator rises
+more slowly because its output and inner nodes now carry their drawn
+wiring, 8.7 us against the crossings' own limit of 10 us. The comparator's
+bench also takes vth from a 10 nA bench diode now, in place of bias_gen, as
+the comparator's locked row asks. The 10 pA
+recoveries come from holds of 140 ms in place of 132 ms (section 3.52). The
+supply current is 0.661 uA before and after. Under mismatch over the whole
+pixel the samples moved by one or two either way, within the spread that
+section 3.42 found between rules, and the applied code is 8 in 19 of 20
+samples at both corners. ``make mc`` (doc/mc/calibration.csv) was not rerun
+on the drawn channel.
+
 4. Matching runs
 ================
 
@@ -878,10 +926,12 @@ periphery).
 
 Each block's shortest bench runs once at every crossing of the
 specification's ranges (``make crossings``, that is ``signoff run
-signoff/crossings.toml``, extracted core and schematic periphery). Every row
-of that configuration is met. The figures below come from the clean-clone
-CI run of commit f3fa3da, in which typ calibrates at 7.5 px and the search
-applies found/2 + 1.
+signoff/crossings.toml``). The block benches run each drawn block's
+extraction and the channel benches the drawn channel's flat extraction.
+Every row of that configuration is met. The figures below come from the
+clean-clone CI run of commit 20896ea, in which typ calibrates at 7.5 px,
+the search applies found/2 + 1 and the comparator's bench takes vth from a
+10 nA bench diode.
 
 The following table gives the figures at each crossing.
 
@@ -892,10 +942,10 @@ Figure                    ss 0 C     ff 70 C    ff 70 C    tt 0 C     tt 70 C
 ========================  =========  =========  =========  =========  =========
 Pixel mirror Vsd at 1 nA  0.226 V    0.446 V    0.744 V    0.401 V    0.566 V
 Dark copy over dark       (10 fA)    0.944      0.944      (10 fA)    0.943
-Comparator threshold      9.33 nA    8.81 nA    9.18 nA    9.41 nA    9.55 nA
-Comparator parked supply  19.9 nA    20.7 nA    21.5 nA    20.5 nA    21.0 nA
-Comparator rise           7.5 us     4.9 us     6.3 us     6.6 us     6.7 us
-Level tracking, 100 pA    1.003      1.027      1.027      1.002      1.025
+Comparator threshold      9.32 nA    8.78 nA    9.11 nA    9.38 nA    9.51 nA
+Comparator parked supply  19.8 nA    20.6 nA    21.3 nA    20.4 nA    20.8 nA
+Comparator rise           8.7 us     5.9 us     7.5 us     7.7 us     7.9 us
+Level tracking, 100 pA    1.003      1.027      1.027      1.002      1.024
 Window (codes)            1 to 14    2 to 12    2 to 11    1 to 13    2 to 12
 Final-code margin         6          5          4          6          5
 Core winners, code 6      2          2          2          2          2

@@ -372,11 +372,23 @@ photodiodes forward-biased, and at 0 C ngspice cannot bring them back across
 a step in the kit's junction charge (design notes, section 3.7). The ramp
 bench therefore switches the beam on with the supply. No circuit holds the
 dark copies off if the covered photodiode is discharged at full supply.
-Neither case is covered by a row. Under mismatch 13 of 20 samples at tt
-and 12 of 20 at ff_hot keep the error within 0.5 px over the whole pixel
-(doc/mc/transfer.csv), below the stretch aim of 18 of 20 that the row
-mismatch_100pA meets at 7.4 px. Which device's offset moves the zone edges
-most has not been run, and the transfer at 10 pA under mismatch has not
-been run either. The comparators, cal_dac and bias_gen are
-not drawn yet, and the channel rows run on the extracted core with a
-schematic periphery; the pending list names them.
+Neither case is covered by a row. Under mismatch 15 of 20 samples at tt
+and 11 of 20 at ff_hot keep the error within 0.5 px over the whole pixel
+(doc/mc/transfer.csv, on the extracted channel), below the stretch aim of
+18 of 20 that the row mismatch_100pA meets at 7.4 px. Which device's offset
+moves the zone edges most has not been run, and the transfer at 10 pA under
+mismatch has not been run either.
+
+The channel is drawn whole, and every channel row runs on its flat
+extraction. The block and channel configurations each hold their DRC, LVS
+and locked row, and the nets that benches probe or initialise carry labels
+in the top cell (P4). Three points of the drawn channel stand open. The
+mismatch record of the search, doc/mc/calibration.csv, comes from the
+netlist before the channel was drawn and was not rerun. bias_gen and
+cal_dac are long rows of about 160 um, so the channel is 404 um wide for an
+array of 223 um, which a lenslet array that tiles channels beside its
+subaperture would notice. The dark reference's upper device xmdreft is
+drawn beside xmdref rather than above it as in the pixel. The bias bench's
+dark ratio at tt is 0.943 on the extraction against 0.944 on the schematic,
+and the pixel's matching to the reference under mismatch was not run apart
+from the channel's mismatch rows.

@@ -52,28 +52,46 @@ writes the channel's LEF beside its GDS for a chip's floorplan.
 ## 2. Results
 
 The figures below come from `bash .ci/run` on a clean clone of commit
-4a21ebe with an empty HOME and ../shared beside it. The run builds
+20896ea with an empty HOME and ../shared beside it. The run builds
 everything, runs the main command `make typ SPOT=7.4 IPEAK=100p`, then
-`make test`, which runs `signoff run` on signoff/ring_core.toml,
+`make test`, which runs `signoff run` on the configurations of the four
+drawn blocks (signoff/ring_core.toml, ccomp.toml, cal_dac.toml,
+bias_gen.toml), of the drawn channel (signoff/channel.toml), then
 signoff/speckcentroid.toml and signoff/crossings.toml. Every channel bench
-simulates the core as Magic extracts it on that run (capacitance only), with
-bias_gen, cal_dac and ccomp as schematics with estimated wire loads.
-signoff's value table labels such a mixed netlist "schematic". Corners are tt
-(1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C) and ff_hot (1.98 V, 70 C,
-low R and C). The whole CI run took 995 s (16.6 minutes) of wall time on 8
-cores, with 710 s for the channel's rows and 86 s for its planted faults.
-Its longest single simulation was the loop bench at ss_cold, 225 s on one
-core (from its run folder's file times). The transfer bench took 130 to
-147 s at each corner, and the model bench, which runs ten position sweeps on
-five workers, about 160 s. The datasheet was written from that run's own
-sign-off folders by `make datasheet-doc DATASHEET_RUNS=build/signoff`.
+simulates the whole drawn channel as Magic extracts it flat on that run
+(capacitance only), the four blocks and the wiring between them; signoff's
+value table labels it "configured". Corners are tt (1.8 V, 27 C), ss_cold
+(1.62 V, 0 C, high R and C) and ff_hot (1.98 V, 70 C, low R and C). The
+whole CI run took 1330 s (22.2 minutes) of wall time on 8 cores, with 888 s
+for the channel's rows, 105 s for its planted faults and 124 s for the
+crossed corners. Its longest single simulation was the loop bench at
+ss_cold, 215 s on one core (from its run folder's file times). The
+transfer bench took 134 to 153 s at each corner, and the model bench, which
+runs ten position sweeps on five workers, about 180 s. The datasheet was
+written from that run's own sign-off folders by `make datasheet-doc
+DATASHEET_RUNS=build/signoff`.
 
-The drawn core alone (signoff/ring_core.toml) passes with zero DRC errors in
-KLayout and Magic, an LVS match, 6262 um2 of area, 1301 fF of extracted
-wiring and 2 winners (core_winners, 2 to 4) at every corner at code 6.
+Each drawn block passes its own configuration with zero DRC errors in
+KLayout and Magic, an LVS match and its locked row at every corner, as the
+following table gives (same CI run, extraction with capacitance only). The
+wiring figure is the sum of the extracted capacitance, and the channel's
+holds the wiring inside its blocks as well as between them.
+
+| Cell | Area (um2) | Wiring (fF) | Locked row | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| ring_core | 6262 | 1301 | core_winners (2 to 4) | 2 | 2 | 2 |
+| ccomp (one of 16) | 228 | 45 | ccomp_threshold (5 to 15 nA) | 9.47 nA | 9.32 nA | 9.11 nA |
+| cal_dac | 3229 | 501 | dac_follower_gain (0.9 to 1.1) | 0.983 | 0.984 | 0.984 |
+| bias_gen | 2028 | 418 | bias_sink (17 to 23 nA) | 20.31 nA | 20.15 nA | 20.48 nA |
+| speckcentroid (channel) | 19509 | 2996 | channel_winners (2 to 4) | 2 | 2 | 2 |
+
+The channel's configuration also checks the LEF that Magic writes, and its
+planted fault (the outputs of comparators 6 and 7 crossed on their way to
+the pins, tests/faults/comparator_outputs_crossed.patch) is caught by its
+LVS.
 
 The following table gives the worst figure of each row of the channel over
-its corners. The status names the netlist: "extracted core" for the
+its corners. The status names the netlist: "extracted channel" for the
 channel, "model" for the Verilog-A model fitted from the blocks, "RTL" and
 "routed" for the logic. The typ bench, and so every mismatch row,
 calibrates against a reference at 7.5 px, between two pixels; the other
@@ -81,36 +99,36 @@ benches calibrate at 8.0 px unless the row names another position.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| locate_typ: winners, 7.4 px, 100 pA | 2 to 4 | 2 | tt | met, extracted core |
-| locate_corners: winners, 7.4 px, 100 pA | 2 to 4 | 2 | every corner | met, extracted core |
-| transfer_error (own row): worst error, spot stepped from 6.9 to 8.1 px in 0.05 px steps, 100 pA, calibrated at 7.5 px | at most 0.5 px | 0.35 px | tt | met, extracted core |
+| locate_typ: winners, 7.4 px, 100 pA | 2 to 4 | 2 | tt | met, extracted channel |
+| locate_corners: winners, 7.4 px, 100 pA | 2 to 4 | 2 | every corner | met, extracted channel |
+| transfer_error (own row): worst error, spot stepped from 6.9 to 8.1 px in 0.05 px steps, 100 pA, calibrated at 7.5 px | at most 0.5 px | 0.35 px | tt | met, extracted channel |
 | transfer_error_fine (own stretch row): the same | at most 0.3 px | 0.35 px | tt | missed at tt (0.30 px at ss_cold and ff_hot), pending |
-| position_error: worst error on the 7-position grid, 100 pA | at most 0.5 px | 0.25 px | every corner | met, extracted core |
-| position_error_range: worst error on the 7-position grid, 10 pA to 1 nA | at most 0.5 px | 0.25 px | tt | met, extracted core |
-| mismatch_10pA: share within 1 px, 20 samples | at least 0.9 | 1.00 | tt | met, extracted core |
-| mismatch_100pA (stretch): share within 0.5 px, spot at 7.4 px | at least 0.9 | 1.00 | tt | met at 7.4 px, extracted core; 0.65 over the whole pixel (make mc-transfer), pending |
-| settling: one-pixel step, 100 pA | at most 3 ms | 1.50 ms | tt | met, extracted core |
-| settling_10pA (stretch) | at most 20 ms | 14.1 ms | tt | met, extracted core |
-| calibration_cycles, from discharged photodiodes | at most 40 | 32 | every corner | met, extracted core with the logic in d_cosim |
-| calibration_winners | 2 to 4 | 3 | every corner | met, extracted core with the logic in d_cosim |
-| supply_current | at most 1.5 uA | 0.66 uA | tt | met, extracted core |
-| loop_stability: winning cell and level follower, 10 pA and 1 nA, every code | at least 45 deg | 77.8 deg | ff_hot | met, schematic cells with the core's extracted wiring |
-| model_agreement: signed errors, 7 positions at 10, 30, 100, 300 pA and 1 nA | at most 0.15 px | 0.00 px | tt | met, model against extracted core |
+| position_error: worst error on the 7-position grid, 100 pA | at most 0.5 px | 0.25 px | every corner | met, extracted channel |
+| position_error_range: worst error on the 7-position grid, 10 pA to 1 nA | at most 0.5 px | 0.25 px | tt | met, extracted channel |
+| mismatch_10pA: share within 1 px, 20 samples | at least 0.9 | 1.00 | tt | met, extracted channel |
+| mismatch_100pA (stretch): share within 0.5 px, spot at 7.4 px | at least 0.9 | 1.00 | tt | met at 7.4 px, extracted channel; 0.75 at tt and 0.55 at ff_hot over the whole pixel (make mc-transfer), pending |
+| settling: one-pixel step, 100 pA | at most 3 ms | 1.50 ms | tt | met, extracted channel |
+| settling_10pA (stretch) | at most 20 ms | 14.1 ms | tt | met, extracted channel |
+| calibration_cycles, from discharged photodiodes | at most 40 | 32 | every corner | met, extracted channel with the logic in d_cosim |
+| calibration_winners | 2 to 4 | 3 | every corner | met, extracted channel with the logic in d_cosim |
+| supply_current | at most 1.5 uA | 0.66 uA | tt | met, extracted channel |
+| loop_stability: winning cell and level follower, 10 pA and 1 nA, every code | at least 45 deg | 76.7 deg | ff_hot | met, schematic cells with the channel's extracted wiring |
+| model_agreement: signed errors, 7 positions at 10, 30, 100, 300 pA and 1 nA | at most 0.15 px | 0.00 px | tt | met, model against extracted channel |
 | logic_bench: failed checks, 16 cases around the model | 0 | 0 | no corner | met, RTL in d_cosim with the model |
 | logic_reset: outputs unknown after reset | 0 | 0 | Icarus | met, RTL |
 | logic_setup_slack, slow corner, 5% derate | at least 0 ns | 9.26 ns | ss_n40C_1v60 | met, routed |
 | logic_hold_slack, fast corner, 5% derate | at least 0 ns | 0.09 ns | ff_n40C_1v95 | met, routed |
 | logic_route: routing, DRC and antenna violations | 0 | 0 | flow | met, routed |
-| dark_mismatch_hot (own row): share within 0.5 px, 20 samples | at least 0.9 | 0.95 | ff_hot | met, extracted core |
-| calib_reference (own row): winners at done, reference at 7.25, 7.5 and 7.75 px | 2 to 4 | 2 | every corner | met, extracted core with the logic in d_cosim |
-| code_margin_reference (own row): applied code to the edge of the 2-to-4 range, same positions | at least 2 codes | 7 | every corner | met, extracted core |
-| calib_mismatch (own row): share of 20 samples with 2 to 4 winners at done, reference at 7.5 px | at least 0.95 | 1.00 | tt, ff_hot | met, extracted core with the logic in d_cosim |
-| code0_winners, code_monotonic (own rows) | 4, 1 | 16, 1 | every corner | met, extracted core |
-| code_window, code15_winners, code_final_margin (own rows) | 2, 2, 2 | 10, 1, 4 | ff_hot | met, extracted core |
-| level_tracking (own row) | 0.9 to 1.1 | 1.027 | ff_hot | met, extracted core |
+| dark_mismatch_hot (own row): share within 0.5 px, 20 samples | at least 0.9 | 0.95 | ff_hot | met, extracted channel |
+| calib_reference (own row): winners at done, reference at 7.25, 7.5 and 7.75 px | 2 to 4 | 2 | every corner | met, extracted channel with the logic in d_cosim |
+| code_margin_reference (own row): applied code to the edge of the 2-to-4 range, same positions | at least 2 codes | 7 | every corner | met, extracted channel |
+| calib_mismatch (own row): share of 20 samples with 2 to 4 winners at done, reference at 7.5 px | at least 0.95 | 1.00 | tt, ff_hot | met, extracted channel with the logic in d_cosim |
+| code0_winners, code_monotonic (own rows) | 4, 1 | 16, 1 | every corner | met, extracted channel |
+| code_window, code15_winners, code_final_margin (own rows) | 2, 2, 2 | 10, 1, 4 | ff_hot | met, extracted channel |
+| level_tracking (own row) | 0.9 to 1.1 | 1.027 | ff_hot | met, extracted channel |
 | replica_ratio (own row): fitted ring over replica specific current | 6 to 10 | 7.89 | tt | met, model fitted from the schematic blocks |
-| ramp_cycles, ramp_winners (own rows): calibration after a 100 us supply ramp from 0 V | 40, 2 to 4 | 32, 3 | every corner | met, extracted core with the logic in d_cosim |
-| ramp_lit_winners (own row): the same with the reference beam switched on with the supply | 2 to 4 | 3 | every corner | met, extracted core with the logic in d_cosim |
+| ramp_cycles, ramp_winners (own rows): calibration after a 100 us supply ramp from 0 V | 40, 2 to 4 | 32, 3 | every corner | met, extracted channel with the logic in d_cosim |
+| ramp_lit_winners (own row): the same with the reference beam switched on with the supply | 2 to 4 | 3 | every corner | met, extracted channel with the logic in d_cosim |
 
 The channel's accuracy is the transfer bench's worst error over one pixel.
 After calibration at 7.5 px it steps a 100 pA spot up from 6.9 to 8.1 px in
@@ -122,19 +140,20 @@ code 8 the CI run gives 0.35 px at tt (t = 0.15 px on both sides) and
 0.30 px at ss_cold and ff_hot (t = 0.20 px), within the specification's
 0.5 px. The 0.25 px of the position rows is the figure of their
 quarter-pixel grid, where a centred spot's count never changes. `make
-mc-transfer` (doc/mc/transfer.csv) runs the transfer bench on the 20
-mismatch samples at tt and at ff_hot. 13 of 20 samples at tt and 12 of 20 at
-ff_hot stay within 0.5 px over the whole pixel (worst 0.65 and 0.75 px),
-against 20 of 20 and 19 of 20 at 7.4 px, because the cells' own offsets
-move each edge of the three-winner zones by up to 0.35 px. Clamps of the
-applied code at 5, 6 and 7 gave 22 to 25 of 40 samples against the present
-rule's 25 of 40, within the sampling spread, so the rule stays (design
-notes, section 3.42). Both figures below their aims stand in the pending
+mc-transfer` (doc/mc/transfer.csv, rerun on the extracted channel at
+commit 20896ea) runs the transfer bench on the 20 mismatch samples at tt
+and at ff_hot. 15 of 20 samples at tt and 11 of 20 at ff_hot stay within
+0.5 px over the whole pixel (worst 0.60 and 0.80 px), against 20 of 20 and
+19 of 20 at 7.4 px, because the cells' own offsets move each edge of the
+three-winner zones by up to 0.35 px. On the earlier netlist the same run
+gave 13 and 12 of 20, and clamps of the applied code at 5, 6 and 7 gave 22
+to 25 of 40 samples against the present rule's 25 of 40, within the
+sampling spread, so the rule stays (design notes, section 3.42). Both figures below their aims stand in the pending
 list. The transfer at 10 pA, which the required row mismatch_10pA (within
 1 px) would need over the whole pixel, was not run. At the kept code the
 10 pA settling is 14.1 ms (settle bench, tt) and the recovery of the 20
-typ samples at 10 pA is 10.8 ms (median) to 28.3 ms (worst), both from the
-CI run above on the extracted core.
+typ samples at 10 pA is 9.58 ms (median) to 32.1 ms (worst), both from the
+CI run above on the extracted channel.
 
 The search keeps a trial bit while at least two cells win, tries bits 3 to
 1 and applies found/2 + 1, midway between the found code and code 2, where
@@ -143,7 +162,9 @@ the range of 2 to 4 winners begins at the latest. With the reference at
 ss_cold and 2 to 11 at ff_hot, and the search applies codes 7, 8 and 6. With
 the reference at 7.25, 7.5 or 7.75 px the count never falls below two, and
 the search applies code 8, seven codes inside the range. `make mc`
-(doc/mc/calibration.csv) runs the calib and codesweep benches of 20
+(doc/mc/calibration.csv, recorded before the channel was drawn, on the
+extracted core with the other blocks as schematics, and not rerun on the
+drawn channel) runs the calib and codesweep benches of 20
 mismatch samples at tt and ff_hot with the reference at 7.0, 7.25, 7.5, 7.75
 and 8.0 px: all 200 end with 2 to 4 winners, and in each of the 178 samples
 whose code sweep settled the applied code lies at least one code inside its
@@ -155,11 +176,13 @@ so those samples count 48 to 105 cycles (design notes, section 3.36).
 The supply current includes the 50 nA bench bias. With the routed logic's
 leakage of 1.12 nW at tt_025C_1v80 (flow bench, 0.62 nA from 1.8 V) added,
 it is 0.662 uA, and it is 0.550 uA while the channel measures. After
-calibration the first reading that stays comes 2.03 ms after done at tt,
-2.12 ms at ss_cold and 2.81 ms at ff_hot for a 100 pA spot at 7.4 px, and
-10.8 ms (median) to 28.3 ms (worst) over the 20 samples at 10 pA. The
-benches wait 8 ms + 1.2 nA/ipeak ms before their first hold (datasheet,
-section 6.4).
+calibration the first reading that stays comes 2.02 ms after done at tt,
+2.12 ms at ss_cold and 2.94 ms at ff_hot for a 100 pA spot at 7.4 px, and
+9.58 ms (median) to 32.1 ms (worst) over the 20 samples at 10 pA. The
+position and settle benches wait 8 ms + 1.2 nA/ipeak ms before their first
+hold (datasheet, section 6.4). One of the 20 mismatch samples at ff_hot
+recovers only 21.5 ms after a 100 pA spot appears, so the typ bench holds
+20 ms + 1.2 nA/ipeak ms (design notes, section 3.52).
 
 The logic (rtl/wta_cal.sv) routes through the stock OpenROAD flow on
 sky130hd at 10 kHz into 187 cells and 2369 um2 of cell area. Its bench runs
@@ -171,9 +194,10 @@ the model's own count table, that code at least one code inside the table's
 afterwards.
 
 The model (model/speckcentroid.va) is fitted afresh at each run from block
-simulations of the ring cell, bias_gen, cal_dac and ccomp. The model bench
-runs the position bench on the model and on the transistors at 10, 30, 100,
-300 pA and 1 nA, and their winner sets are equal at all 35 points. `make
+simulations of the schematics of the ring cell, bias_gen, cal_dac and
+ccomp. The model bench runs the position bench on the model and on the
+extracted channel at 10, 30, 100, 300 pA and 1 nA, and their winner sets are
+equal at all 35 points. `make
 sweep` records the model every 0.05 px from 2.0 to 13.0 px at eight
 intensities from 1 pA to 3 nA (doc/sweep/), calibrated at code 7 by the
 calib bench on the model, with no miss in 3536 points and the same winner
@@ -188,10 +212,8 @@ figure with its conditions and run.
 `signoff/pending` lists no unmet row of the specification. It names two
 figures below an aim: the stretch row transfer_error_fine at tt (0.35 px
 against 0.3 px) and the share within 0.5 px over the whole pixel under
-mismatch (0.65 and 0.60 against the stretch aim of 0.9). It also names the
-blocks that are not drawn yet (ccomp, cal_dac, bias_gen and the channel's
-top, whose locked limits no configuration includes yet) and the
-two-dimensional detector, and CI prints it.
+mismatch (0.75 and 0.55 against the stretch aim of 0.9). It also names the
+two-dimensional detector, which is not built yet, and CI prints it.
 
 ## 3. Tools
 
