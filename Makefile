@@ -4,7 +4,6 @@
 
 SHELL      := bash
 CONFIG     := signoff/speckcentroid.toml
-CORE_GDS   := build/layout/ring_core.gds
 CHANNEL_GDS := build/layout/speckcentroid.gds
 PDK_ROOT   ?= /opt/pdk
 MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -30,13 +30,14 @@ CONFIGS = (
     ROOT / "signoff" / "channel.limits.toml",
 )
 
-# drawn blocks: configuration, cell, locked row, what the row judges
+# drawn blocks: configuration, cell, locked row, what the row judges, the
+# scale and decimals of its printed value
 DRAWN = (
-    ("ring_core", "ring_core", "core_winners", "winners, 100 pA at 7.4 px, code 6", 0),
-    ("ccomp", "ccomp", "ccomp_threshold", "rising threshold (nA), vth from a 10 nA diode", 2),
-    ("cal_dac", "cal_dac", "dac_follower_gain", "follower gain, sum 3.2 to 0.32 nA, code 6", 3),
-    ("bias_gen", "bias_gen", "bias_sink", "unit sink current (nA), 50 nA input", 2),
-    ("channel", "speckcentroid", "channel_winners", "winners after calibration, 100 pA at 7.4 px", 0),
+    ("ring_core", "ring_core", "core_winners", "winners, 100 pA at 7.4 px, code 6", 1, 0),
+    ("ccomp", "ccomp", "ccomp_threshold", "rising threshold (nA), vth from a 10 nA diode", 1e9, 2),
+    ("cal_dac", "cal_dac", "dac_follower_gain", "follower gain, sum 3.2 to 0.32 nA, code 6", 1, 3),
+    ("bias_gen", "bias_gen", "bias_sink", "unit sink current (nA), 50 nA input", 1e9, 2),
+    ("channel", "speckcentroid", "channel_winners", "winners after calibration, 100 pA at 7.4 px", 1, 0),
 )
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -213,7 +214,7 @@ def drawn_figure(runs, name):
 def drawn_rows(drawn):
     """One line a drawn block: area, wiring, checks and its locked row."""
     rows = []
-    for config, cell, row, about, decimals in DRAWN:
+    for config, cell, row, about, scale, decimals in DRAWN:
         runs = drawn[config]
         checks = []
         for check in ("drc", "lvs"):
@@ -221,7 +222,6 @@ def drawn_rows(drawn):
             if entry.get("status") not in ("pass", "fail") or not entry.get("items"):
                 raise SheetError(f"{runs.folder / 'report.json'}: no {check} result")
             checks.append(entry["status"])
-        scale = 1e9 if "(nA)" in about else 1
         values = ", ".join(f"{fixed(value.value * scale, decimals)} at {value.corner}"
                            for value in runs.row(row))
         rows.append([cell, f"{drawn_figure(runs, cell + '.area_um2'):.0f}",

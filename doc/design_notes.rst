@@ -886,6 +886,18 @@ section 3.42 found between rules, and the applied code is 8 in 19 of 20
 samples at both corners. ``make mc`` (doc/mc/calibration.csv) was not rerun
 on the drawn channel.
 
+3.54 The replica fault once cal_dac is drawn
+--------------------------------------------
+
+The planted fault replica_half_width gives the replica's eight devices half
+their width in cal_dac's schematic. With cal_dac drawn, the same change was
+tried in layout/cal_dac.tcl as well, so that the patched layout and
+schematic would agree. At W = 0.5 um the devices' strips move, and the
+block's wiring, laid out for W = 1 um, failed DRC and LVS. The patch stays
+on the schematic alone. The model is fitted on the blocks' schematics, so
+the row replica_ratio still catches it (3 of 3 faults caught in CI), and the
+channel's LVS would flag the disagreement too.
+
 4. Matching runs
 ================
 

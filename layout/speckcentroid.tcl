@@ -70,6 +70,9 @@ foreach name {ibias pdark vcas vdark vsink vth vdac vdd vss} {
 # The comparators sit under ring cells 0 to 15, so each flow line drops
 # straight down. The bias generator and the DAC stand at the left end, their
 # pins facing a channel of vertical metal 4 tracks, one a net.
+# The 2 um gap keeps the comparators' n-well clear of the core's nfet guard
+# rings. Tracks stand 1.2 um apart, a 0.6 um supply track and its via pads
+# with more than the metal 4 spacing between them.
 lassign $extent(ccomp) - comp_bottom - comp_top
 set gap        2.0
 set core_y     [expr {$comp_top + $gap}]
