@@ -8,6 +8,8 @@ CHANNEL_GDS := build/layout/speckcentroid.gds
 PDK_ROOT   ?= /opt/pdk
 MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SPOT       ?= 7.4
+SPOT_X     ?= 7.4
+SPOT_Y     ?= 9.1
 IPEAK      ?= 100p
 REFERENCE  ?= 7.5
 PYTHON     ?= python3
@@ -15,16 +17,16 @@ JOBS       ?= 3
 
 include rtl/rtl.mk
 
-.PHONY: all typ corners mc mc-transfer crossings calib layout layout-gds layout-png flow sweep datasheet datasheet-doc test clean
+.PHONY: all typ xy xy-line xy-compliance xy-flow corners mc mc-transfer crossings calib layout layout-gds layout-png flow sweep datasheet datasheet-doc test clean
 
 MODEL_OSDI := build/speckcentroid.osdi
 TRANSFER_LIB := build/transfer_cosim.so
 
 # Every sign-off configuration loads the model, and every channel bench
 # runs the logic and the extracted channel.
-SIM_DEPS   := $(WTA_CAL_COSIM_LIB) $(TRANSFER_LIB) $(MODEL_OSDI) build/python.stamp $(CHANNEL_GDS)
+SIM_DEPS   := $(WTA_CAL_COSIM_LIB) $(TRANSFER_LIB) $(XY_CHAIN_COSIM_LIB) $(MODEL_OSDI) build/python.stamp $(CHANNEL_GDS)
 
-all: $(WTA_CAL_COSIM_LIB) $(TRANSFER_LIB) $(MODEL_OSDI) build/python.stamp
+all: $(WTA_CAL_COSIM_LIB) $(TRANSFER_LIB) $(XY_CHAIN_COSIM_LIB) $(MODEL_OSDI) build/python.stamp
 
 # ----------------------------------------------------------------------------
 # Calibration logic with the transfer bench's stepper
@@ -66,6 +68,47 @@ typ: $(SIM_DEPS)
 	signoff sim $(CONFIG) typ --corner tt --samples 0 --at spot=$(SPOT) --at ipeak=$(IPEAK) \
 	  --at reference=$(REFERENCE)
 	cat build/signoff/speckcentroid.sim.typ/spec/typ/*/post.log
+
+# ----------------------------------------------------------------------------
+# Two-dimensional detector
+# ----------------------------------------------------------------------------
+# The detector's benches run the drawn leaves, the detector logic in d_cosim
+# and the pixel array's bench model. The post log holds both winner
+# vectors, both centroids and both errors, and the frame read through the
+# chain.
+XY_CONFIG := signoff/speckcentroid_xy.toml
+XY_DEPS   := $(XY_CHAIN_COSIM_LIB) build/python.stamp $(BLOCK_GDS)
+
+xy: $(XY_DEPS)
+	signoff sim $(XY_CONFIG) xy_typ --corner tt --samples 0 --at spot_x=$(SPOT_X) \
+	  --at spot_y=$(SPOT_Y) --at ipeak=$(IPEAK)
+	cat build/signoff/speckcentroid_xy.sim.xy_typ/spec/xy_typ/*/post.log
+
+# One array line's capacitance and dark current at 0.21 V, at the process
+# corners and temperatures of the design notes' table
+LINE_CASES := tt:0 tt:27 tt:70 ss:0 ff:70
+
+xy-line:
+	mkdir -p build/xy_line
+	for case in $(LINE_CASES); do \
+	  process=$${case%:*}; temp=$${case#*:}; deck=build/xy_line/line_$${process}_$${temp}.sp; \
+	  sed -e "s|sky130.lib.spice tt|sky130.lib.spice $$process|" -e "s|^.temp 27|.temp $$temp|" \
+	      -e "s|^.include pixel_array.spice|.include $(CURDIR)/bench/pixel_array.spice|" \
+	      bench/line.sp > $$deck; \
+	  ngspice -b $$deck > $${deck%.sp}.log 2>&1 || { cat $${deck%.sp}.log; exit 1; }; \
+	  echo "$$process $$temp C: $$(grep -h '^\(dark_pa\|line_cap_pf\) = ' $${deck%.sp}.log | tr '\n' ' ')"; \
+	done
+
+# The pixel mirror's headroom at the line peak of a 1 nA reference, at
+# ss_cold where it is least, and at 638 pA, the pixel peak that gives the
+# channel's 1 nA on the line
+xy-compliance: $(XY_DEPS)
+	signoff sim $(XY_CONFIG) xy_compliance --corner ss_cold --samples 0 --schematic \
+	  --at ipeak=1n,638p
+
+# The detector's logic through OpenROAD-flow-scripts, into build/flow_xy_logic
+xy-flow:
+	bash flow/xy_logic/run.sh
 
 # The reference on a pixel and between pixels
 calib: $(SIM_DEPS)
@@ -167,19 +210,28 @@ DATASHEET_RUNS ?= build/datasheet
 datasheet: $(SIM_DEPS)
 	for block in $(BLOCKS); do signoff run signoff/$$block.toml --out $(DATASHEET_RUNS)/$$block || exit 1; done
 	signoff run $(CONFIG) -j $(JOBS) --out $(DATASHEET_RUNS)/speckcentroid
+	signoff run $(XY_CONFIG) -j $(JOBS) --out $(DATASHEET_RUNS)/speckcentroid_xy
 	$(MAKE) datasheet-doc DATASHEET_RUNS=$(DATASHEET_RUNS)
 
 datasheet-doc: build/python.stamp
 	$(PYTHON) doc/datasheet.py --runs $(DATASHEET_RUNS)/speckcentroid \
-	  --drawn $(DATASHEET_RUNS) --sweep doc/sweep --mc doc/mc --out doc
+	  --drawn $(DATASHEET_RUNS) --sweep doc/sweep --mc doc/mc --out doc \
+	  --xy $(DATASHEET_RUNS)/speckcentroid_xy
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
+# The detector's configuration runs beside the channel's, so that each fills
+# the cores that the other's longest runs leave idle. Its report is printed
+# once both are done.
 test: $(SIM_DEPS)
 	$(PYTHON) -m pytest -q tests
 	for block in $(BLOCKS); do signoff run signoff/$$block.toml || exit 1; done
-	signoff run $(CONFIG)
+	signoff run $(XY_CONFIG) > build/speckcentroid_xy.log 2>&1 & detector=$$!; \
+	signoff run $(CONFIG); channel=$$?; \
+	wait $$detector; detector=$$?; \
+	echo "== signoff run $(XY_CONFIG)"; cat build/speckcentroid_xy.log; \
+	test $$channel -eq 0 && test $$detector -eq 0
 	signoff run signoff/crossings.toml
 
 clean:

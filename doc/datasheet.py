@@ -1737,6 +1737,7 @@ def main(argv=None):
     parser.add_argument("--sweep", required=True, help="records of make sweep")
     parser.add_argument("--mc", required=True, help=f"records of make mc, holding {TRANSFER_RECORD}")
     parser.add_argument("--out", required=True, help="folder of datasheet.md")
+    parser.add_argument("--xy", help="signoff run folder of signoff/speckcentroid_xy.toml, for section 11")
     args = parser.parse_args(argv)
 
     try:
@@ -1755,6 +1756,16 @@ def main(argv=None):
         # Every figure is read before anything is written, so a failing run
         # never leaves a part of the datasheet behind.
         document, plots = build_document(runs, drawn, sweep, figures_folder, out, limits, corners, args)
+        if args.xy:
+            # datasheet_xy imports this file as datasheet. Run as a script it
+            # is __main__, and a second copy would raise a SheetError that the
+            # handler below does not catch.
+            sys.modules["datasheet"] = sys.modules[__name__]
+            from datasheet_xy import detector_section
+            figures = len(re.findall(r"^Figure \d+\.", document, re.MULTILINE))
+            section, xy_plots = detector_section(args.xy, os.path.relpath(figures_folder, out), figures + 1)
+            document += "\n" + section
+            plots.update(xy_plots)
     except SheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

@@ -898,6 +898,99 @@ on the schematic alone. The model is fitted on the blocks' schematics, so
 the row replica_ratio still catches it (3 of 3 faults caught in CI), and the
 channel's LVS would flag the disagreement too.
 
+3.55 A co-simulation input wider than 32 bits
+---------------------------------------------
+
+The first detector logic for d_cosim took one 36-bit input vector (reset,
+clock, sclk, load and both winner vectors). In xy_typ the logic never left
+reset: both codes stayed at 0, done never rose and every cell of both rings
+won. A deck with the library alone and digital sources showed the same.
+ngspice's Verilator shim sets an input bit with a shift of a 32-bit
+integer, so the bits above 31 of a wider port are never written. The
+wrapper (bench/xy/xy_chain_cosim.sv) now takes three inputs of 4, 16 and 16
+bits. vlnggen lists separate ports in its own order, so the build reads
+that order back from the generated inputs.h and stops unless it is
+control, win_x, win_y.
+
+3.56 Time points of a serial read
+---------------------------------
+
+In the first xy_typ run the two reads of the chain (130 sclk cycles each)
+took 6,100 of 8,450 time points and about 70% of the run's 320 s at tt.
+Every corner of a source is a breakpoint, after which ngspice restarts from
+a small step, so each 1 us cycle costs about 22 points whatever the
+circuit does. Edges of 100 ns in place of 20 ns saved 7%. xy_typ keeps both
+reads at every corner, because the frame row needs them, and takes a
+parameter reads=0 that sets both bursts past the run's end. The mismatch
+row runs with it, since it judges the winner pins alone. The position,
+settle and calib benches make no read.
+
+3.57 Crossings dropped by an asynchronous clock group
+-----------------------------------------------------
+
+The first constraints of the detector logic declared clk and sclk
+asynchronous with ``set_clock_groups -asynchronous``. OpenSTA then drops
+every path between the two clocks before the ``set_max_delay`` that bounds
+the crossings from the calibration's code and done into the read-out's
+synchronisers, and ``check_setup`` still reports nothing. The group now
+carries ``-allow_paths``, and flow/xy_logic/figures.tcl fails the run unless
+every register input and output ends a timed path. A run without
+``-allow_paths`` failed that check.
+
+3.58 Unknown clock in the read-out's reset test
+-----------------------------------------------
+
+The first reset test let sclk step from unknown to low while reset was
+asserted. That step clocks the falling-edge sdo register, so a missing reset
+on sdo went unseen. sclk now settles low before reset is asserted, and a
+copy of the read-out with the sdo reset removed fails the test.
+
+3.59 The read-out's switching current
+-------------------------------------
+
+The first routed read-out drew 0.667 uA at the bench's read activity (one
+read of a chain of three, 129 sclk cycles, in every 1 ms) from the flow's
+power report, against about 0.3 uA in the plan. With the channels' 1.20 uA
+the detector came to about 1.87 uA against its 1.5 uA aim. The read-out had
+130 registers on sclk, two synchroniser stages and a shift register of 42
+each, at about 0.044 pJ each per cycle, and the flow's default clock tree
+of clkbuf_16 with dummy loads drew 0.75 uW on sclk by itself.
+
+Four changes brought it to 0.237 uA:
+
+- The shift register is the second stage of each frame bit's synchroniser,
+  so the second stage of 42 registers is gone. The first stage takes the
+  frame on the second edge of a read and the shift register on the third,
+  two edges after load is first sampled, as before.
+- The first stage is clocked through the library's integrated clock gate
+  only on the four edges around a capture (rtl/clock_gate.sv, enabled by
+  the load synchroniser).
+- Each search's clock stops through a clock gate once its done is set, so
+  the idle calibration registers no longer switch at 10 kHz.
+- sclk drives its 46 registers and the gate from one clkbuf_4, and the other
+  trees are of clkbuf_4 without dummy loads.
+
+The power report takes load high for three sclk periods once per read and
+both searches done, because OpenSTA sees neither from its default activity
+and would otherwise keep the first stage clocked on three edges in four and
+both searches running. The shift register is now the largest item (about
+250 nW).
+
+3.60 Route checks of the detector's logic
+-----------------------------------------
+
+With the flow's ``-no_pin_access`` (flow/config.mk), the detailed router of
+the detector's logic stopped on an assertion, because antenna repair had
+added a diode after global routing's pin-access search. The detector's
+logic routes with the router's own pin-access search. With the lighter
+clock trees the router's re-check of the final layout then left one li1
+spacing marker at the output pin via of a buf_4, in a 130 um core. Six
+other buf_4 cells with the same via were not flagged, the marker went away
+when the re-check's tile grid was moved, and KLayout found nothing. The
+count of flow/xy_logic/run.sh was kept (the larger of the router's and the
+re-check's, with KLayout's markers and the antenna nets), and the core was
+made 125 um, where both report none.
+
 4. Matching runs
 ================
 
@@ -968,3 +1061,80 @@ Found, final code         14, 8      10, 6      10, 6      12, 7      10, 6
 
 At 0 C the dark current is about 10 fA, under the simulator's gmin floor, so
 the dark-copy ratio is not judged there.
+
+6. Two-dimensional detector
+===========================
+
+6.1 Array line
+--------------
+
+Each line of the subaperture (row line y_i or column line x_j) holds the
+quarters of its 16 pixels, 32 n-well photodiodes of 10 um square, so the
+bench model (bench/pixel_array.spice) gives the kit's photodiode an area of
+3,200 um2 and a perimeter of 1,280 um, with 50 fF of wire. The wire is a
+400 um run across the array and about 200 um of branches, 0.14 um wide on
+metal 1 or 2, from the nominal capacitance table of Magic's sky130A.tech.
+The figures below come from ``make xy-line``, which runs bench/line.sp (an
+operating point and an AC run at 1 kHz of line x0 held at 0.21 V, the other
+lines held alike, gmin at 1 fS) with the process and temperature set.
+
+The following table gives one line's figures.
+
+==================  ===========  ==========  ==========  ==========  ==========
+Quantity            ss, 0 C      tt, 0 C     tt, 27 C    tt, 70 C    ff, 70 C
+==================  ===========  ==========  ==========  ==========  ==========
+Capacitance         1.297 pF     1.223 pF    1.246 pF    1.279 pF    1.193 pF
+Dark current        0.0089 pA    0.0089 pA   0.78 pA     244 pA      244 pA
+==================  ===========  ==========  ==========  ==========  ==========
+
+The edge term carries 216 of the 244 pA at 70 C and rises faster with
+temperature than the area term, so a line's dark current is 1.26 times the
+channel photodiode's at 27 C and 1.54 times at 70 C. Against the line peak
+of a 1 nA reference (1.57 nA) the dark current keeps the channel's ratio,
+0.156 against 0.159. A spot of FWHM 3 px gives a line peak of about 1.6
+times the pixel peak, because each line sums the spot's light over its
+column or row.
+
+6.2 Pixel mirror compliance at ss_cold
+--------------------------------------
+
+A winning ring cell on a line carries 1.6 times the pixel peak, so the
+mirror's headroom was checked at ss_cold before the detector's benches were
+written. ``make xy-compliance`` runs bench/xy/compliance.sp (``signoff sim
+signoff/speckcentroid_xy.toml xy_compliance --corner ss_cold --schematic``):
+the detector with its shared bias, both codes held at 8 and the 1 nA
+reference at (7.5, 8.0) px, a 3 ms transient from the operating point, and
+the device parameters of row line y8's cell at its end. The second run sets
+the pixel peak to 638 pA, which puts the channel's 1 nA on that line.
+
+The following table gives the figures.
+
+=========================  ============  ============
+Quantity                   1 nA peak     638 pA peak
+=========================  ============  ============
+Mirror current             1.537 nA      0.982 nA
+Mirror output Vsd          0.208 V       0.225 V
+Its Vdsat                  0.038 V       0.038 V
+Vsd less Vdsat             0.169 V       0.187 V
+Sense node                 1.002 V       0.984 V
+Line                       0.125 V       0.137 V
+=========================  ============  ============
+
+The line peak takes 17.5 mV from the mirror's output, not the 30 mV of the
+plan's estimate, and 0.169 V remain above saturation. Cells 7, 8 and 9 of
+the y ring and 7 and 8 of the x ring win in both runs. The crossed
+corners' mirror figure (section 5, 0.226 V at ss 0 C on the channel's 1 nA
+pixel) agrees with the 638 pA run.
+
+6.3 Estimated wiring of the detector's top
+------------------------------------------
+
+The detector's top is not drawn. design/speckcentroid_xy.spice places each
+channel as the drawn channel is, the x channel under the subaperture and
+the y channel up its left edge with the shared bias_gen in the corner. Each
+channel's top-level wiring is the drawn channel's, net by net, from its
+extraction less its blocks' own (vcas 4.4, vdark 10.3, vsink 3.8, vth 6.1,
+vdac 5.9, sum 4.4, vres 2.8 fF). Each shared bias line runs about 200 um
+further to the y core, about 10 fF on metal 4. A line's run from the
+subaperture's edge to its core input is about 200 um, 10 fF, because the
+lines come at 25 um and the inputs at 12.4 um.

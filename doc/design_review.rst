@@ -364,7 +364,57 @@ that now covers it.
        transfer runs at 100 pA only (design notes, section 3.39).
      - ``transfer_error``, README section 2
 
-6. Open points
+6. Review of the plan's additions for the detector
+=================================================
+
+The plan's additions were reviewed by hand calculation before the
+two-dimensional detector was designed. Three findings bear on the detector,
+and each is listed in the following table with the run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Two channels draw 1.32 uA, and a read-out of about 100 registers
+       at 0.05 pJ each per sclk cycle adds 0.3 uA for one read of a chain
+       of three each 1 ms, or 2.7 uA with sclk running free, which the
+       simulated supply never sees because the logic runs in d_cosim.
+     - serious
+     - One bias_gen and one bench bias serve both channels, and sclk runs
+       only during a read. The first read-out had 130 registers on sclk
+       and drew 0.667 uA at the read activity from the flow's power
+       report. The shift register is now the second synchroniser stage,
+       the first stage is clocked through a clock gate only around a
+       capture, and each search's clock stops once it is done (design
+       notes, section 3.59).
+     - ``xy_supply_analog``, ``xy_supply_logic`` and the goal
+       ``xy_supply_ua`` (their sum)
+   * - P2
+     - The detector's benches would add about 4,800 core-seconds to CI.
+     - serious
+     - The reads, which take most of a detector run's time points, are made
+       only where the frame row needs them, and the mismatch samples run
+       without them. The detector's configuration runs beside the
+       channel's in ``make test``.
+     - CI wall time (README, section 3)
+   * - P5
+     - With sclk idle, the first capture edge would load a synchroniser
+       stage that still holds the winners of the last read.
+     - serious
+     - load is held for three sclk edges and the frame is captured on the
+       third, two edges after load is first sampled. The planted fault
+       readout_captures_early.patch captures one edge early.
+     - ``xy_frame_errors`` (a read after the spot's hold with sclk idle
+       before it), ``xy_readout_bench`` (200 reads after idle spells), and
+       the fault, caught by ``xy_readout_bench``
+
+7. Open points
 ==============
 
 A beam that is on long before the supply comes up leaves the lit
@@ -392,3 +442,14 @@ drawn beside xmdref rather than above it as in the pixel. The bias bench's
 dark ratio at tt is 0.943 on the extraction against 0.944 on the schematic,
 and the pixel's matching to the reference under mismatch was not run apart
 from the channel's mismatch rows.
+
+The two-dimensional detector is built from the drawn blocks, but its pixel
+array and its top are not drawn. Each line is a bench model with an
+estimated 50 fF of wire, and the wiring between the blocks is estimated
+from the drawn channel's. Its supply is judged as the worst 1 ms window of
+the analog current, which falls in the first millisecond of the search at
+code 0, plus the logic's current at the read activity, which flows only
+while the detector measures. Its mismatch row runs 20 samples at tt with
+the spot at (7.4, 9.1) px only, the other two detectors of the read-out
+chain are read-out logic with fixed frames, and the position sweep holds
+seven points rather than a staircase across a pixel.

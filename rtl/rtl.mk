@@ -26,3 +26,24 @@ $(WTA_CAL_COSIM_LIB): $(WTA_CAL_SOURCES) rtl/rtl.mk
 
 .PHONY: wta_cal_cosim
 wta_cal_cosim: $(WTA_CAL_COSIM_LIB)
+# ------------------------------------------------------------------------------
+# Detector logic with its read-out chain, for the detector's benches
+# ------------------------------------------------------------------------------
+# The deck wires the ports in the order that vlnggen lists them, so the
+# build stops if that order is not control, win_x, win_y.
+XY_CHAIN_SOURCES   := bench/xy/xy_chain_cosim.sv rtl/xy_logic.sv rtl/xy_readout.sv rtl/clock_gate.sv \
+                      rtl/wta_cal.sv
+XY_CHAIN_COSIM_DIR := build/xy_chain_cosim
+XY_CHAIN_COSIM_LIB := build/xy_chain_cosim.so
+
+$(XY_CHAIN_COSIM_LIB): $(XY_CHAIN_SOURCES) rtl/rtl.mk
+	rm -rf $(XY_CHAIN_COSIM_DIR)
+	mkdir -p $(XY_CHAIN_COSIM_DIR)
+	ln -s $(CURDIR)/bench/xy/xy_chain_cosim.sv $(XY_CHAIN_COSIM_DIR)/xy_chain_cosim.v
+	cd $(XY_CHAIN_COSIM_DIR) && ngspice vlnggen -- \
+	    --top-module xy_chain_cosim --build-jobs 1 \
+	    xy_chain_cosim.v $(addprefix $(CURDIR)/,$(filter rtl/%,$(XY_CHAIN_SOURCES))) \
+	    > vlnggen.log 2>&1
+	test "$$(sed -n 's/^VL_DATA([0-9]*,\([a-z_]*\),.*/\1/p' \
+	    $(XY_CHAIN_COSIM_DIR)/xy_chain_cosim_obj_dir/inputs.h | tr '\n' ' ')" = "control win_x win_y "
+	cp $(XY_CHAIN_COSIM_DIR)/xy_chain_cosim.so $@

@@ -1,0 +1,72 @@
+xy_calib: power-up calibration of both channels
+* ============================================================================
+* xy_calib.sp  Power-up calibration of both channels
+* ============================================================================
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../../design/speckcentroid_xy.spice
+.include ../pixel_array.spice
+.include harness.spice
+.include logic.spice
+
+* ---------------------------------------------------------------------------
+* Supply
+* ---------------------------------------------------------------------------
+vsup   vdd   0  {vdd}
+
+* ---------------------------------------------------------------------------
+* Conditions
+* ---------------------------------------------------------------------------
+* The clock runs 2 ms past the 40-cycle limit to show that both codes and
+* done hold once the searches are over.
+.param vdd=1.8
+.param reference_x=7.5 reference_y=8.0
+.param treset=0.5m clock_pulses=62
+.param tstop=6.5m
+* The read bursts are set past the run's end, so sclk stays idle.
+.param tread_first=1 tread_last=1
+.csparam tstop={tstop}
+
+* ---------------------------------------------------------------------------
+* Reference beam at 1 nA
+* ---------------------------------------------------------------------------
+vspot_x  spot_x  0  {reference_x}
+vspot_y  spot_y  0  {reference_y}
+vipk     ipk     0  1000
+vtend    tend    0  {tstop*1e3}
+
+* ---------------------------------------------------------------------------
+* Power-up
+* ---------------------------------------------------------------------------
+* Every line starts discharged and vdark starts at vdd, as in the channel's
+* benches.
+.ic v(x0)=0 v(x1)=0 v(x2)=0 v(x3)=0 v(x4)=0 v(x5)=0 v(x6)=0 v(x7)=0 v(x8)=0
++ v(x9)=0 v(x10)=0 v(x11)=0 v(x12)=0 v(x13)=0 v(x14)=0 v(x15)=0 v(y0)=0
++ v(y1)=0 v(y2)=0 v(y3)=0 v(y4)=0 v(y5)=0 v(y6)=0 v(y7)=0 v(y8)=0 v(y9)=0
++ v(y10)=0 v(y11)=0 v(y12)=0 v(y13)=0 v(y14)=0 v(y15)=0 v(pdark)=0
++ v(xdut.vdark)={vdd}
+
+.control
+save v(xdut.vdark)
+save v(vdd) v(tend) v(rst_n) v(clk) v(done) v(done_x) v(done_y) v(spot_x)
++ v(spot_y) v(ipk) v(win_x0) v(win_x1) v(win_x2) v(win_x3) v(win_x4) v(win_x5)
++ v(win_x6) v(win_x7) v(win_x8) v(win_x9) v(win_x10) v(win_x11) v(win_x12)
++ v(win_x13) v(win_x14) v(win_x15) v(win_y0) v(win_y1) v(win_y2) v(win_y3)
++ v(win_y4) v(win_y5) v(win_y6) v(win_y7) v(win_y8) v(win_y9) v(win_y10)
++ v(win_y11) v(win_y12) v(win_y13) v(win_y14) v(win_y15) i(vsup) v(code_x0)
++ v(code_x1) v(code_x2) v(code_x3) v(code_y0) v(code_y1) v(code_y2) v(code_y3)
++
+tran 10u $&tstop 0 20u
+* ngspice ignores an .ic on a missing node, so the run reads it back
+let vdark_start = v(xdut.vdark)[0]
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt v(vdd) v(tend) v(rst_n) v(clk) v(done) v(done_x) v(done_y) v(spot_x)
++ v(spot_y) v(ipk) v(win_x0) v(win_x1) v(win_x2) v(win_x3) v(win_x4) v(win_x5)
++ v(win_x6) v(win_x7) v(win_x8) v(win_x9) v(win_x10) v(win_x11) v(win_x12)
++ v(win_x13) v(win_x14) v(win_x15) v(win_y0) v(win_y1) v(win_y2) v(win_y3)
++ v(win_y4) v(win_y5) v(win_y6) v(win_y7) v(win_y8) v(win_y9) v(win_y10)
++ v(win_y11) v(win_y12) v(win_y13) v(win_y14) v(win_y15) i(vsup) v(code_x0)
++ v(code_x1) v(code_x2) v(code_x3) v(code_y0) v(code_y1) v(code_y2) v(code_y3)
++
+.endc
+.end

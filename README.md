@@ -215,7 +215,61 @@ against 0.3 px) and the share within 0.5 px over the whole pixel under
 mismatch (0.75 and 0.55 against the stretch aim of 0.9). It also names the
 two-dimensional detector, which is not built yet, and CI prints it.
 
-## 3. Tools
+## 3. Two-dimensional detector
+
+speckcentroid_xy locates one lenslet spot on a subaperture of 16 by 16
+pixels at 25 um, 400 um square. Each pixel is split into quarters: the row
+photodiode takes two diagonal quarters and the column photodiode the other
+two, so both are centred on the pixel. The 16 row lines feed the pd inputs
+of one ring (y) and the 16 column lines another (x), and each ring cell's
+cascode holds its line. The detector is built from the channel's drawn
+blocks, two ring_core, 32 ccomp and two cal_dac, with one bias_gen and one
+bench bias shared by both axes. Two instances of wta_cal calibrate both
+rings at once from one clock and reset, and done is asserted when both are
+done. xy_readout shifts a 42-bit frame out on sdo.
+
+```
+ subaperture 16 x 16 px         column line x_j ──► x channel (ring_core, 16 ccomp, cal_dac) ──► win_x[15:0]
+ +-----+-----+  pixel (i, j)    row line y_i    ──► y channel (ring_core, 16 ccomp, cal_dac) ──► win_y[15:0]
+ | row | col |                  covered line    ──► bias_gen (shared) ──► vcas, vdark, vsink, vth, vdac
+ +-----+-----+                  win_x ──► wta_cal (x) ──► code_x, done_x      clk, rst_n
+ | col | row |                  win_y ──► wta_cal (y) ──► code_y, done_y      done = done_x & done_y
+ +-----+-----+                  xy_readout: load, sclk, sdi ──► {win_x, win_y, code_x, code_y, done_x, done_y} ──► sdo
+```
+
+The detector's pins are listed in the following table.
+
+| Pin | Direction | Function |
+|---|---|---|
+| x0 to x15, y0 to y15 | in | column and row lines of the subaperture |
+| pdark | in | covered line, the dark-current reference of both rings |
+| ibias | in | bias current, 50 nA |
+| clk, rst_n | in | calibration clock (10 kHz) and reset of both searches and the read-out |
+| load | in | read request, held high for three rising edges of sclk |
+| sclk | in | serial clock, up to 1 MHz, running only during a read |
+| sdi | in | serial data from the next detector of a chain |
+| sdo | out | serial frame, most significant bit first, changing on sclk's falling edge |
+| done | out | both calibrations done |
+| vdd, vss | supply | 1.8 V and ground |
+
+Each frame bit passes two registers on sclk: a first stage that is clocked
+through a clock gate on the four edges around a capture, and the shift
+register itself. The frame is captured on the third rising edge of a read,
+two edges after load is first sampled, so a read after an idle spell never
+returns the last read's frame. The frame is win_x[15:0], win_y[15:0],
+code_x[3:0], code_y[3:0], done_x and done_y, and the frames of a chain
+follow each other on sdo. The files are design/speckcentroid_xy.spice (the
+analog top, with estimated wiring between the drawn blocks, since the top
+is not drawn), rtl/xy_logic.sv, rtl/xy_readout.sv and rtl/clock_gate.sv,
+and bench/pixel_array.spice, the array's bench model: each line is the
+kit's photodiode with the summed area and perimeter of its 32 quarters and
+its wire (1.25 pF and 0.78 pA of dark current at 27 C, 244 pA at 70 C),
+with a current source that sums a spot of FWHM 3 px over those quarters. A
+spot then gives a line peak of about 1.6 times the pixel peak.
+
+@@XY_RESULTS@@
+
+## 4. Tools
 
 The project needs ngspice 45 with XSPICE and Verilator (for `ngspice
 vlnggen`), OpenVAF (the channel model), Icarus Verilog (the reset test of
@@ -229,7 +283,7 @@ every row of the specification and is a tool that the project needs, not
 part of it. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF
 OPEN` means that everything that failed is on the pending list.
 
-## 4. Use
+## 5. Use
 
 The main job runs the whole channel at typical, with the calibration logic
 in d_cosim and the extracted channel, and prints the winner vector, its
@@ -237,8 +291,14 @@ centroid and the position error:
 
     make typ SPOT=7.4 IPEAK=100p
 
+The detector's main job runs xy_typ at typical with both channels, their
+logic and the read-out chain, and prints both winner vectors, both
+centroids and both errors, with the frame read through the chain:
+
+    make xy SPOT_X=7.4 SPOT_Y=9.1 IPEAK=100p
+
 The tests (pytest of the measurement code, then `signoff run` on every
-configuration) are run by:
+configuration, the detector's beside the channel's) are run by:
 
     make test
 
@@ -255,23 +315,26 @@ doc/mc/calibration.csv), `make layout`
 (draws every block and the channel, runs DRC, LVS, extraction and the row
 of each, then reruns typ on the extracted channel), `make crossings`,
 `make layout-png` (doc/channel_layout.png), `make flow` (the logic through
-the stock OpenROAD flow), `make sweep` (the model over sub-pixel positions
+the stock OpenROAD flow), `make xy-flow` (the detector's logic through the
+same flow), `make xy-line` (one array line's capacitance and dark current
+at 0, 27 and 70 C), `make xy-compliance` (the pixel mirror's headroom on the
+line peak at ss_cold), `make sweep` (the model over sub-pixel positions
 and intensities, recorded in doc/sweep/) and `make datasheet`
 (doc/datasheet.md from a fresh sign-off run and the sweep; `make
 datasheet-doc` writes it from runs that already exist).
 
-## 5. Folders
+## 6. Folders
 
 | Folder | Contents |
 |---|---|
 | design/ | one SPICE subcircuit per block |
 | layout/ | the Magic Tcl scripts of the four blocks and of the channel, their shared drawing primitives and the picture generator |
-| bench/ | ngspice decks, the photodiode model and the bench harness; bench/transfer/ holds the transfer bench's stepper, bench/loop/ the loop deck and the script that puts the channel's extracted wiring on it |
-| rtl/ | calibration logic and its d_cosim wrapper |
+| bench/ | ngspice decks, the photodiode and pixel array models and the bench harness; bench/transfer/ holds the transfer bench's stepper, bench/loop/ the loop deck and the script that puts the channel's extracted wiring on it, bench/xy/ the detector's decks, harness and read-out chain, bench/xy_readout/ the read-out's self-checking bench and reset test in Icarus |
+| rtl/ | calibration logic and its d_cosim wrapper, the detector's logic, read-out and clock gate |
 | measure/ | post scripts that read the sampled winner bits and print the figures |
 | bench/logic/ | the logic's self-checking bench around the model and its reset test in Icarus |
 | model/ | the Verilog-A model of the channel, its fit from the blocks, the model bench and the sweep |
-| flow/ | the OpenROAD-flow-scripts configuration, constraints and figures of the logic |
+| flow/ | the OpenROAD-flow-scripts configuration, constraints and figures of the logic; flow/xy_logic/ those of the detector's logic |
 | tests/ | pytest tests of measure/, model/ and the logic bench, test inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | doc/ | datasheet, design review, design notes, the sweep and mismatch records and the layout picture |
