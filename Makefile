@@ -17,7 +17,7 @@ JOBS       ?= 3
 
 include rtl/rtl.mk
 
-.PHONY: all typ xy xy-line xy-compliance xy-flow corners mc mc-transfer crossings calib layout layout-gds layout-png flow sweep datasheet datasheet-doc test clean
+.PHONY: all typ xy xy-sweeps xy-line xy-compliance xy-flow corners mc mc-transfer crossings calib layout layout-gds layout-png flow sweep datasheet datasheet-doc test clean
 
 MODEL_OSDI := build/speckcentroid.osdi
 TRANSFER_LIB := build/transfer_cosim.so
@@ -83,6 +83,16 @@ xy: $(XY_DEPS)
 	signoff sim $(XY_CONFIG) xy_typ --corner tt --samples 0 --at spot_x=$(SPOT_X) \
 	  --at spot_y=$(SPOT_Y) --at ipeak=$(IPEAK)
 	cat build/signoff/speckcentroid_xy.sim.xy_typ/spec/xy_typ/*/post.log
+
+# The detector's whole configuration with its two long sweeps, which CI
+# leaves out: the position sweep from 10 pA to 1 nA at tt and 20 mismatch
+# samples, recorded in doc/mc/xy_sweeps.csv
+XY_SWEEPS      := signoff/speckcentroid_xy_sweeps.toml
+XY_SWEEP_RUNS  ?= build/xy_sweeps
+
+xy-sweeps: $(XY_DEPS)
+	signoff run $(XY_SWEEPS) --out $(XY_SWEEP_RUNS)
+	$(PYTHON) -m measure.xy_record $(XY_SWEEP_RUNS) --out doc/mc/xy_sweeps.csv
 
 # One array line's capacitance and dark current at 0.21 V, at the process
 # corners and temperatures of the design notes' table
@@ -210,13 +220,13 @@ DATASHEET_RUNS ?= build/datasheet
 datasheet: $(SIM_DEPS)
 	for block in $(BLOCKS); do signoff run signoff/$$block.toml --out $(DATASHEET_RUNS)/$$block || exit 1; done
 	signoff run $(CONFIG) -j $(JOBS) --out $(DATASHEET_RUNS)/speckcentroid
-	signoff run $(XY_CONFIG) -j $(JOBS) --out $(DATASHEET_RUNS)/speckcentroid_xy
+	signoff run $(XY_SWEEPS) -j $(JOBS) --out $(XY_SWEEP_RUNS)
 	$(MAKE) datasheet-doc DATASHEET_RUNS=$(DATASHEET_RUNS)
 
 datasheet-doc: build/python.stamp
 	$(PYTHON) doc/datasheet.py --runs $(DATASHEET_RUNS)/speckcentroid \
 	  --drawn $(DATASHEET_RUNS) --sweep doc/sweep --mc doc/mc --out doc \
-	  --xy $(DATASHEET_RUNS)/speckcentroid_xy
+	  --xy $(XY_SWEEP_RUNS)
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

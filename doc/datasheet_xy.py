@@ -37,7 +37,7 @@ from datasheet import (
 from measure.figures import SUPPLY_WINDOW
 from measure.xy import CHAIN, FRAME_BITS, LOAD_EDGES, READ_EDGES, SAMPLE_EDGE, frame_bits
 
-CONFIG = ROOT / "signoff" / "speckcentroid_xy.toml"
+CONFIG = ROOT / "signoff" / "speckcentroid_xy_sweeps.toml"
 ARRAY = ROOT / "bench" / "pixel_array.spice"
 PLOT_NAME = "xy_error.png"
 
@@ -95,10 +95,28 @@ def read_log(path):
     return log
 
 
+def load_config(path):
+    """A configuration with the file it includes: tables are merged and
+    lists of tables follow the included file's."""
+    if not path.is_file():
+        raise SheetError(f"missing {path}")
+    config = tomllib.loads(path.read_text())
+    included = config.pop("include", None)
+    if included is None:
+        return config
+    merged = load_config(ROOT / included)
+    for key, value in config.items():
+        if isinstance(value, list):
+            merged[key] = merged.get(key, []) + value
+        elif isinstance(value, dict):
+            merged[key] = {**merged.get(key, {}), **value}
+        else:
+            merged[key] = value
+    return merged
+
+
 def read_config():
-    if not CONFIG.is_file():
-        raise SheetError(f"missing {CONFIG}")
-    config = tomllib.loads(CONFIG.read_text())
+    config = load_config(CONFIG)
     for key in ("corner", "bench", "spec", "goal"):
         if not config.get(key):
             raise SheetError(f"{CONFIG}: no [[{key}]]")
@@ -617,7 +635,7 @@ def detector_section(runs_folder, link, figure):
     at_peak = [run.run for run in found if run.row == "xy_position"]
     ranged = [current_label(run.peak) for run in found if run.row == "xy_position_range"]
     window = f"{SUPPLY_WINDOW * 1e3:g} ms"
-    source = f"`signoff run signoff/speckcentroid_xy.toml --out {folder}`"
+    source = f"`signoff run signoff/speckcentroid_xy_sweeps.toml --out {folder}`"
     failed = failed_items(runs.report)
 
     lines = []
@@ -656,7 +674,7 @@ def detector_section(runs_folder, link, figure):
     add("")
     add("### 11.3 Key parameters")
     add("")
-    add(f"The following table gives every row of signoff/speckcentroid_xy.toml at each corner at which it "
+    add(f"The following table gives every row of signoff/speckcentroid_xy_sweeps.toml at each corner at which it "
         f"ran ({source}). A row run at several places of one corner shows its worst value there, and a "
         f"sampled row the mean over its samples. The limits are the project's own and ease none of the "
         f"specification's.")

@@ -6,7 +6,6 @@ import itertools
 import json
 import shutil
 import sys
-import tomllib
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -21,7 +20,7 @@ from measure.benches import describe_position
 
 datasheet = sys.modules["datasheet"]
 SheetError = datasheet_xy.SheetError
-CONFIG = tomllib.loads((ROOT / "signoff" / "speckcentroid_xy.toml").read_text())
+CONFIG = datasheet_xy.load_config(ROOT / "signoff" / "speckcentroid_xy_sweeps.toml")
 CORNERS = [corner["name"] for corner in CONFIG["corner"]]
 BENCHES = {bench["name"]: bench for bench in CONFIG["bench"]}
 CHANNEL_CASE = ROOT / "tests" / "cases" / "datasheet"

@@ -213,7 +213,8 @@ figure with its conditions and run.
 figures below an aim: the stretch row transfer_error_fine at tt (0.35 px
 against 0.3 px) and the share within 0.5 px over the whole pixel under
 mismatch (0.75 and 0.55 against the stretch aim of 0.9). It also names the
-two-dimensional detector, which is not built yet, and CI prints it.
+parts of the two-dimensional detector that are not built yet, its drawn
+pixel array and top (section 3), and CI prints it.
 
 ## 3. Two-dimensional detector
 
