@@ -19,6 +19,10 @@ include rtl/rtl.mk
 
 .PHONY: all typ xy xy-sweeps xy-line xy-compliance xy-flow corners mc mc-transfer crossings calib layout layout-gds layout-png flow sweep datasheet datasheet-doc test clean
 
+# The four drawn blocks, which every configuration simulates as extracted
+BLOCK_GDS  := build/layout/ring_core.gds build/layout/ccomp.gds build/layout/cal_dac.gds \
+              build/layout/bias_gen.gds
+
 MODEL_OSDI := build/speckcentroid.osdi
 TRANSFER_LIB := build/transfer_cosim.so
 
@@ -161,8 +165,6 @@ crossings: $(SIM_DEPS)
 # ----------------------------------------------------------------------------
 # One Magic script a block. Magic exits with 0 after a Tcl error, so the old
 # GDS is removed first and a missing one fails the rule.
-BLOCK_GDS  := build/layout/ring_core.gds build/layout/ccomp.gds build/layout/cal_dac.gds \
-              build/layout/bias_gen.gds
 
 build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	mkdir -p $(dir $@)

@@ -991,6 +991,19 @@ count of flow/xy_logic/run.sh was kept (the larger of the router's and the
 re-check's, with KLayout's markers and the antenna nets), and the core was
 made 125 um, where both report none.
 
+3.61 CI time with the detector
+------------------------------
+
+With the detector's configuration running beside the channel's in ``make
+test``, the first clean-clone CI run passed but took 2,780 s (46 minutes).
+Each configuration's rows took about 2,300 s where the channel's alone had
+taken 890 to 1,090 s, because both shared the 8 cores for the whole time.
+The detector's position sweep from 10 pA to 1 nA (4 runs of 290 to 430 s)
+and its 20 mismatch samples (90 to 160 s each) made up about 3,900 of its
+6,500 core-seconds. They now stand in signoff/speckcentroid_xy_sweeps.toml,
+which includes the detector's configuration and adds those two rows, run by
+``make xy-sweeps`` and recorded in doc/mc/xy_sweeps.csv. @@CI2@@
+
 4. Matching runs
 ================
 

@@ -264,7 +264,8 @@ analog top, with estimated wiring between the drawn blocks, since the top
 is not drawn), rtl/xy_logic.sv, rtl/xy_readout.sv and rtl/clock_gate.sv,
 and bench/pixel_array.spice, the array's bench model: each line is the
 kit's photodiode with the summed area and perimeter of its 32 quarters and
-its wire (1.25 pF and 0.78 pA of dark current at 27 C, 244 pA at 70 C),
+its wire (1.25 pF and 0.78 pA of dark current at 27 C, 244 pA at 70 C,
+from `make xy-line`),
 with a current source that sums a spot of FWHM 3 px over those quarters. A
 spot then gives a line peak of about 1.6 times the pixel peak.
 
