@@ -1002,7 +1002,9 @@ The detector's position sweep from 10 pA to 1 nA (4 runs of 290 to 430 s)
 and its 20 mismatch samples (90 to 160 s each) made up about 3,900 of its
 6,500 core-seconds. They now stand in signoff/speckcentroid_xy_sweeps.toml,
 which includes the detector's configuration and adds those two rows, run by
-``make xy-sweeps`` and recorded in doc/mc/xy_sweeps.csv. @@CI2@@
+``make xy-sweeps`` and recorded in doc/mc/xy_sweeps.csv. The next
+clean-clone CI run (commit ee5b4a9) took 1,814 s (30.2 minutes), with
+1,368 s for the channel's rows and 1,096 s for the detector's beside them.
 
 4. Matching runs
 ================

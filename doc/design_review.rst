@@ -401,8 +401,11 @@ and each is listed in the following table with the run that now covers it.
      - The reads, which take most of a detector run's time points, are made
        only where the frame row needs them, and the mismatch samples run
        without them. The detector's configuration runs beside the
-       channel's in ``make test``.
-     - CI wall time (README, section 3)
+       channel's in ``make test``. With every detector row in CI the run
+       took 46 minutes, so the position sweep from 10 pA to 1 nA and the
+       20 mismatch samples run in ``make xy-sweeps`` (design notes,
+       section 3.61), and CI took 30 minutes.
+     - CI wall time (README, section 3); doc/mc/xy_sweeps.csv
    * - P5
      - With sclk idle, the first capture edge would load a synchroniser
        stage that still holds the winners of the last read.

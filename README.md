@@ -269,7 +269,70 @@ from `make xy-line`),
 with a current source that sums a spot of FWHM 3 px over those quarters. A
 spot then gives a line peak of about 1.6 times the pixel peak.
 
-@@XY_RESULTS@@
+The detector's rows are the project's own, in
+signoff/speckcentroid_xy.toml, and no limit of the specification is eased
+for them. The figures below come from `bash .ci/run` on a clean clone of
+commit ee5b4a9 with an empty HOME and ../shared beside it, which runs that
+configuration beside the channel's in `make test`. Every analog bench runs
+the four drawn blocks as Magic extracts them (capacitance only) with the
+top's estimated wiring, the pixel array's bench model and the detector's
+logic in d_cosim, and calibrates from discharged lines against the 1 nA
+reference at (7.5, 8.0) px unless the row names another position. The
+spot under test is at (7.4, 9.1) px. The chain's other two detectors are
+read-out logic with fixed frames.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| xy_winners_x, xy_winners_y: winners after calibration, 100 pA | 2 to 4 | x 2, y 3 | every corner | met, drawn leaves |
+| xy_error_x, xy_error_y: position error, 100 pA | at most 0.5 px | 0.10 px, 0.10 px | every corner | met, drawn leaves |
+| xy_frame_errors: frame bits read through a chain of three that differ from the pins, a read after done and a read after the spot's hold with sclk idle before it | 0 | 0 | every corner | met, drawn leaves with the logic in d_cosim |
+| xy_position: worst error on either axis at (2, 2), (13, 13), (2, 13), (13, 2), (7.25, 7.75), (10.3, 4.6) and (5.5, 11.2) px, 100 pA | at most 0.5 px | 0.30 px | tt (0.25 px at ss_cold and ff_hot) | met, drawn leaves |
+| xy_settle: settling of the moving axis after a one-pixel step in x, then in y, each way, 100 pA | at most 3 ms | 1.14 ms | tt | met, drawn leaves |
+| xy_settle_other_axis: winner changes of the other axis during those steps | 0 | 0 | every corner | met, drawn leaves |
+| xy_calib_cycles, xy_calib_winners_x and _y: reference at (7.5, 8.0) px | 40, 2 to 4 | 32, x 2, y 3 | every corner | met, drawn leaves with the logic in d_cosim |
+| xy_calib_reference_x and _y, xy_calib_reference_cycles: reference at (7.25, 7.75) px | 2 to 4, 40 | x 2, y 2, 32 | every corner | met, drawn leaves with the logic in d_cosim |
+| xy_supply_analog: largest 1 ms mean of the supply from reset release, both channels and the shared bias | at most 1.5 uA | 1.202 uA | tt | met, drawn leaves |
+| xy_supply_logic: the routed logic at the read activity (one read of a chain of three, 129 sclk cycles, each 1 ms; clk at 10 kHz) from the flow's power report | at most 1.5 uA | 0.237 uA | tt_025C_1v80 | met, routed |
+| xy_supply_ua (goal): the two together | at most 1.5 uA | 1.439 uA | tt | met |
+| xy_readout_bench, xy_readout_reset: failed checks of 610 reads (3,915 checks), unknown sdo after reset | 0, 0 | 0, 0 | Icarus | met, RTL |
+| xy_logic_setup_slack, xy_logic_hold_slack | at least 0 ns | 7.70 ns, 0.095 ns | ss_n40C_1v60, ff_n40C_1v95 | met, routed |
+| xy_logic_route: routing, DRC and antenna violations | 0 | 0 | flow | met, routed |
+| xy_position_range (make xy-sweeps): the same points at 10, 30, 300 pA and 1 nA | at most 0.5 px | 0.30 px | tt, every peak | met, drawn leaves |
+| xy_mismatch (make xy-sweeps): share of 20 mismatch samples within 0.5 px on both axes, 100 pA | at least 0.9 | 0.90 (18 of 20) | tt | met, drawn leaves |
+
+The detector's supply is the worst analog window plus the logic's mean
+current, a sum that no instant reaches: the worst window falls in the first
+millisecond after reset release, while every ring cell still wins at code
+0, and the reads happen only while the detector measures, when the analog
+part draws 0.971 uA (xy_typ's supply_meas_ua at tt). The two channels
+share one bias_gen and one bench bias, and draw 1.202 uA at their worst
+against 0.661 uA for the channel alone (supply_current). With sclk running
+freely at 1 MHz the logic would draw 1.63 uA (the flow bench's
+logic_power_free_nw over 1.8 V). The planted fault
+tests/faults/readout_captures_early.patch, which captures the frame one
+edge early, is caught by xy_readout_bench.
+
+The logic (two wta_cal, xy_readout and three clock gates) routes through
+the stock OpenROAD flow on sky130hd into 529 cells and 7457 um2 of cell
+area. The read-out bench runs 200 reads after idle spells, 100 reads with
+load raised again during a shift and 300 reads with frames changing at
+random times against a 1 MHz sclk, through a chain of three.
+
+The CI run took 1814 s (30.2 minutes) of wall time on 8 cores. The
+channel's rows took 1368 s and its faults 102 s, the detector's rows 1096 s
+beside them, and the crossed corners 110 s. The longest single simulation
+was the detector's xy_typ at ff_hot, about 815 s on one core while both
+configurations shared the cores (from its run folder's file times). With
+the long sweeps in CI as well, an earlier clean-clone run (commit 85807a0)
+took 2780 s, so `make xy-sweeps` runs them apart (design notes, section
+3.61). The two rows marked make xy-sweeps come from that target on a clean
+clone of commit cde33cb with an empty HOME (SIGNOFF PASS on all 23 rows of
+signoff/speckcentroid_xy_sweeps.toml, 953 s for the rows on 8 cores),
+recorded in doc/mc/xy_sweeps.csv. Samples 6 and 17 miss by one cell on
+one axis (0.6 px). Of the other 18, 12 read within 0.1 px on both axes and
+6 read 0.4 px on one axis. The design notes give the line's capacitance and dark current at 0,
+27 and 70 C (section 6.1) and the pixel mirror's headroom at the 1.6 nA
+line peak at ss_cold (section 6.2).
 
 ## 4. Tools
 

@@ -300,3 +300,107 @@ The same records compare the model with the position bench on transistors at tt 
 
 Figure 6. Position error against spot position at each peak current (`make sweep`, python3 -m model.sweep, tt, model).
 
+## 11. Two-dimensional detector
+
+speckcentroid_xy locates one lenslet spot on a subaperture of 16 x 16 pixels at a pitch of 25 um. Each pixel holds a row and a column photodiode. The row lines feed one ring (y) and the column lines another (x), each a channel built from the drawn ring_core, ccomp and cal_dac, and one bias_gen serves both. Two instances of wta_cal calibrate the rings from one clock and reset, and xy_readout shifts both winner vectors, both codes and both done bits out as one 42-bit serial frame. The figures of this section come from `signoff run signoff/speckcentroid_xy_sweeps.toml --out build/xy_sweeps` (verdict PASS).
+
+### 11.1 Pins
+
+The detector's pins are listed in the following table, together with the signals between its analog part and its logic, which stay inside the detector.
+
+| Port                     | Direction | Description                                                                       |
+| ------------------------ | --------- | --------------------------------------------------------------------------------- |
+| x0..x15                  | in        | Column line j (cathodes of the column photodiodes), held by the x ring's cascodes |
+| y0..y15                  | in        | Row line i (cathodes of the row photodiodes), held by the y ring's cascodes       |
+| pdark                    | in        | Covered line, source of the dark-current copies of both rings                     |
+| ibias                    | in        | Bias current input, 50 nA into the pin from vdd                                   |
+| clk                      | in        | Calibration clock, 10 kHz                                                         |
+| rst_n                    | in        | Reset, active low, starts both calibrations when released                         |
+| load                     | in        | Read request, held high for 3 rising edges of sclk                                |
+| sclk                     | in        | Serial clock, run only during a read (1 MHz in the benches)                       |
+| sdi                      | in        | Serial data from the sdo of the detector farther along the chain                  |
+| sdo                      | out       | Serial data, most significant bit first, changes on the falling edge of sclk      |
+| done                     | out       | Asserted once both calibrations are done                                          |
+| vdd                      | supply    | Supply, 1.8 V                                                                     |
+| vss                      | supply    | Ground                                                                            |
+| win_x[15:0], win_y[15:0] | internal  | Winner bits of the two rings, into wta_cal and xy_readout                         |
+| code_x[3:0], code_y[3:0] | internal  | DAC codes from the two wta_cal to the rings' cal_dac                              |
+
+### 11.2 Read-out frame
+
+The following table gives the 42-bit frame in the order in which it leaves sdo.
+
+| Bits   | Field       | Description                               |
+| ------ | ----------- | ----------------------------------------- |
+| 41..26 | win_x[15:0] | Winner bits of the x ring, pixel 15 first |
+| 25..10 | win_y[15:0] | Winner bits of the y ring, pixel 15 first |
+| 9..6   | code_x[3:0] | DAC code of the x ring                    |
+| 5..2   | code_y[3:0] | DAC code of the y ring                    |
+| 1      | done_x      | Calibration of the x ring done            |
+| 0      | done_y      | Calibration of the y ring done            |
+
+A read begins when the host raises load and holds it for 3 rising edges of sclk. The winner bits, codes and done bits are sampled on edge 2 and the frame is captured into the shift register on edge 3, so that a read after a spell of idle sclk returns the present winners. The frame then shifts out most significant bit first while sdi shifts in behind it. sdo changes on the falling edge of sclk, so that the detector nearer the host, which takes sdo on its sdi, has half a period of hold. The benches read a chain of 3 detectors in 129 sclk cycles.
+
+### 11.3 Key parameters
+
+The following table gives every row of signoff/speckcentroid_xy_sweeps.toml at each corner at which it ran (`signoff run signoff/speckcentroid_xy_sweeps.toml --out build/xy_sweeps`). A row run at several places of one corner shows its worst value there, and a sampled row the mean over its samples. The limits are the project's own and ease none of the specification's.
+
+| Row                       | Conditions                                                                                                                                            |    tt | ss_cold | ff_hot | Unit    | Limit        | Netlist                            |
+| ------------------------- | ----------------------------------------------------------------------------------------------------------------------------------------------------- | ----: | ------: | -----: | ------- | ------------ | ---------------------------------- |
+| xy_winners_x              | x winners after calibration at (7.5, 8.0) px, spot at (7.4, 9.1) px, 100 pA peak                                                                      |     2 |       2 |      2 | winners | 2 to 4       | drawn leaves, estimated top wiring |
+| xy_winners_y              | y winners, the same run                                                                                                                               |     3 |       3 |      3 | winners | 2 to 4       | drawn leaves, estimated top wiring |
+| xy_error_x                | x position error, the same run                                                                                                                        |  0.10 |    0.10 |   0.10 | px      | at most 0.5  | drawn leaves, estimated top wiring |
+| xy_error_y                | y position error, the same run                                                                                                                        |  0.10 |    0.10 |   0.10 | px      | at most 0.5  | drawn leaves, estimated top wiring |
+| xy_frame_errors           | Frame bits read through a chain of three that differ from the pins, one read after done and one after the spot's hold with sclk idle                  |     0 |       0 |      0 | bits    | at most 0    | drawn leaves, estimated top wiring |
+| xy_position               | Worst error on either axis over the corners of the usable range and three off-diagonal and sub-pixel points, 100 pA                                   |  0.30 |    0.25 |   0.25 | px      | at most 0.5  | drawn leaves, estimated top wiring |
+| xy_settle                 | Settling of the moving axis after a one-pixel step in x, then in y, each way, 100 pA                                                                  |  1.14 |    1.05 |   0.91 | ms      | at most 3    | drawn leaves, estimated top wiring |
+| xy_settle_other_axis      | Winner changes of the other axis during those steps                                                                                                   |     0 |       0 |      0 | changes | at most 0    | drawn leaves, estimated top wiring |
+| xy_calib_cycles           | Clock cycles from reset release until done, both searches, reference at (7.5, 8.0) px                                                                 |    32 |      32 |     32 | cycles  | at most 40   | drawn leaves, estimated top wiring |
+| xy_calib_winners_x        | x winners for the reference at done, reference at (7.5, 8.0) px                                                                                       |     2 |       2 |      2 | winners | 2 to 4       | drawn leaves, estimated top wiring |
+| xy_calib_winners_y        | y winners for the reference at done, the same run                                                                                                     |     3 |       3 |      3 | winners | 2 to 4       | drawn leaves, estimated top wiring |
+| xy_calib_reference_x      | x winners at done, reference at (7.25, 7.75) px (reference_x 7.25, reference_y 7.75)                                                                  |     2 |       2 |      2 | winners | 2 to 4       | drawn leaves, estimated top wiring |
+| xy_calib_reference_y      | y winners at done, the same run (reference_x 7.25, reference_y 7.75)                                                                                  |     2 |       2 |      2 | winners | 2 to 4       | drawn leaves, estimated top wiring |
+| xy_calib_reference_cycles | Cycles until done, the same run (reference_x 7.25, reference_y 7.75)                                                                                  |    32 |      32 |     32 | cycles  | at most 40   | drawn leaves, estimated top wiring |
+| xy_supply_analog          | Largest 1 ms mean of the analog supply from reset release, both channels and the shared bias                                                          | 1.202 |         |        | uA      | at most 1.5  | drawn leaves, estimated top wiring |
+| xy_supply_logic           | Switching and leakage current of the routed logic at the bench's read activity (one read of a chain of three each 1 ms), from the flow's power report | 0.237 |         |        | uA      | at most 1.5  | routed                             |
+| xy_readout_bench          | Failed checks of the read-out bench                                                                                                                   |     0 |         |        |         | at most 0    | RTL                                |
+| xy_readout_reset          | Unknown sdo after reset                                                                                                                               |     0 |         |        |         | at most 0    | RTL                                |
+| xy_logic_setup_slack      | Worst setup slack of the routed logic, slow corner, both clocks                                                                                       | 7.703 |         |        | ns      | at least 0   | routed                             |
+| xy_logic_hold_slack       | Worst hold slack of the routed logic, fast corner                                                                                                     | 0.095 |         |        | ns      | at least 0   | routed                             |
+| xy_logic_route            | Route, KLayout DRC and antenna violations of the routed logic                                                                                         |     0 |         |        |         | at most 0    | routed                             |
+| xy_position_range         | The same points at 10 pA to 1 nA (ipeak 10p, 30p, 300p and 1n, worst shown)                                                                           |  0.30 |         |        | px      | at most 0.5  | drawn leaves, estimated top wiring |
+| xy_mismatch               | Share of 20 mismatch samples within 0.5 px on both axes, 100 pA, the winner pins read with sclk idle (reads 0, mean of 20 samples)                    |  0.90 |         |        |         | at least 0.9 | drawn leaves, estimated top wiring |
+
+"Drawn leaves, estimated top wiring" is the detector netlist design/speckcentroid_xy.spice with ring_core, ccomp, cal_dac and bias_gen each simulated as its own extraction (capacitance only). The detector's top is not drawn yet, so the netlist holds estimated wire loads between the leaves, and the pixel array is the bench model of one kit photodiode per line. Both wta_cal and xy_readout run as RTL in d_cosim in these benches. The read-out bench runs the RTL in Icarus, and the flow rows come from the logic routed by the kit's stock OpenROAD flow. Note that signoff's value table labels every row "configured".
+
+### 11.4 Supply current
+
+The detector's supply figure is the simulated analog current plus the switching and leakage current of the routed logic at the benches' read activity, against 1.5 uA for the whole detector. The following table gives the split (goal xy_supply_ua of `signoff run signoff/speckcentroid_xy_sweeps.toml --out build/xy_sweeps`).
+
+| Part                           | Current (uA) | Limit (uA) | Conditions                                                                          | Source                             |
+| ------------------------------ | -----------: | ---------: | ----------------------------------------------------------------------------------- | ---------------------------------- |
+| Analog, largest 1 ms window    |        1.202 |        1.5 | both channels, the shared bias_gen and the 50 nA bench bias, tt, from reset release | row xy_supply_analog, bench xy_typ |
+| Logic at the read activity     |        0.237 |        1.5 | routed logic at the benches' read activity, leakage of 3.43 nW included             | row xy_supply_logic, bench xy_flow |
+| Detector                       |        1.439 |        1.5 | sum of the two above                                                                | goal xy_supply_ua                  |
+| Analog while measuring         |        0.971 |            | mean over the settled last quarter of the spot's hold, tt                           | bench xy_typ, supply_meas_ua       |
+| Logic with sclk running freely |        1.626 |            | as the logic row with sclk at 1 MHz all the time                                    | bench xy_flow, logic_power_free_nw |
+
+The logic's figures are the flow's power report at its typical corner divided by the supply of 1.8 V. The last row shows why sclk runs only during a read.
+
+### 11.5 Position over the subaperture
+
+The position bench calibrates both rings against the reference beam at (7.5, 8.0) px and then holds the spot at 7 points of the subaperture. The following table gives the worst error on each axis and the range of winner counts of every run (`signoff run signoff/speckcentroid_xy_sweeps.toml --out build/xy_sweeps`, bench xy_position, drawn leaves, estimated top wiring).
+
+| Run           | Peak   | Worst x error (px) | Worst y error (px) | x winners | y winners | Row               |
+| ------------- | ------ | -----------------: | -----------------: | --------- | --------- | ----------------- |
+| tt            | 100 pA |               0.25 |               0.30 | 2 to 3    | 2 to 3    | xy_position       |
+| ss_cold       | 100 pA |               0.25 |               0.25 | 2 to 3    | 2 to 3    | xy_position       |
+| ff_hot        | 100 pA |               0.25 |               0.25 | 2 to 3    | 2 to 3    | xy_position       |
+| tt_ipeak_10p  | 10 pA  |               0.25 |               0.30 | 2 to 3    | 2 to 3    | xy_position_range |
+| tt_ipeak_30p  | 30 pA  |               0.25 |               0.30 | 2 to 3    | 2 to 3    | xy_position_range |
+| tt_ipeak_300p | 300 pA |               0.25 |               0.30 | 2 to 3    | 2 to 3    | xy_position_range |
+| tt_ipeak_1n   | 1 nA   |               0.25 |               0.30 | 2 to 3    | 2 to 3    | xy_position_range |
+
+![Position error over the subaperture](datasheet/xy_error.png)
+
+Figure 7. Position error over the subaperture (`signoff run signoff/speckcentroid_xy_sweeps.toml --out build/xy_sweeps`, bench xy_position, runs tt, ss_cold and ff_hot at 100 pA and tt at 10 pA, 30 pA, 300 pA and 1 nA, drawn leaves, estimated top wiring). The left panel marks each numbered spot and joins it to the read position of every run, x from the x ring's hold and y from the y ring's. The right panels give the signed error of each point on each axis, with the limit of 0.5 px dashed. Every reading had a winner.
