@@ -1454,6 +1454,9 @@ def build_document(runs, drawn, sweep, figures_folder, out, limits, corners, arg
         f"1.8 V. The third gives the mean over the settled last quarter of the measurement hold, "
         f"without the logic.")
     add("")
+    add("The position, mismatch, settling and recovery figures at 10 pA hold at tt. At 70 C a 10 pA "
+        "spot fails, because the residual dark current spreads the winners over about half the ring.")
+    add("")
     add("## 6. Calibration and recovery")
     add("")
     add("### 6.1 Power-up search")
@@ -1541,6 +1544,11 @@ def build_document(runs, drawn, sweep, figures_folder, out, limits, corners, arg
     add("")
     add(table(["Corner", "Peak", "7.0 to 8.0 px (ms)", "8.0 to 7.0 px (ms)"], settle_rows(runs, corners),
               ["l", "l", "r", "r"]))
+    add("")
+    add(f"A step that ends beside a change of the winner count settles more slowly, because the "
+        f"marginal comparator then decides with little overdrive. A step that ends very near such a "
+        f"change can take longer than {limits['settling']['max']:g} ms, while the readings before and "
+        f"after the late change both lie within 0.5 px.")
     add("")
     add(f"The following table gives the position sweep at tt from 10 pA to 1 nA (signoff run, bench "
         f"position, {EXTRACTED}). The supply is given as the largest 1 ms window over calibration and "

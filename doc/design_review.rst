@@ -363,6 +363,13 @@ that now covers it.
        mismatch sample at ff_hot decided 4.1 ms after its step. The
        transfer runs at 100 pA only (design notes, section 3.39).
      - ``transfer_error``, README section 2
+   * - R12
+     - The documents gave settling and the 10 pA range without their
+       conditions. Steps ending beside a winner-count change settle
+       slower, and 10 pA fails at 70 C.
+     - moderate
+     - Both conditions are stated.
+     - README and datasheet
 
 6. Review of the plan's additions for the detector
 =================================================

@@ -107,8 +107,8 @@ benches calibrate at 8.0 px unless the row names another position.
 | position_error_range: worst error on the 7-position grid, 10 pA to 1 nA | at most 0.5 px | 0.25 px | tt | met, extracted channel |
 | mismatch_10pA: share within 1 px, 20 samples | at least 0.9 | 1.00 | tt | met, extracted channel |
 | mismatch_100pA (stretch): share within 0.5 px, spot at 7.4 px | at least 0.9 | 1.00 | tt | met at 7.4 px, extracted channel; 0.75 at tt and 0.55 at ff_hot over the whole pixel (make mc-transfer), pending |
-| settling: one-pixel step, 100 pA | at most 3 ms | 1.50 ms | tt | met, extracted channel |
-| settling_10pA (stretch) | at most 20 ms | 14.1 ms | tt | met, extracted channel |
+| settling: one-pixel step between pixel centres (7.0 and 8.0 px), 100 pA | at most 3 ms | 1.50 ms | tt | met, extracted channel |
+| settling_10pA (stretch): the same step, 10 pA | at most 20 ms | 14.1 ms | tt | met, extracted channel |
 | calibration_cycles, from discharged photodiodes | at most 40 | 32 | every corner | met, extracted channel with the logic in d_cosim |
 | calibration_winners | 2 to 4 | 3 | every corner | met, extracted channel with the logic in d_cosim |
 | supply_current | at most 1.5 uA | 0.66 uA | tt | met, extracted channel |
@@ -153,7 +153,9 @@ list. The transfer at 10 pA, which the required row mismatch_10pA (within
 1 px) would need over the whole pixel, was not run. At the kept code the
 10 pA settling is 14.1 ms (settle bench, tt) and the recovery of the 20
 typ samples at 10 pA is 9.58 ms (median) to 32.1 ms (worst), both from the
-CI run above on the extracted channel.
+CI run above on the extracted channel. The position, mismatch, settling and
+recovery figures at 10 pA hold at tt. At 70 C a 10 pA spot fails, because
+the residual dark current spreads the winners over about half the ring.
 
 The search keeps a trial bit while at least two cells win, tries bits 3 to
 1 and applies found/2 + 1, midway between the found code and code 2, where

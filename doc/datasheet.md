@@ -108,6 +108,8 @@ The netlists are named as follows. "Extracted channel" is the whole drawn macro 
 
 The supply current includes the 50 nA bench bias, which a chip draws from the same supply. The row supply_current judges the largest 1 ms window average from reset release to the end of the run, which covers the calibration. The second supply line adds the leakage power of the routed logic (1.12 nW at tt_025C_1v80) divided by 1.8 V. The third gives the mean over the settled last quarter of the measurement hold, without the logic.
 
+The position, mismatch, settling and recovery figures at 10 pA hold at tt. At 70 C a 10 pA spot fails, because the residual dark current spreads the winners over about half the ring.
+
 ## 6. Calibration and recovery
 
 ### 6.1 Power-up search
@@ -199,6 +201,8 @@ The following table gives the settling time after a one-pixel step in each direc
 | ss_cold | 100 pA |               1.46 |               1.47 |
 | ff_hot  | 100 pA |               1.00 |               1.01 |
 | tt      | 10 pA  |               14.1 |               14.0 |
+
+A step that ends beside a change of the winner count settles more slowly, because the marginal comparator then decides with little overdrive. A step that ends very near such a change can take longer than 3 ms, while the readings before and after the late change both lie within 0.5 px.
 
 The following table gives the position sweep at tt from 10 pA to 1 nA (signoff run, bench position, extracted channel). The supply is given as the largest 1 ms window over calibration and measurement, and as the largest mean over the settled last quarter of a measurement hold. The recovery is the time from done to the settled winners of the first hold (7.0 px), as in section 6.4.
 
